@@ -1,0 +1,3 @@
+"""Opvert temperature regression bench"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+"""Opvert command line entry"""
+
+from opvert.cli import main
+
+raise SystemExit(main())
