@@ -89,15 +89,16 @@ def bench_configuration():
 def command_bench(arguments):
     config = bench_configuration()
     run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
-    result = watch.run_watch(config, run_dir)
+    result = watch.run_watch(config, run_dir, strict=False)
     report.write(result, Path(os.environ["SIGNOFF_DIR"]), "opvert bench replay")
 
     # a line per device, then the worst of each figure
     for item in result.devices:
         errors = ", ".join(f"{p} {item.replay[p]:.4g} {report.REPLAY_UNITS[p]}" for p in watch.PARAMETERS)
         print(f"# {item.device.label}: replay {errors}; extraction failures {len(item.failures)}")
-        for failure in item.failures:
-            print(f"# {item.device.label}: {failure.parameter} failed at {failure.celsius:g} C, {failure.reason}")
+        if item.failures:
+            first = item.failures[0]
+            print(f"# {item.device.label}: first failure {first.parameter} at {first.celsius:g} C, {first.reason}")
     for parameter in watch.PARAMETERS:
         worst = result.worst(parameter)
         print(f"{REPLAY_FIGURES[parameter][0]} = {'nan' if math.isnan(worst) else f'{worst:.6g}'}")

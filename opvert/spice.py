@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,29 +41,44 @@ def render(template_name, values):
     return text
 
 
+@dataclass
+class NgspiceRun:
+    returncode: int
+    output: str
+    errors: str
+    log: Path
+
+    def error_lines(self):
+        lines = self.output.splitlines() + self.errors.splitlines()
+        return [line.strip() for line in lines if ERROR_PATTERN.search(line)]
+
+    def check(self):
+        if self.returncode != 0:
+            raise SimulationError(f"ngspice exited with code {self.returncode}; see {self.log}")
+        found = self.error_lines()
+        if found:
+            raise SimulationError(f"ngspice reported an error ({found[0]}); see {self.log}")
+
+
 def run_ngspice(deck_text, run_dir, name):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
+    err = run_dir / f"{name}.err"
     deck.write_text(deck_text)
 
-    # one thread a process, so that workers never share a core
+    # keep standard error apart, because its lines arrive out of order with buffered output
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-            stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-        )
-    text = log.read_text(errors="replace")
-
-    # check the exit code and the log
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with code {result.returncode} on {deck}; see {log}")
-    for number, line in enumerate(text.splitlines(), 1):
-        if ERROR_PATTERN.search(line):
-            raise SimulationError(f"ngspice reported an error in {log} line {number}: {line.strip()}")
-    return text
+    try:
+        with open(log, "w") as output, open(err, "w") as errors:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                stdout=output, stderr=errors, stdin=subprocess.DEVNULL,
+            )
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    return NgspiceRun(result.returncode, log.read_text(errors="replace"), err.read_text(errors="replace"), log)
 
 
 def simulated_temperatures(log_text):

@@ -52,6 +52,10 @@ class Curve:
     vds: float
 
 
+DRAINS = ("linear", "saturation")
+RUN_MARKER = re.compile(r"^opvert sweep t=(\S+) drain=(\S+)\s*$", re.MULTILINE)
+
+
 @dataclass
 class SweepResult:
     devices: tuple
@@ -60,9 +64,13 @@ class SweepResult:
     saturation: dict
     requested: tuple
     simulated: tuple
+    failed: dict
 
     def temperature_error_k(self):
-        return max(abs(s - r) for s, r in zip(self.simulated, self.requested))
+        errors = [abs(s - r) for s, r in zip(self.simulated, self.requested) if s is not None]
+        if not errors:
+            raise spice.UnparsedLine("no analysis reported its simulated temperature")
+        return max(errors)
 
 
 def instance_lines(devices):
@@ -124,28 +132,66 @@ def read_curves(run_dir, prefix, temperature_text, devices, vds):
             for device, column in zip(devices, columns)}
 
 
-def run_sweep(config, run_dir, devices=WATCHED_DEVICES):
-    log = spice.run_ngspice(build_deck(config, devices), run_dir, "device_sweep")
+def split_runs(output):
+    markers = list(RUN_MARKER.finditer(output))
+    runs = []
+    for index, marker in enumerate(markers):
+        end = markers[index + 1].start() if index + 1 < len(markers) else len(output)
+        runs.append((marker.group(1), marker.group(2), output[marker.end():end]))
+    return output[:markers[0].start()] if markers else output, runs
 
-    # read the simulated temperature of every analysis
-    simulated = spice.simulated_temperatures(log)
-    requested = [t for t in config.temperatures for _ in ("linear", "saturation")]
-    if len(simulated) != len(requested):
-        raise spice.UnparsedLine(
-            f"ngspice reported {len(simulated)} analyses, expected {len(requested)}; see {run_dir}")
 
-    # read the curves of every temperature
-    linear, saturation = {}, {}
-    for t in config.temperatures:
-        text = spice_temperature(t)
-        linear[t] = read_curves(run_dir, "linear", text, devices, VDS_LINEAR)
-        saturation[t] = read_curves(run_dir, "saturation", text, devices, config.vdd)
+def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True):
+    run = spice.run_ngspice(build_deck(config, devices), run_dir, "device_sweep")
+    preamble, runs = split_runs(run.output)
+
+    # check that every run was started in the order asked
+    expected = [(spice_temperature(t), drain) for t in config.temperatures for drain in DRAINS]
+    started = [(text, drain) for text, drain, _ in runs]
+    if started != expected:
+        raise spice.SimulationError(
+            f"ngspice started {len(started)} of {len(expected)} sweeps in the expected order; see {run.log}")
+    oxide = read_oxide(preamble, devices)
+
+    # read back the simulated temperature of every run
+    simulated = []
+    for _, _, body in runs:
+        temperatures = spice.simulated_temperatures(body)
+        simulated.append(temperatures[0] if len(temperatures) == 1 else None)
+    requested = [t for t in config.temperatures for _ in DRAINS]
+
+    # read the curves, recording a run that wrote nothing as failed
+    curves = {drain: {} for drain in DRAINS}
+    failed = {}
+    for (t, drain), temperature in zip([(t, d) for t in config.temperatures for d in DRAINS], simulated):
+        vds = VDS_LINEAR if drain == "linear" else config.vdd
+        try:
+            curves[drain][t] = read_curves(run_dir, drain, spice_temperature(t), devices, vds)
+        except spice.MissingOutput as error:
+            failed[(t, drain)] = str(error)
+        if temperature is None:
+            failed.setdefault((t, drain), "ngspice reported no single simulated temperature")
+
+    # an error with every output written, or any failure on the command line, stops the run
+    errors = run.error_lines()
+    if errors and not failed:
+        raise spice.SimulationError(f"ngspice reported an error ({errors[0]}); see {run.log}")
+    if run.returncode != 0 and not failed:
+        raise spice.SimulationError(f"ngspice exited with code {run.returncode}; see {run.log}")
+    if failed and strict:
+        first = next(iter(failed))
+        raise spice.SimulationError(
+            f"{len(failed)} sweeps failed, the first at {first[0]:g} C ({first[1]}): "
+            f"{errors[0] if errors else failed[first]}; see {run.log}")
+    for key in failed:
+        failed[key] = f"{failed[key]} ({errors[0]})" if errors else failed[key]
 
     return SweepResult(
         devices=tuple(devices),
-        oxide_capacitance=read_oxide(log, devices),
-        linear=linear,
-        saturation=saturation,
+        oxide_capacitance=oxide,
+        linear=curves["linear"],
+        saturation=curves["saturation"],
         requested=tuple(requested),
         simulated=tuple(simulated),
+        failed=failed,
     )

@@ -84,12 +84,23 @@ def fit_device(result, config):
         result.replay[parameter] = replay.replay_error(parameter, result.fits[parameter], unseen)
 
 
-def run_watch(config, run_dir, devices=sweep.WATCHED_DEVICES):
-    swept = sweep.run_sweep(config, run_dir, devices)
+def run_watch(config, run_dir, devices=sweep.WATCHED_DEVICES, strict=True):
+    swept = sweep.run_sweep(config, run_dir, devices, strict=strict)
     results = []
     for device in swept.devices:
         result = DeviceResult(device)
         for celsius in config.temperatures:
+            result.values[celsius] = {}
+
+            # record a failed sweep as a failure of every parameter it feeds
+            if (celsius, "saturation") in swept.failed:
+                result.failures.append(
+                    Failure("saturation sweep", celsius, swept.failed[(celsius, "saturation")]))
+            if (celsius, "linear") in swept.failed:
+                reason = f"sweep failed: {swept.failed[(celsius, 'linear')]}"
+                result.failures += [Failure(p, celsius, reason) for p in PARAMETERS]
+                continue
+
             curve = swept.linear[celsius][device]
             values, failures = extract_point(device, curve, swept.oxide_capacitance[device], celsius)
             result.values[celsius] = values
