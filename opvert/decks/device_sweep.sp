@@ -1,7 +1,9 @@
 * opvert device sweep: transfer curves of every watched device
 @MODELS@
+
+* resolve currents far below the default 1 pA, because weak inversion reaches 0.1 pA
+.option abstol=1e-15 seed=1 itl1=200 itl2=100
 .option @OPTIONS@
-.option seed=1 itl1=200 itl2=100
 
 * gate and drain drive, mirrored below ground for the p-channel devices
 vgate gn 0 0

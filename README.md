@@ -1,0 +1,28 @@
+# Opvert
+
+Opvert is a regression bench for the temperature behaviour of the sky130 low-power cells. You give it a configuration (a model library, a corner section and an ngspice option set). It sweeps the kit's transistors in ngspice from -40 C to 125 C, extracts VTH, SS, the slope factor, mu0 and theta at each temperature, and fits each parameter in the form of The EPFL Cryogenic MOSFET Model, section V, equation (12), without its Fcryo term:
+
+    P(T) = P300 + a1 ln(300/T) + a2 (1 - T/300)     (T in kelvin)
+
+The fit is replayed at temperatures it never saw, and the replay error is the release 0.1 gate. The kit's models are trusted from -40 C to 125 C only. A temperature outside that range is simulated only when you ask for it, is marked `extrapolated` in every table, and never enters a fit or a gate.
+
+The cell watch (Liberty for six lpflow cells, the inversion point, timing checks) is not built yet. What is not built stands on signoff/pending.
+
+## Set-up and use
+
+You need Python 3.11, ngspice, the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else.
+
+| purpose | command |
+|---|---|
+| main job: the device watch on the default configuration | `python3 -m pip install -e . && python3 -m opvert devices configs/tt.toml` |
+| tests | `python3 -m pip install -e '.[test]' && python3 -m pytest` |
+
+The device watch writes build/devices/tt/coefficients.json and build/devices/tt/summary.md. Add `--extrapolate -55 150` to see points outside the kit's range.
+
+## Sign-off
+
+Opvert is signed off by `signoff`, a tool that the project needs and does not supply. `signoff run signoff/devices.toml` judges the device watch against the locked specification in signoff/devices.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
+
+CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch, runs `signoff run signoff/devices.toml` whole and prints signoff/pending.
+
+See doc/user_guide.md for the method and doc/design_review.rst for the findings of the design review.
