@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of the Opvert plan, by their numbers there, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - The kelvin fault shifts every sweep by 273.15 K, and the fit absorbs the shift, so the replay alone stays within its bound.
+     - high
+     - Every sweep reads back ngspice's simulated temperature and reports ``temperature_error_k``. A baseline comparison is to be a CI gate as well.
+     - The ``kelvin_temperature`` [[fault]] in signoff/devices.toml, caught by ``spec:temperature_readback``. The baseline gate is pending (``devices:spec:baseline_moved``).
+   * - O2
+     - A detector that takes the minimum reports ``none`` for a peaked arc, and a comparison of a temperature with ``none`` crashes or is skipped.
+     - medium
+     - A change of kind counts as a move, and the worst-case temperature is reported beside the turns.
+     - Not built yet (``opvert:inversion:prediction``, ``opvert:faults:inversion_minimum``).
+   * - O3
+     - A voltage_map taken from the nearest kit header puts 1.8 V into a 1.4 V corner.
+     - medium
+     - Supply and temperature attributes are written from the corner and checked against the kit where it ships that corner.
+     - Not built yet (``opvert:cells:corners``).
+   * - O4
+     - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
+     - medium
+     - Device geometries are collected from the extracted netlists, and stages are weighted by measured crossings.
+     - Not built yet (``opvert:devices:cell_geometries``, ``opvert:inversion:prediction``).
+   * - O5
+     - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
+     - medium
+     - The grid is placed from its own sweep and frozen before the check points are drawn.
+     - Not built yet (``opvert:sta:report_dcalc``).
+   * - L1
+     - The latch's constraint probes on the passing side leave Q unmoved, so a delay measurement returns nothing.
+     - high
+     - Probes are classified by outcome, with a fixed search window and step count.
+     - Not built yet (``opvert:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``).
+   * - L2
+     - Under the kelvin fault, an empty extraction window raised inside the bench, and signoff counts a crash as no catch.
+     - high
+     - An empty window, and a sweep that ngspice could not finish, is recorded as a failure and the bench goes on. The read-back temperature is printed as a value.
+     - tests/test_extract.py (a curve with no weak-inversion decade), and the ``kelvin_temperature`` fault, under which every sweep fails to converge and the bench still prints ``temperature_error_k = 273.15``.
+   * - L3
+     - A delay that moves less than reltol's noise lets the argmax land on noise.
+     - medium
+     - The detector measures its own repeatability and accepts a turn only above five times it.
+     - Not built yet (``opvert:inversion:prediction``).
+   * - L4
+     - One left-out cell breaks the fixed timed path, so the path check cannot run.
+     - medium
+     - The path is built per corner from the written cells.
+     - Not built yet (``opvert:sta:timed_path``).
+   * - L5
+     - write_path_spice writes no ``.temp``, so a path at -40 C runs at 27 C.
+     - medium
+     - A model file per corner holds the section, ``.temp`` and options, and the runner reads the temperature back.
+     - Not built yet (``opvert:sta:timed_path``).
+   * - L6
+     - The section check would accept ``tt_mm`` and ``mc``, which load random mismatch.
+     - medium
+     - Only the plain process sections are accepted.
+     - tests/test_config.py (``tt_mm``, ``ff_mm`` and ``mc`` refused).
+   * - B1
+     - A geometric 10 by 10 grid misses the between-point bound at 7 of 16 kit corners.
+     - high
+     - The index is placed per arc and corner from a placement sweep, with points around zero crossings.
+     - Not built yet (``opvert:cells:corners``).
+   * - B2
+     - Nine device processes spent 72 s loading models alone.
+     - medium
+     - One process holds every device of a configuration.
+     - .ci/run prints the device watch's CPU time against its 30 s benchmark (5.7 s in the run at commit ff5a8f4).
+   * - B3
+     - The baseline came to 9.4 KB a configuration.
+     - medium
+     - Derived numbers are recomputed, and a configuration's baseline is at most 4 KB.
+     - Not built yet (``devices:spec:baseline_moved``).
+   * - B4
+     - The CI budget left out the inversion sweep and signoff's reruns.
+     - medium
+     - Each item has its own budget line, and CI prints its time per stage.
+     - .ci/run prints each stage's time beside its budget.
+   * - B5
+     - The per-cell budget named an impossible unit and gave the latch no margin.
+     - medium
+     - The unit is one cell, one section and one supply, with a separate latch line.
+     - Not built yet (``opvert:cells:corners``).
+   * - C1
+     - A maximum-only detector reports nothing useful for troughs and monotonic arcs.
+     - high
+     - Every sign change of dDelay/dT is reported with its kind, and the worst-case temperature separately.
+     - Not built yet (``opvert:inversion:prediction``).
+   * - R1
+     - The baseline delay and the inversion sweep sit at a grid point that moves with the model under test, so a slower model at a smaller load shows no move.
+     - medium
+     - One slew and load per arc is committed in ns and pF, independent of the placed index, and a comparison of two result sets measured at different points is refused.
+     - Not built yet (``opvert:review:fixed_measurement_point``).
+   * - R2
+     - A small turn near one end of the range makes a steep arc ``flat``, which hides a reversed slope.
+     - medium
+     - An arc is ``flat`` only when its whole delay span is below the threshold. An unresolved turn is dropped and the overall slope is reported.
+     - Not built yet (``opvert:review:flat_rule``).
+   * - R3
+     - The locked cells limits hold no ``baseline_moved`` row, so moved arc delays and inversion temperatures pass sign-off.
+     - high
+     - The specification needs such a row. Until it has one, the project's own cell baseline gate will stand in and fail CI.
+     - ``opvert:review:cell_baseline_row`` on signoff/pending.
