@@ -83,7 +83,12 @@ def bench_configuration():
     header = Path(os.environ["SIGNOFF_HEADER"])
     if not header.is_file():
         raise configuration.ConfigError(f"the signoff header {header} does not exist")
-    return dataclasses.replace(config, header=header, vdd=float(os.environ["SIGNOFF_VDD"]))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise configuration.ConfigError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not a number") from None
+    configuration.check_vdd(vdd)
+    return dataclasses.replace(config, header=header, vdd=vdd)
 
 
 def command_bench(arguments):

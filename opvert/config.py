@@ -107,6 +107,11 @@ def check_options(options):
             raise ConfigError(f"option '{token}' is not of the form name or name=value")
 
 
+def check_vdd(vdd):
+    if not is_finite_number(vdd) or not 0.5 <= vdd <= 2.0:
+        raise ConfigError(f"vdd {vdd} is not a number of volts between 0.5 and 2.0")
+
+
 def from_mapping(name, data):
     unknown = sorted(set(data) - set(DEFAULTS))
     if unknown:
@@ -125,8 +130,7 @@ def from_mapping(name, data):
 
     # check the options, supply and temperatures
     check_options(values["options"])
-    if not is_finite_number(values["vdd"]) or not 0.5 <= values["vdd"] <= 2.0:
-        raise ConfigError(f"{name}: vdd must be a number of volts between 0.5 and 2.0")
+    check_vdd(values["vdd"])
     check_temperatures(values["fit_temperatures"], values["unseen_temperatures"],
                        values["extrapolated_temperatures"])
 

@@ -40,6 +40,8 @@ class Mobility:
 def check_curve(vgs, current):
     if len(vgs) < 5 or len(vgs) != len(current):
         raise ExtractionError("curve", "fewer than five points or unequal columns")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current))):
+        raise ExtractionError("curve", "a voltage or current is not a finite number")
     if np.any(np.diff(vgs) <= 0):
         raise ExtractionError("curve", "gate voltage does not rise monotonically")
 
@@ -54,18 +56,21 @@ def parabola_vertex(x, y):
 
 def threshold_voltage(vgs, current, vds):
     check_curve(vgs, current)
+    if np.max(current) <= 10 * max(float(np.min(current)), 0.0):
+        raise ExtractionError("vth", "the current does not rise by a decade over the sweep")
 
-    # locate the transconductance peak inside the sweep
+    # locate the transconductance peak among the inner samples, whose gm is central
     gm = np.gradient(current, vgs)
-    peak = int(np.argmax(gm))
-    if peak == 0 or peak == len(gm) - 1:
-        raise ExtractionError("vth", "the transconductance peak lies at an end of the sweep")
+    peak = 1 + int(np.argmax(gm[1:-1]))
 
-    # refine the peak with a parabola through its neighbours
+    # refine the peak with a parabola through its neighbours; next to an end of the sweep the
+    # one-sided end value can pull the vertex outside the three samples, but never past the end
     vertex = parabola_vertex(vgs[peak - 1:peak + 2], gm[peak - 1:peak + 2])
-    if vertex is None:
-        raise ExtractionError("vth", "the transconductance has no maximum at its largest sample")
+    if vertex is None or not vgs[0] <= vertex[0] <= vgs[-1]:
+        raise ExtractionError("vth", "the transconductance peak lies at or beyond an end of the sweep")
     vgs_peak, gm_peak = vertex
+    if gm_peak <= 0:
+        raise ExtractionError("vth", "the transconductance is not positive at its peak")
     id_peak = float(np.interp(vgs_peak, vgs, current))
 
     # extrapolate the tangent to zero current

@@ -28,6 +28,8 @@ def replay_error(parameter, fit_result, points):
             if value == 0:
                 return math.nan
             error /= abs(value)
+        if not math.isfinite(error):
+            return math.nan
         worst = max(worst, error * scale)
     return worst
 

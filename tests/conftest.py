@@ -1,0 +1,29 @@
+"""Shared test fixtures"""
+
+import pytest
+
+
+@pytest.fixture
+def model_library(tmp_path):
+    # write a small model library holding the given sections and nothing else
+    def write(*sections):
+        path = tmp_path / "models.lib.spice"
+        lines = ["* small model library"]
+        for section in sections:
+            lines += [f".lib {section}", f".endl {section}"]
+        path.write_text("\n".join(lines) + "\n")
+        return path
+    return write
+
+
+class RunStarted(RuntimeError):
+    """A simulation started where a refusal was expected."""
+
+
+@pytest.fixture
+def no_run(monkeypatch):
+    # make every sweep or ngspice call fail loudly
+    def refuse(*arguments, **keywords):
+        raise RunStarted("a simulation started")
+    monkeypatch.setattr("opvert.spice.run_ngspice", refuse)
+    monkeypatch.setattr("opvert.devices.watch.run_watch", refuse)

@@ -1,0 +1,129 @@
+"""Device watch on synthetic sweeps"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from opvert import cli, config
+from opvert.devices import sweep, watch
+from opvert.temperature import thermal_voltage
+
+DEVICE = sweep.Device("sky130_fd_pr__nfet_01v8", 5, 1)
+COX = 8.3e-3
+
+
+def synthetic_curve(celsius, vds=0.05):
+    vgs = np.arange(-0.4, 1.8 + 1e-9, 0.005)
+    vt = 0.6 - 0.0007 * (celsius - 25)
+    n = 1.4
+    mobility = 300e-4 * ((celsius + 273.15) / 298.15) ** -1.5
+    thermal = n * thermal_voltage(celsius)
+    overdrive = thermal * np.logaddexp(0, (vgs - vt) / thermal)
+    current = 5 * mobility * COX * overdrive * vds / (1 + 0.1 * overdrive) + 5e-14
+    return sweep.Curve(vgs, current, vds)
+
+
+def synthetic_sweep(configuration, failed=()):
+    linear, saturation = {}, {}
+    for t in configuration.temperatures:
+        if (t, "linear") not in failed:
+            linear[t] = {DEVICE: synthetic_curve(t)}
+        saturation[t] = {DEVICE: synthetic_curve(t, 1.8)}
+    requested = tuple(t for t in configuration.temperatures for _ in sweep.DRAINS)
+    return sweep.SweepResult(
+        devices=(DEVICE,), oxide_capacitance={DEVICE: COX}, linear=linear, saturation=saturation,
+        requested=requested, simulated=requested,
+        failed={key: "ngspice wrote no output" for key in failed})
+
+
+@pytest.fixture
+def configuration():
+    return config.from_mapping("tt", {"extrapolated_temperatures": [-55, 150]})
+
+
+def test_watch_fits_only_the_fit_temperatures(monkeypatch, configuration):
+    print("watch on a synthetic sweep with extrapolated points")
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration))
+    result = watch.run_watch(configuration, "unused")
+    item = result.devices[0]
+    assert result.extraction_failures() == 0
+    assert all(item.fits[p].points == len(configuration.fit_temperatures) for p in watch.PARAMETERS)
+    assert result.worst("vth") < 1.0
+
+
+def test_failed_sweep_is_recorded_per_parameter(monkeypatch, configuration):
+    print("a failed linear sweep at an unseen temperature")
+    failed = {(40.0, "linear")}
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration, failed))
+    result = watch.run_watch(configuration, "unused", strict=False)
+    failures = result.devices[0].failures
+    assert result.extraction_failures() == len(watch.PARAMETERS)
+    assert {f.parameter for f in failures} == set(watch.PARAMETERS)
+    assert all(f.celsius == 40.0 for f in failures)
+
+
+def test_report_marks_extrapolated_points(monkeypatch, tmp_path, configuration):
+    print("roles in coefficients.json and summary.md")
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration))
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 0
+    data = json.loads((tmp_path / "coefficients.json").read_text())
+    roles = {p["celsius"]: p["role"] for p in data["devices"]["nfet_01v8 5/1"]["points"]}
+    assert roles[-55.0] == "extrapolated" and roles[150.0] == "extrapolated"
+    assert roles[-40.0] == "fit" and roles[-30.0] == "unseen"
+    summary = (tmp_path / "summary.md").read_text()
+    assert "| -55 | extrapolated |" in summary and "Fcryo" in summary
+
+
+def test_command_line_stops_on_extraction_failure(monkeypatch, tmp_path, capsys, configuration):
+    print("the command line names an empty window")
+    flat = sweep.Curve(np.arange(-0.4, 1.8, 0.005), np.full(440, 1e-13), 0.05)
+    swept = synthetic_sweep(configuration)
+    swept.linear[25.0] = {DEVICE: flat}
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: swept)
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 1
+    assert "ExtractionFailed" in capsys.readouterr().err
+    assert (tmp_path / "coefficients.json").is_file()
+
+
+def test_bench_prints_failing_figures_and_goes_on(monkeypatch, tmp_path, capsys):
+    print("the bench prints every figure with a failed sweep")
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
+        monkeypatch.setenv(name, value)
+    bench_config = config.from_mapping("tt", {})
+    monkeypatch.setattr(sweep, "run_sweep",
+                        lambda *args, **kwargs: synthetic_sweep(bench_config, {(-40.0, "linear")}))
+    assert cli.main(["bench", "replay"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    assert int(printed["extraction_failures"]) == len(watch.PARAMETERS)
+    assert float(printed["temperature_error_k"]) == 0.0
+    assert not math.isnan(float(printed["vth_error_mv"]))
+
+
+@pytest.mark.parametrize("simulated", [(-40.0, -40.0, 25.5, 25.0), (-39.0, -40.0, 25.0, 25.0)])
+def test_temperature_error_is_the_worst_run(simulated):
+    print("read-back error with unequal misses in either order")
+    result = sweep.SweepResult((), {}, {}, {}, (-40.0, -40.0, 25.0, 25.0), simulated, {})
+    assert result.temperature_error_k() == pytest.approx(max(abs(s - r) for s, r in zip(simulated, result.requested)))
+
+
+def test_temperature_error_without_any_readback_fails():
+    result = sweep.SweepResult((), {}, {}, {}, (25.0, 25.0), (None, None), {})
+    with pytest.raises(sweep.spice.UnparsedLine):
+        result.temperature_error_k()
+
+
+def test_kelvin_slip_reads_back_as_273_15():
+    print("a run given kelvin reads back 273.15 K away")
+    result = sweep.SweepResult((), {}, {}, {}, (-40.0, 125.0), (233.15, 398.15), {})
+    assert result.temperature_error_k() == pytest.approx(273.15)
