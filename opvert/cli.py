@@ -47,7 +47,9 @@ def command_devices(arguments):
         })
     out_dir = Path(arguments.out or f"build/devices/{config.name}")
     run_dir = fresh_folder(out_dir / "run")
-    generator = "opvert devices " + " ".join(sys.argv[2:])
+    generator = f"opvert devices {arguments.config}"
+    if arguments.extrapolate:
+        generator += " --extrapolate " + " ".join(arguments.extrapolate)
 
     # sweep, extract, fit and replay
     print(f"device watch {config.name}: {len(config.temperatures)} temperatures, "

@@ -127,3 +127,15 @@ def test_kelvin_slip_reads_back_as_273_15():
     print("a run given kelvin reads back 273.15 K away")
     result = sweep.SweepResult((), {}, {}, {}, (-40.0, 125.0), (233.15, 398.15), {})
     assert result.temperature_error_k() == pytest.approx(273.15)
+
+
+@pytest.mark.parametrize("vgs", [np.arange(-0.4, 1.2, 0.005), np.arange(-0.3, 1.8 + 1e-9, 0.005)],
+                         ids=["cut short", "late start"])
+def test_truncated_gate_sweep_fails(vgs):
+    print("a sweep that did not cover the whole gate range")
+    with pytest.raises(sweep.spice.UnparsedLine):
+        sweep.check_gate_sweep("linear_25.txt", vgs, 1.8)
+
+
+def test_whole_gate_sweep_passes():
+    sweep.check_gate_sweep("linear_25.txt", np.linspace(-0.4, 1.8, 441), 1.8)

@@ -63,8 +63,9 @@ def threshold_voltage(vgs, current, vds):
     gm = np.gradient(current, vgs)
     peak = 1 + int(np.argmax(gm[1:-1]))
 
-    # refine the peak with a parabola through its neighbours; next to an end of the sweep the
-    # one-sided end value can pull the vertex outside the three samples, but never past the end
+    # refine the peak with a parabola through its neighbours
+    # Next to an end of the sweep the one-sided end value can pull the vertex outside the three
+    # samples, so only a vertex past the end of the sweep is refused.
     vertex = parabola_vertex(vgs[peak - 1:peak + 2], gm[peak - 1:peak + 2])
     if vertex is None or not vgs[0] <= vertex[0] <= vgs[-1]:
         raise ExtractionError("vth", "the transconductance peak lies at or beyond an end of the sweep")

@@ -125,9 +125,19 @@ def read_oxide(log_text, devices):
     return capacitance
 
 
-def read_curves(run_dir, prefix, temperature_text, devices, vds):
+def check_gate_sweep(path, vgs, vdd):
+    points = int(round((vdd - VGS_START) / VGS_STEP)) + 1
+    if len(vgs) != points or abs(vgs[0] - VGS_START) > VGS_STEP / 100 or abs(vgs[-1] - vdd) > VGS_STEP / 100:
+        raise spice.UnparsedLine(
+            f"{path} holds {len(vgs)} gate points from {vgs[0]:g} V to {vgs[-1]:g} V, "
+            f"expected {points} from {VGS_START:g} V to {vdd:g} V")
+
+
+def read_curves(run_dir, prefix, temperature_text, devices, vds, vdd):
     columns = [f"i(vm{index})" for index in range(1, len(devices) + 1)]
-    data = spice.read_wrdata(Path(run_dir) / f"{prefix}_{temperature_text}.txt", columns)
+    path = Path(run_dir) / f"{prefix}_{temperature_text}.txt"
+    data = spice.read_wrdata(path, columns)
+    check_gate_sweep(path, data["sweep"], vdd)
     return {device: Curve(data["sweep"], np.abs(data[column]), vds)
             for device, column in zip(devices, columns)}
 
@@ -166,7 +176,7 @@ def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True):
     for (t, drain), temperature in zip([(t, d) for t in config.temperatures for d in DRAINS], simulated):
         vds = VDS_LINEAR if drain == "linear" else config.vdd
         try:
-            curves[drain][t] = read_curves(run_dir, drain, spice_temperature(t), devices, vds)
+            curves[drain][t] = read_curves(run_dir, drain, spice_temperature(t), devices, vds, config.vdd)
         except spice.MissingOutput as error:
             failed[(t, drain)] = str(error)
         if temperature is None:
