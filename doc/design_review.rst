@@ -76,7 +76,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - Nine device processes spent 72 s loading models alone.
      - medium
      - One process holds every device of a configuration.
-     - .ci/run prints the device watch's CPU time against its 30 s benchmark (5.7 s in the run at commit ff5a8f4).
+     - .ci/run prints the device watch's CPU time against its 30 s benchmark (5.6 s in the CI run of commit e4ff0b7 on a clean clone).
    * - B3
      - The baseline came to 9.4 KB a configuration.
      - medium

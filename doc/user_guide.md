@@ -59,7 +59,7 @@ The deck sets `abstol=1e-15` ahead of the configuration's options. With ngspice'
 
 The runner gives each ngspice process one thread (`OMP_NUM_THREADS=1`) and a fixed seed. It sets no time limit, and ngspice's own iteration counts (`itl1`, `itl2`) bound each DC point. Every sweep prints a marker and ngspice's `Doing analysis at TEMP` line, and the runner compares the simulated temperature with the requested Celsius value. The worst difference is the figure `temperature_error_k`.
 
-A sweep that writes no output, an ngspice error, an unreadable output line and a missing oxide value are named errors (`SimulationError`, `MissingOutput`, `UnparsedLine`). They are never replaced by a default.
+A sweep that writes no output, an ngspice error, an unreadable output line, an output that does not cover the whole gate range and a missing oxide value are named errors (`SimulationError`, `MissingOutput`, `UnparsedLine`). They are never replaced by a default. Inside the signoff bench, a sweep that ngspice could not finish (no output written) is recorded as a failure of every parameter at that temperature, and the bench goes on.
 
 ### Extraction
 
@@ -74,7 +74,7 @@ The extraction follows the order of The EPFL Cryogenic MOSFET Model, section III
 
 The mobility uses the approximation Qi = Cox (VGS - VTH). It neglects the weak-inversion charge and the VDS/2 correction of the channel charge, so it holds only well above threshold, and only points with VGS - VTH > 0.2 V are used. Cox is epsrox eps0 / toxe, with toxe and epsrox read from ngspice (`showmod`) for each device at run time.
 
-An extraction whose window holds fewer than three points, or whose gm peak lies at an end of the sweep, fails for that parameter, device and temperature. The parameters that depend on a failed VTH fail with it. The command line stops with `ExtractionFailed` after it has written its results. The signoff bench records the failure in `extraction_failures` and goes on, so every other figure is still printed.
+An extraction fails for that parameter, device and temperature when its window holds fewer than three points, when the gm peak lies at or beyond an end of the sweep, or when the current does not rise by a decade over the sweep (a device that never turns on). A curve with a value that is not a finite number is refused as well. The parameters that depend on a failed VTH fail with it. The command line stops with `ExtractionFailed` after it has written its results. The signoff bench records the failure in `extraction_failures` and goes on, so every other figure is still printed.
 
 The saturation sweep at |VDS| = VDD is simulated and checked but not yet reduced. It is kept for the saturation-current trend of the inversion prediction.
 
@@ -104,7 +104,7 @@ The fit is evaluated at the unseen temperatures and compared with the extracted 
 | `extraction_failures` | extractions that found no points in their window | count |
 | `temperature_error_k` | simulated against requested temperature | K |
 
-The run `python3 -m opvert devices configs/tt.toml` at commit ff5a8f4 gave a worst VTH replay error of 0.31 mV (nfet_01v8_lvt), SS 0.17 %, slope factor 0.16 %, mu0 0.90 % (nfet_01v8) and theta 0.0035 1/V, with no extraction failure and a temperature error of 0 K. It took 5.7 s of CPU.
+The run `python3 -m opvert devices configs/tt.toml` at commit 740ee2b gave a worst VTH replay error of 0.31 mV (nfet_01v8_lvt), SS 0.17 %, slope factor 0.16 %, mu0 0.90 % (nfet_01v8) and theta 0.0035 1/V, with no extraction failure and a temperature error of 0 K. It took between 5.6 s and 8.8 s of CPU in the runs made here, depending on the load of the machine.
 
 ### Extrapolated temperatures
 
