@@ -102,3 +102,41 @@ def test_small_library_loads(tmp_path, model_library):
     config = configuration.load(path)
     assert config.temperatures[-2:] == (-40.5, 125.5)
     assert config.models_line() == f".lib {tmp_path / 'models.lib.spice'} tt"
+
+
+@pytest.mark.parametrize("options", ['"klu method=gear reltol=1e-3;"', '"klu method=(gear)"', '""', "3"])
+def test_garbled_option_refused(tmp_path, capsys, model_library, no_run, options):
+    text = toml(model_library("tt")).replace('"klu method=gear reltol=1e-3"', options)
+    refused(tmp_path, capsys, text, "option")
+
+
+@pytest.mark.parametrize("vdd, passes", [(0.5, True), (0.49, False), (2.0, True), (2.01, False)])
+def test_vdd_limits(tmp_path, model_library, vdd, passes):
+    path = tmp_path / "corner.toml"
+    path.write_text(toml(model_library("tt")).replace("vdd = 1.8", f"vdd = {vdd}"))
+    if passes:
+        assert configuration.load(path).vdd == vdd
+        return
+    with pytest.raises(configuration.ConfigError, match="vdd"):
+        configuration.load(path)
+
+
+@pytest.mark.parametrize("fit, passes", [("[-40, 0, 25, 125]", True), ("[-40, 25, 125]", False)])
+def test_fit_needs_four_temperatures(tmp_path, model_library, fit, passes):
+    path = tmp_path / "corner.toml"
+    path.write_text(toml(model_library("tt"), fit=fit))
+    if passes:
+        assert len(configuration.load(path).fit_temperatures) == 4
+        return
+    with pytest.raises(configuration.ConfigError, match="at least 4"):
+        configuration.load(path)
+
+
+@pytest.mark.parametrize("unseen, words", [
+    ("[]", "empty"),
+    ("[10, 10]", "repeats"),
+    ('["ten"]', "list of numbers"),
+    ("[true]", "list of numbers"),
+])
+def test_garbled_unseen_list(tmp_path, capsys, model_library, no_run, unseen, words):
+    refused(tmp_path, capsys, toml(model_library("tt"), unseen=unseen), words)

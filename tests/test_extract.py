@@ -268,3 +268,18 @@ def test_flat_curve_raises():
     with pytest.raises(extract.ExtractionError) as caught:
         extract.threshold_voltage(vgs, current, VDS)
     assert caught.value.parameter == "vth"
+
+
+@pytest.mark.parametrize("rise, passes", [(10.01, True), (9.99, False)])
+def test_vth_needs_a_decade_of_rise(rise, passes):
+    # a logistic step steepest at 0.9 V, scaled so that its largest current is rise times its least
+    vgs = sweep_grid()
+    step = 1 / (1 + np.exp(-(vgs - 0.9) / 0.05))
+    step = (step - step.min()) / (step.max() - step.min())
+    current = 1e-6 * (1 + (rise - 1) * step)
+    if passes:
+        assert extract.threshold_voltage(vgs, current, VDS).vgs_peak == pytest.approx(0.9, abs=STEP)
+        return
+    with pytest.raises(extract.ExtractionError) as caught:
+        extract.threshold_voltage(vgs, current, VDS)
+    assert caught.value.parameter == "vth"

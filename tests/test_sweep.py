@@ -1,0 +1,102 @@
+"""Sweep runner checks on fabricated ngspice output"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opvert import config, spice
+from opvert.devices import sweep
+
+DEVICE = sweep.Device("sky130_fd_pr__nfet_01v8", 5, 1)
+OXIDE = 'opvert oxide 1\n       toxe             4.148e-09\n     epsrox                   3.9\n'
+
+
+@pytest.fixture
+def configuration():
+    return config.from_mapping("tt", {"fit_temperatures": [-40, 0, 25, 125], "unseen_temperatures": [55]})
+
+
+def write_outputs(run_dir, configuration, skip=()):
+    vgs = np.linspace(sweep.VGS_START, configuration.vdd, 441)
+    for t in configuration.temperatures:
+        for drain in sweep.DRAINS:
+            if (t, drain) in skip:
+                continue
+            rows = ["v-sweep i(vm1)"] + [f"{v:.8e} {-1e-13 - 1e-4 * max(v - 0.6, 0):.8e}" for v in vgs]
+            (Path(run_dir) / f"{drain}_{t:g}.txt").write_text("\n".join(rows) + "\n")
+
+
+def fabricated_output(configuration, offset=0.0, order=None, oxide=OXIDE, missing_temperature=()):
+    runs = [(t, d) for t in configuration.temperatures for d in sweep.DRAINS]
+    lines = [oxide]
+    for t, drain in order or runs:
+        lines.append(f"opvert sweep t={t:g} drain={drain}")
+        if (t, drain) not in missing_temperature:
+            lines.append(f"Doing analysis at TEMP = {t + offset:.6f} and TNOM = 27.000000")
+    return "\n".join(lines) + "\n"
+
+
+def fake_run(monkeypatch, tmp_path, output, errors="", returncode=0):
+    run = spice.NgspiceRun(returncode, output, errors, tmp_path / "device_sweep.log")
+    monkeypatch.setattr(spice, "run_ngspice", lambda *args, **kwargs: run)
+
+
+def test_whole_run_is_read(monkeypatch, tmp_path, configuration):
+    print("a fabricated run with every output")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration))
+    result = sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+    assert result.failed == {} and result.temperature_error_k() == 0
+    assert result.oxide_capacitance[DEVICE] == pytest.approx(3.9 * 8.8541878128e-12 / 4.148e-9)
+
+
+def test_runs_out_of_order_fail(monkeypatch, tmp_path, configuration):
+    runs = [(t, d) for t in configuration.temperatures for d in sweep.DRAINS]
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration, order=runs[1:] + runs[:1]))
+    with pytest.raises(spice.SimulationError, match="expected order"):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+
+
+def test_missing_oxide_fails(monkeypatch, tmp_path, configuration):
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration, oxide="opvert oxide 1\n toxe 4.1e-9\n"))
+    with pytest.raises(spice.UnparsedLine, match="epsrox"):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+
+
+@pytest.mark.parametrize("errors, returncode", [("Error: unknown subckt\n", 0), ("", 1)])
+def test_error_with_every_output_fails_in_both_modes(monkeypatch, tmp_path, configuration, errors, returncode):
+    print("an error that no missing output explains")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration), errors, returncode)
+    for strict in (True, False):
+        with pytest.raises(spice.SimulationError):
+            sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=strict)
+
+
+def test_failed_run_stops_strict_and_is_recorded_otherwise(monkeypatch, tmp_path, configuration):
+    print("one sweep that wrote nothing")
+    write_outputs(tmp_path, configuration, skip={(25.0, "linear")})
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration), "Error: timestep too small\n", 1)
+    with pytest.raises(spice.SimulationError, match="1 sweeps failed"):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+    result = sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=False)
+    assert list(result.failed) == [(25.0, "linear")]
+    assert "timestep too small" in result.failed[(25.0, "linear")]
+
+
+def test_run_without_temperature_line_is_failed(monkeypatch, tmp_path, configuration):
+    write_outputs(tmp_path, configuration)
+    output = fabricated_output(configuration, missing_temperature={(0.0, "saturation")})
+    fake_run(monkeypatch, tmp_path, output)
+    result = sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=False)
+    assert list(result.failed) == [(0.0, "saturation")]
+
+
+def test_kelvin_offset_reads_back(monkeypatch, tmp_path, configuration):
+    print("every run simulated 273.15 K away from its request")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration, offset=273.15))
+    assert sweep.run_sweep(configuration, tmp_path, (DEVICE,)).temperature_error_k() == pytest.approx(273.15)
