@@ -108,7 +108,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - An arc is ``flat`` only when its whole delay span is below the threshold. An unresolved turn is dropped and the overall slope is reported.
      - Not built yet (``opvert:review:flat_rule``).
    * - R3
-     - The locked cells limits hold no ``baseline_moved`` row, so moved arc delays and inversion temperatures pass sign-off.
+     - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
-     - The specification needs such a row. Until it has one, the project's own cell baseline gate will stand in and fail CI.
-     - ``opvert:review:cell_baseline_row`` on signoff/pending.
+     - The cells specification now holds ``baseline_moved`` (arc delays at each arc's committed slew and load, worst-case and inversion temperatures), with rows of their own for the report_dcalc check (``dcalc_unseen``, ``dcalc_coverage``) and the timed path (``timed_path``). The project's stand-in gate is no longer planned.
+     - Not built yet. The cell baseline bench and the min-for-max [[fault]] are to be judged by ``spec:baseline_moved`` of signoff/cells.limits.toml, which stands on signoff/pending as ``cells:spec:baseline_moved``.

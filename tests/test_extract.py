@@ -247,6 +247,20 @@ def test_non_positive_current_in_ss_window_raises(value):
     with pytest.raises(extract.ExtractionError) as caught:
         extract.subthreshold_swing(vgs, current, 0.6)
     assert caught.value.parameter == "ss"
+    assert "not positive" in caught.value.reason
+
+
+# A zero on the leakage floor gives log10 = -inf beside the window, which would return SS = 0,
+# and a zero at the top end would be skipped, so each must be refused by name.
+@pytest.mark.parametrize("position", ["first", "top"])
+def test_zero_current_outside_ss_window_raises(position):
+    vgs = sweep_grid()
+    current = exponential(vgs, 1e-14, 1e-7, 0.6, 0.080)
+    current[0 if position == "first" else -1] = 0.0
+    with pytest.raises(extract.ExtractionError) as caught:
+        extract.subthreshold_swing(vgs, current, 0.6)
+    assert caught.value.parameter == "ss"
+    assert "not positive" in caught.value.reason
 
 
 @pytest.mark.parametrize("function", [

@@ -131,3 +131,5 @@ signoff/devices.toml configures `signoff run` for the device watch. It includes 
 Under the kelvin fault, the models fail to converge at the temperatures that ngspice is given (233 C and above), and every sweep fails. The bench records each failed sweep as an extraction failure and still prints the read-back temperature, so the fault is caught on a value and not by a crash.
 
 The row `baseline_moved` has no bench yet and stands on signoff/pending with everything else that is not built.
+
+The cell watch is judged by the locked signoff/cells.limits.toml, whose rows `baseline_moved`, `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet. They stand on signoff/pending as `cells:spec:ROW`.
