@@ -10,7 +10,9 @@ The cell watch (Liberty for six lpflow cells, the inversion point, timing checks
 
 ## Set-up and use
 
-You need Python 3.11, ngspice, the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else.
+You need Python 3.11 or newer, ngspice, the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else.
+
+Both commands were run at commit a6da50d with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, pytest 9.2.0). Python 3.12 was not run.
 
 | purpose | command |
 |---|---|
