@@ -4,17 +4,21 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import resource
 import shutil
 import sys
 from pathlib import Path
 
+from opvert import baseline
+from opvert import compare as comparison
 from opvert import config as configuration
 from opvert import spice
-from opvert.devices import report, watch
+from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
+CORNER_INCLUDE = re.compile(r'^\s*\.include\s+"?\S*/corners/([a-z]+)\.spice"?\s*$', re.IGNORECASE)
 
 
 class ExtractionFailed(RuntimeError):
@@ -35,16 +39,20 @@ def fresh_folder(path):
     return path
 
 
+def with_extrapolated(config, celsius):
+    if not celsius:
+        return config
+    extra = [float(t) for t in celsius]
+    return configuration.from_mapping(config.name, {
+        "models": str(config.models), "section": config.section, "options": config.options,
+        "vdd": config.vdd, "fit_temperatures": list(config.fit_temperatures),
+        "unseen_temperatures": list(config.unseen_temperatures),
+        "extrapolated_temperatures": sorted(set(config.extrapolated_temperatures) | set(extra)),
+    })
+
+
 def command_devices(arguments):
-    config = configuration.load(arguments.config)
-    if arguments.extrapolate:
-        extra = [float(t) for t in arguments.extrapolate]
-        config = configuration.from_mapping(config.name, {
-            "models": str(config.models), "section": config.section, "options": config.options,
-            "vdd": config.vdd, "fit_temperatures": list(config.fit_temperatures),
-            "unseen_temperatures": list(config.unseen_temperatures),
-            "extrapolated_temperatures": sorted(set(config.extrapolated_temperatures) | set(extra)),
-        })
+    config = with_extrapolated(configuration.load(arguments.config), arguments.extrapolate)
     out_dir = Path(arguments.out or f"build/devices/{config.name}")
     run_dir = fresh_folder(out_dir / "run")
     generator = f"opvert devices {arguments.config}"
@@ -53,7 +61,7 @@ def command_devices(arguments):
 
     # sweep, extract, fit and replay
     print(f"device watch {config.name}: {len(config.temperatures)} temperatures, "
-          f"{len(watch.sweep.WATCHED_DEVICES)} devices, run folder {run_dir}", flush=True)
+          f"{len(watch.watched_devices())} devices, run folder {run_dir}", flush=True)
     result = watch.run_watch(config, run_dir)
     report.write(result, out_dir, generator)
 
@@ -72,7 +80,17 @@ def command_devices(arguments):
     return 0
 
 
-def bench_configuration():
+def header_sections(path):
+    # the process sections whose corner files the header includes
+    found = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = CORNER_INCLUDE.match(line)
+        if match and match.group(1) not in found:
+            found.append(match.group(1))
+    return found
+
+
+def bench_configuration(use_header=True):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_DIR"):
         if not os.environ.get(name):
             raise configuration.ConfigError(f"{name} is not set; the bench runs under signoff")
@@ -90,10 +108,19 @@ def bench_configuration():
     except ValueError:
         raise configuration.ConfigError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not a number") from None
     configuration.check_vdd(vdd)
+    loaded = header_sections(header)
+    if loaded != [config.section]:
+        raise configuration.ConfigError(
+            f"the signoff header {header} loads the corner files of {', '.join(loaded) or 'no section'}, "
+            f"but configs/{corner}.toml asks for {config.section}")
+    if not use_header:
+        return config
     return dataclasses.replace(config, header=header, vdd=vdd)
 
 
 def command_bench(arguments):
+    if arguments.name == "baseline":
+        return bench_baseline()
     config = bench_configuration()
     run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
     result = watch.run_watch(config, run_dir, strict=False)
@@ -114,6 +141,102 @@ def command_bench(arguments):
     return 0
 
 
+def bench_baseline():
+    # rerun the configuration as opvert baseline ran it, with its own library line and options
+    config = bench_configuration(use_header=False)
+    stored = baseline.read_devices(baseline.path_for(config.name))
+    run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
+    result = watch.run_watch(config, run_dir, strict=False)
+    fresh = comparison.from_watch(result, f"configs/{config.name}.toml")
+    moves = comparison.compare(stored, fresh, comparison.load_bounds())
+
+    # a line per move, then the count
+    print(f"# configs/{config.name}.toml against {stored.source}: {len(fresh.devices)} devices, "
+          f"extraction failures {result.extraction_failures()}")
+    for move in moves:
+        print(f"# moved: {comparison.format_move(move)}")
+    print(f"moved = {len(moves)}")
+    return 0
+
+
+def result_set(argument, out_dir):
+    path = Path(argument)
+    if path.suffix == ".toml":
+        config = configuration.load(path)
+        run_dir = fresh_folder(Path(out_dir) / "run")
+        print(f"running the device watch on {path} in {run_dir}", flush=True)
+        result = watch.run_watch(config, run_dir, strict=False)
+        return comparison.from_watch(result, str(path)), result
+    if path.suffix == ".json":
+        return baseline.read_coefficients(path), None
+    return baseline.read_devices(path), None
+
+
+def command_compare(arguments):
+    sets = []
+    for side, argument in (("a", arguments.a), ("b", arguments.b)):
+        sets.append(result_set(argument, Path(arguments.out) / side)[0])
+    a, b = sets
+    moves = comparison.compare(a, b, comparison.load_bounds())
+
+    # list every move, worst first
+    print(f"A: {a.source} ({a.name}), B: {b.source} ({b.name}), bounds from opvert/bounds.toml")
+    for move in moves:
+        print(f"  {comparison.format_move(move)}")
+    print(f"moved = {len(moves)}")
+    return 1 if moves else 0
+
+
+def command_report(arguments):
+    out_dir = Path(arguments.out)
+    generator = "opvert report " + " ".join(arguments.configs)
+    if arguments.extrapolate:
+        generator += " --extrapolate " + " ".join(arguments.extrapolate)
+
+    # run every configuration in its own folder
+    results = []
+    for side, argument in zip("ab", arguments.configs):
+        config = with_extrapolated(configuration.load(argument), arguments.extrapolate)
+        run_dir = fresh_folder(out_dir / "runs" / side)
+        print(f"device watch {argument}: {len(config.temperatures)} temperatures, run folder {run_dir}",
+              flush=True)
+        results.append(watch.run_watch(config, run_dir, strict=False))
+
+    # compare two configurations, A against B
+    moves = None
+    if len(results) == 2:
+        sets = [comparison.from_watch(result, argument) for result, argument in zip(results, arguments.configs)]
+        moves = comparison.compare(*sets, comparison.load_bounds())
+        print(f"moved = {len(moves)}")
+    path = report.write_report(results, out_dir, generator, moves)
+    print(f"wrote {path}")
+    return 0
+
+
+def command_baseline(arguments):
+    for argument in arguments.configs:
+        config = configuration.load(argument)
+        out_dir = Path("build/devices") / config.name
+        run_dir = fresh_folder(out_dir / "run")
+        print(f"baseline of {argument}: run folder {run_dir}", flush=True)
+        result = watch.run_watch(config, run_dir)
+        failures = [f"{item.device.label} {failure.parameter} at {failure.celsius:g} C: {failure.reason}"
+                    for item in result.devices for failure in item.failures]
+        if failures:
+            raise ExtractionFailed("no baseline is written from a failed extraction: " + "; ".join(failures))
+        text = baseline.device_text(comparison.from_watch(result, argument), config, argument)
+        path = baseline.path_for(config.name, arguments.root)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path} ({len(text.encode())} bytes)")
+    return 0
+
+
+def command_geometries(arguments):
+    geometries.update()
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="opvert", description="temperature regression bench for sky130 cells")
     commands = top.add_subparsers(dest="command", required=True)
@@ -126,8 +249,30 @@ def parser():
     devices.set_defaults(handler=command_devices)
 
     bench = commands.add_parser("bench", help="a signoff bench; prints its figures")
-    bench.add_argument("name", choices=["replay"])
+    bench.add_argument("name", choices=["replay", "baseline"])
     bench.set_defaults(handler=command_bench)
+
+    write_baseline = commands.add_parser("baseline", help="write the committed baseline of configurations")
+    write_baseline.add_argument("configs", nargs="+", metavar="CONFIG", help="configuration files")
+    write_baseline.add_argument("--root", default="baseline", help="baseline folder (default baseline)")
+    write_baseline.set_defaults(handler=command_baseline)
+
+    compare = commands.add_parser("compare", help="list the quantities that moved beyond their bounds")
+    compare.add_argument("a", help="configuration (.toml), coefficients.json or baseline file")
+    compare.add_argument("b", help="configuration (.toml), coefficients.json or baseline file")
+    compare.add_argument("--out", default="build/compare", help="run folders for configurations")
+    compare.set_defaults(handler=command_compare)
+
+    device_report = commands.add_parser("report", help="device report with plots of one or two configurations")
+    device_report.add_argument("configs", nargs="+", metavar="CONFIG", help="one or two configuration files")
+    device_report.add_argument("--extrapolate", nargs="+", metavar="CELSIUS",
+                               help="also simulate these temperatures outside -40 C to 125 C, marked extrapolated")
+    device_report.add_argument("--out", default="build/devices", help="output folder (default build/devices)")
+    device_report.set_defaults(handler=command_report)
+
+    cell_geometries = commands.add_parser(
+        "geometries", help="collect the watched cells' devices from their extracted netlists")
+    cell_geometries.set_defaults(handler=command_geometries)
     return top
 
 
@@ -135,6 +280,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, ValueError) as error:
+    except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
+            report.ReportError, ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from opvert import spice
 from opvert.temperature import in_kit_range, is_finite_number
 
 PROCESS_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
@@ -105,6 +106,12 @@ def check_options(options):
     for token in options.split():
         if not OPTION_TOKEN.match(token):
             raise ConfigError(f"option '{token}' is not of the form name or name=value")
+
+    # accept only what the read-back of the options in force can confirm
+    try:
+        spice.expected_options(options)
+    except spice.UnverifiableOption as error:
+        raise ConfigError(str(error)) from None
 
 
 def check_vdd(vdd):

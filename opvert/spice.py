@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import math
 import os
 import re
 import subprocess
@@ -15,8 +16,30 @@ ERROR_PATTERN = re.compile(
     r"|gmin stepping failed|source stepping failed|iteration limit reached",
     re.IGNORECASE,
 )
+NOT_AN_ERROR = re.compile(r"^\s*Truncation error correction:\s*$")
 TEMPERATURE_PATTERN = re.compile(r"Doing analysis at TEMP = (\S+) and TNOM = (\S+)")
 PLACEHOLDER_PATTERN = re.compile(r"@[A-Z_]+@")
+COMPATIBILITY_PATTERN = re.compile(r"^Note: Compatibility modes selected: (.+?)\s*$", re.MULTILINE)
+KIT_COMPATIBILITY = "hs a"
+START_UP = """* opvert ngspice start-up
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set numdgt=10
+"""
+
+OPTIONS_MARKER = "opvert options"
+OPTIONS_HEADER = "* Current simulation options *"
+OPTION_LINE = re.compile(r"^(\w+)\s*(?:\([^)]*\))?\s*=\s*(\S*)$")
+METHOD_LINE = re.compile(r"^Integration Method\s*=\s*(\S*)$")
+SOLVER_HEADER = "Matrix solver:"
+METHODS = {"gear": "GEAR", "trap": "TRAPEZOIDAL"}
+SOLVERS = {"klu": "KLU"}
+NUMERIC_OPTIONS = {
+    "reltol": "g", "abstol": "g", "vntol": "g", "chgtol": "g", "gmin": "g",
+    "trtol": "f", "itl1": "d", "itl2": "d", "itl4": "d",
+}
+RELATIVE_TOLERANCE = 1e-9
 
 
 class SimulationError(RuntimeError):
@@ -29,6 +52,22 @@ class MissingOutput(SimulationError):
 
 class UnparsedLine(SimulationError):
     """A line of ngspice output could not be read."""
+
+
+class MissingOptions(SimulationError):
+    """ngspice printed no block of the options in force."""
+
+
+class OptionMismatch(SimulationError):
+    """ngspice ran with an option value other than the one asked."""
+
+
+class StartUpMismatch(SimulationError):
+    """ngspice did not run in the kit's compatibility mode."""
+
+
+class UnverifiableOption(SimulationError):
+    """An option that the read-back of the options in force cannot confirm."""
 
 
 def render(template_name, values):
@@ -49,8 +88,9 @@ class NgspiceRun:
     log: Path
 
     def error_lines(self):
+        # pass over the heading of ngspice's option block, which names the word error
         lines = self.output.splitlines() + self.errors.splitlines()
-        return [line.strip() for line in lines if ERROR_PATTERN.search(line)]
+        return [line.strip() for line in lines if ERROR_PATTERN.search(line) and not NOT_AN_ERROR.match(line)]
 
     def check(self):
         if self.returncode != 0:
@@ -60,7 +100,7 @@ class NgspiceRun:
             raise SimulationError(f"ngspice reported an error ({found[0]}); see {self.log}")
 
 
-def run_ngspice(deck_text, run_dir, name):
+def run_ngspice(deck_text, run_dir, name, on_line=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
@@ -68,17 +108,39 @@ def run_ngspice(deck_text, run_dir, name):
     err = run_dir / f"{name}.err"
     deck.write_text(deck_text)
 
-    # keep standard error apart, because its lines arrive out of order with buffered output
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(log, "w") as output, open(err, "w") as errors:
-            result = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                stdout=output, stderr=errors, stdin=subprocess.DEVNULL,
-            )
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    return NgspiceRun(result.returncode, log.read_text(errors="replace"), err.read_text(errors="replace"), log)
+    # Give ngspice the run folder's own start-up file, so a run inherits none from its caller.
+    # The kit's models need the hsa compatibility mode, which signoff sets in its own file too.
+    (run_dir / ".spiceinit").write_text(START_UP)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(run_dir.resolve()))
+
+    # run ngspice line-buffered through stdbuf, because piped output is otherwise held back
+    # in 4 KB blocks. Standard error is kept apart, because its lines arrive out of order.
+    command = ["stdbuf", "-oL", "ngspice", "-b", deck.name]
+    with open(log, "wb") as output, open(err, "w") as errors:
+        try:
+            process = subprocess.Popen(command, cwd=run_dir, env=env, stdout=subprocess.PIPE,
+                                       stderr=errors, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise SimulationError("stdbuf is not on PATH") from None
+
+        # copy each line to the log as it arrives
+        try:
+            with process.stdout:
+                for raw in process.stdout:
+                    output.write(raw)
+                    if on_line is not None:
+                        on_line(raw.decode(errors="replace").rstrip("\r\n"))
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        returncode = process.wait()
+
+    # stdbuf exits with 127 when it cannot start ngspice
+    errors_text = err.read_text(errors="replace")
+    if returncode == 127 and log.stat().st_size == 0:
+        raise SimulationError(f"ngspice could not be started ({errors_text.strip()})")
+    return NgspiceRun(returncode, log.read_text(errors="replace"), errors_text, log)
 
 
 def simulated_temperatures(log_text):
@@ -89,6 +151,134 @@ def simulated_temperatures(log_text):
         except ValueError:
             raise UnparsedLine(f"unreadable simulated temperature: {match.group(0)}") from None
     return temperatures
+
+
+def expected_options(options):
+    expected = {}
+    for token in options.split():
+        name, _, value = token.lower().partition("=")
+        if name in expected:
+            raise UnverifiableOption(f"option {name} is given twice")
+
+        # solver and integration method
+        if name in SOLVERS and not value:
+            expected["solver"] = SOLVERS[name]
+            continue
+        if name == "method":
+            if value not in METHODS:
+                raise UnverifiableOption(f"option '{token}' names no method of {', '.join(METHODS)}")
+            expected[name] = METHODS[value]
+            continue
+
+        # tolerances and iteration limits, each as ngspice will print it
+        if name not in NUMERIC_OPTIONS:
+            raise UnverifiableOption(f"option '{token}' is not one that the read-back can verify")
+        expected[name] = printable_number(token, name, value)
+    return expected
+
+
+def printable_number(token, name, value):
+    form = NUMERIC_OPTIONS[name]
+    if form == "d":
+        if not value.isdigit():
+            raise UnverifiableOption(f"option '{token}' needs a whole number")
+        return int(value)
+    try:
+        number = float(value)
+    except ValueError:
+        raise UnverifiableOption(f"option '{token}' needs a number") from None
+    if not math.isfinite(number):
+        raise UnverifiableOption(f"option '{token}' needs a finite number")
+
+    # refuse a value that ngspice's printed form would round off
+    printed = format(number, form)
+    if not same_number(float(printed), number):
+        raise UnverifiableOption(
+            f"option '{token}' is printed by ngspice as {printed}, so the read-back cannot confirm it")
+    return number
+
+
+def same_number(found, asked):
+    return math.isclose(found, asked, rel_tol=RELATIVE_TOLERANCE, abs_tol=0.0)
+
+
+def options_block(log_text):
+    lines = [line.strip() for line in log_text.splitlines()]
+    starts = [index for index, line in enumerate(lines) if line == OPTIONS_MARKER]
+    if len(starts) != 1:
+        raise MissingOptions(
+            f"ngspice printed {len(starts)} option blocks under '{OPTIONS_MARKER}', expected 1")
+
+    # take the block up to the next marker of the deck
+    block = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("opvert "):
+            break
+        block.append(line)
+    if OPTIONS_HEADER not in block:
+        raise MissingOptions(f"no '{OPTIONS_HEADER}' block follows '{OPTIONS_MARKER}'")
+    return block
+
+
+def read_options(log_text):
+    block = options_block(log_text)
+    found = {}
+
+    # read the method, the solver and every numeric line
+    for index, line in enumerate(block):
+        method = METHOD_LINE.match(line)
+        option = OPTION_LINE.match(line)
+        if method:
+            name, value = "method", method.group(1)
+        elif line == SOLVER_HEADER:
+            following = [text for text in block[index + 1:] if text]
+            name, value = "solver", following[0] if following else ""
+        elif option and option.group(1) in NUMERIC_OPTIONS:
+            name, value = option.group(1), printed_number(line, option.group(1), option.group(2))
+        else:
+            continue
+        if name in found:
+            raise UnparsedLine(f"the option block prints {name} twice")
+        found[name] = value
+
+    # refuse a block that lacks or garbles a line the check needs
+    for name in ("method", "solver", *NUMERIC_OPTIONS):
+        if name not in found:
+            raise UnparsedLine(f"the option block has no readable {name} line")
+    if not found["method"].isalpha():
+        raise UnparsedLine(f"the option block's integration method '{found['method']}' is not a name")
+    if not found["solver"] or "=" in found["solver"] or found["solver"].endswith(":"):
+        raise UnparsedLine(f"the option block names no matrix solver under '{SOLVER_HEADER}'")
+    return found
+
+
+def printed_number(line, name, text):
+    try:
+        return int(text) if NUMERIC_OPTIONS[name] == "d" else float(text)
+    except ValueError:
+        raise UnparsedLine(f"the option block's line '{line}' holds no number") from None
+
+
+def verify_options(options, log_text, log=None):
+    expected = expected_options(options)
+    found = read_options(log_text)
+    for name, asked in expected.items():
+        if isinstance(asked, str):
+            matches = found[name] == asked
+        else:
+            matches = same_number(found[name], asked)
+        if not matches:
+            where = f"; see {log}" if log else ""
+            raise OptionMismatch(f"ngspice ran with {name} {found[name]}, not the {asked} asked{where}")
+    return found
+
+
+def verify_start_up(log_text, log=None):
+    modes = COMPATIBILITY_PATTERN.findall(log_text)
+    if modes != [KIT_COMPATIBILITY]:
+        where = f"; see {log}" if log else ""
+        found = ", ".join(modes) if modes else "no compatibility mode"
+        raise StartUpMismatch(f"ngspice reported {found}, not the kit's {KIT_COMPATIBILITY}{where}")
 
 
 def read_wrdata(path, columns):

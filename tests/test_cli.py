@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -25,7 +26,7 @@ def corner(tmp_path, model_library):
     (tmp_path / "configs").mkdir()
     (tmp_path / "configs" / "slow.toml").write_text(f'models = "{models}"\nsection = "tt"\n')
     header = tmp_path / "corner.spice"
-    header.write_text(f".lib {models} tt\n")
+    header.write_text(f"* header\n.include {tmp_path}/combined/corners/tt.spice\n")
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "tt",
             "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path / "signoff")}
 
@@ -56,3 +57,25 @@ def test_bench_refuses_vdd_outside_range(tmp_path, corner, monkeypatch, capsys, 
         monkeypatch.setenv(key, value)
     assert cli.main(["bench", "replay"]) == 1
     assert "vdd" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("lines, found", [
+    ([".include /kit/combined/corners/ss.spice"], "ss"),
+    ([".include /kit/combined/corners/tt.spice", ".include /kit/combined/corners/ss.spice"], "tt, ss"),
+    ([".lib /kit/combined/sky130.lib.spice tt"], "no section"),
+], ids=["other section", "two sections", "no corner file"])
+def test_bench_refuses_a_header_of_another_section(tmp_path, corner, monkeypatch, capsys, no_run, lines, found):
+    print(f"the signoff header loads {found} where configs/slow.toml asks for tt")
+    Path(corner["SIGNOFF_HEADER"]).write_text("\n".join(["* header"] + lines) + "\n")
+    monkeypatch.chdir(tmp_path)
+    for key, value in corner.items():
+        monkeypatch.setenv(key, value)
+    for name in ("replay", "baseline"):
+        assert cli.main(["bench", name]) == 1
+        assert f"loads the corner files of {found}, but configs/slow.toml asks for tt" in capsys.readouterr().err
+
+
+def test_header_sections_of_a_signoff_header():
+    print("the corner files of a header as signoff writes it")
+    header = Path(__file__).parent / "fixtures" / "signoff_header_ff.spice"
+    assert cli.header_sections(header) == ["ff"]

@@ -140,3 +140,45 @@ def test_fit_needs_four_temperatures(tmp_path, model_library, fit, passes):
 ])
 def test_garbled_unseen_list(tmp_path, capsys, model_library, no_run, unseen, words):
     refused(tmp_path, capsys, toml(model_library("tt"), unseen=unseen), words)
+
+
+@pytest.mark.parametrize("name, section, options", [
+    ("ss", "ss", "klu method=gear reltol=1e-3"),
+    ("ff", "ff", "klu method=gear reltol=1e-3"),
+    ("sf", "sf", "klu method=gear reltol=1e-3"),
+    ("fs", "fs", "klu method=gear reltol=1e-3"),
+    ("tt_trap", "tt", "klu method=trap reltol=1e-4"),
+])
+def test_corner_configurations_load(name, section, options):
+    print(f"load configs/{name}.toml")
+    config = configuration.load(REPOSITORY / "configs" / f"{name}.toml")
+    assert (config.name, config.section, config.options) == (name, section, options)
+    assert config.vdd == configuration.DEFAULTS["vdd"]
+    assert config.fit_temperatures == tuple(configuration.DEFAULTS["fit_temperatures"])
+    assert config.unseen_temperatures == tuple(configuration.DEFAULTS["unseen_temperatures"])
+    assert config.models == configuration.expand_path(configuration.DEFAULTS["models"])
+
+
+@pytest.mark.parametrize("options, words", [
+    ("klu method=gear reltol=1e-3 maxord=2", "maxord=2"),
+    ("klu sparse", "sparse"),
+    ("klu method=euler", "method=euler"),
+    ("klu method=gear reltol", "'reltol' needs a number"),
+    ("klu method=gear reltol=abc", "'reltol=abc' needs a number"),
+    ("klu method=gear itl1=1e2", "'itl1=1e2' needs a whole number"),
+    ("klu method=gear reltol=1.23456789e-3", "0.00123457"),
+    ("klu method=gear reltol=1e-3 reltol=1e-4", "reltol is given twice"),
+])
+def test_unverifiable_option_refused(tmp_path, capsys, model_library, no_run, options, words):
+    print(f"refuse options '{options}' before any run")
+    text = toml(model_library("tt")).replace("klu method=gear reltol=1e-3", options)
+    refused(tmp_path, capsys, text, words)
+
+
+def test_verifiable_options_accepted(tmp_path, model_library):
+    print("accept every option that the read-back can verify")
+    options = ("KLU method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-16 trtol=0.15 "
+               "gmin=1e-13 itl1=200 itl2=100 itl4=20")
+    path = tmp_path / "corner.toml"
+    path.write_text(toml(model_library("tt")).replace("klu method=gear reltol=1e-3", options))
+    assert configuration.load(path).options == options

@@ -74,3 +74,28 @@ def test_fewer_than_four_points_raise():
     celsius = [-40, 25, 125]
     with pytest.raises(ValueError):
         fit.fit(celsius, [by_hand(t, P300, A1, A2) for t in celsius])
+
+
+def test_standard_error_of_a_three_point_line_by_hand():
+    print("standard errors of a straight line through three points, against a hand calculation")
+
+    # x = 0, 1, 2 and y = 0, 1, 3 give y = -1/6 + 1.5 x with residuals 1/6, -1/3, 1/6,
+    # so s^2 = (1/6) / (3 - 2), Sxx = 2, se(slope) = sqrt(s^2 / Sxx) = sqrt(1/12)
+    # and se(intercept) = sqrt(s^2 (1/3 + 1/2)) = sqrt(5/36)
+    matrix = [[1.0, 0.0], [1.0, 1.0], [1.0, 2.0]]
+    solution, errors = fit.least_squares(matrix, [0.0, 1.0, 3.0])
+    assert list(solution) == pytest.approx([-1 / 6, 1.5], abs=1e-12)
+    assert errors[1] == pytest.approx(math.sqrt(1 / 12), rel=1e-9)
+    assert errors[0] == pytest.approx(math.sqrt(5 / 36), rel=1e-9)
+
+
+def test_least_squares_refuses_no_degree_of_freedom():
+    print("two points for two coefficients leave no residual, so no standard error")
+    with pytest.raises(ValueError, match="no degree of freedom"):
+        fit.least_squares([[1.0, 0.0], [1.0, 1.0]], [0.0, 1.0])
+
+
+def test_least_squares_refuses_a_rank_deficient_basis():
+    print("two equal columns determine one coefficient, not two")
+    with pytest.raises(ValueError, match="determine 1 of 2"):
+        fit.least_squares([[1.0, 1.0], [2.0, 2.0], [3.0, 3.0]], [1.0, 2.0, 3.0])

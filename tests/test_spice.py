@@ -1,5 +1,6 @@
 """ngspice runner and output readers"""
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -83,9 +84,76 @@ def test_run_ngspice_on_good_deck(tmp_path):
     ]) + "\n"
     run = spice.run_ngspice(deck, tmp_path, "divider")
     run.check()
-    assert "v(b) = 5.000000e-01" in run.output
+    printed = [line for line in run.output.splitlines() if line.startswith("v(b) = ")]
+    assert len(printed) == 1 and float(printed[0].split("=")[1]) == pytest.approx(0.5, rel=1e-9)
 
 
 def test_render_with_missing_placeholder():
     with pytest.raises(ValueError, match="@OPTIONS@"):
         spice.render("device_sweep.sp", {"MODELS": ".lib models tt"})
+
+
+def test_callback_sees_every_marker_in_order(tmp_path):
+    print("a callback collects ngspice's output line by line")
+    deck = "\n".join([
+        "* resistor divider at three temperatures",
+        "v1 a 0 1",
+        "r1 a b 1k",
+        "r2 b 0 1k",
+        ".control",
+        "foreach t -40 25 125",
+        "  option temp = $t",
+        '  echo "opvert marker t=$t"',
+        "  op",
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    lines = []
+    run = spice.run_ngspice(deck, tmp_path, "markers", on_line=lines.append)
+    run.check()
+    assert [line for line in lines if line.startswith("opvert marker")] == [
+        "opvert marker t=-40", "opvert marker t=25", "opvert marker t=125"]
+    assert lines == run.output.splitlines()
+
+
+def test_failing_callback_stops_the_run(tmp_path):
+    print("a callback that raises ends ngspice and passes its error on")
+    def refuse(line):
+        raise RuntimeError(f"refused '{line}'")
+    with pytest.raises(RuntimeError, match="refused"):
+        spice.run_ngspice("* empty deck\n.end\n", tmp_path, "refused", on_line=refuse)
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    print("a PATH that holds stdbuf and no ngspice")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "stdbuf").symlink_to(shutil.which("stdbuf"))
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(spice.SimulationError, match="could not be started"):
+        spice.run_ngspice("* empty deck\n.end\n", tmp_path / "run", "absent")
+
+
+def test_run_ignores_the_callers_start_up_file(tmp_path, monkeypatch):
+    print("a caller's start-up file in another compatibility mode is not used")
+    caller = tmp_path / "caller"
+    caller.mkdir()
+    (caller / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(caller))
+    deck = "* start-up check\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    run = spice.run_ngspice(deck, tmp_path / "run", "start_up")
+    assert "Compatibility modes selected: hs a" in run.output
+    spice.verify_start_up(run.output)
+
+
+@pytest.mark.parametrize("log_text", [
+    "Note: No compatibility mode selected!\n",
+    "Note: Compatibility modes selected: ps\n",
+    "Note: Compatibility modes selected: hs a\nNote: Compatibility modes selected: hs a\n",
+    "",
+], ids=["none", "other mode", "twice", "missing"])
+def test_start_up_other_than_the_kits_fails(log_text):
+    print(f"a log whose compatibility mode is not the kit's: {log_text.strip() or 'no line'}")
+    with pytest.raises(spice.StartUpMismatch):
+        spice.verify_start_up(log_text)

@@ -8,8 +8,10 @@ import pytest
 from opvert import config, spice
 from opvert.devices import sweep
 
+CASES = Path(__file__).resolve().parent / "cases"
 DEVICE = sweep.Device("sky130_fd_pr__nfet_01v8", 5, 1)
 OXIDE = 'opvert oxide 1\n       toxe             4.148e-09\n     epsrox                   3.9\n'
+OPTIONS = (CASES / "options_block_tt.txt").read_text()
 
 
 @pytest.fixture
@@ -27,19 +29,27 @@ def write_outputs(run_dir, configuration, skip=()):
             (Path(run_dir) / f"{drain}_{t:g}.txt").write_text("\n".join(rows) + "\n")
 
 
-def fabricated_output(configuration, offset=0.0, order=None, oxide=OXIDE, missing_temperature=()):
+def fabricated_output(configuration, offset=0.0, order=None, oxide=OXIDE, missing_temperature=(),
+                      options=OPTIONS):
     runs = [(t, d) for t in configuration.temperatures for d in sweep.DRAINS]
-    lines = [oxide]
+    lines = ["Note: Compatibility modes selected: hs a", oxide]
     for t, drain in order or runs:
         lines.append(f"opvert sweep t={t:g} drain={drain}")
         if (t, drain) not in missing_temperature:
             lines.append(f"Doing analysis at TEMP = {t + offset:.6f} and TNOM = 27.000000")
+    lines.append(options)
     return "\n".join(lines) + "\n"
 
 
 def fake_run(monkeypatch, tmp_path, output, errors="", returncode=0):
     run = spice.NgspiceRun(returncode, output, errors, tmp_path / "device_sweep.log")
-    monkeypatch.setattr(spice, "run_ngspice", lambda *args, **kwargs: run)
+
+    # hand every line to the caller's callback, as the real runner does
+    def replay(deck_text, run_dir, name, on_line=None):
+        for line in output.splitlines() if on_line else ():
+            on_line(line)
+        return run
+    monkeypatch.setattr(spice, "run_ngspice", replay)
 
 
 def test_whole_run_is_read(monkeypatch, tmp_path, configuration):
@@ -100,3 +110,41 @@ def test_kelvin_offset_reads_back(monkeypatch, tmp_path, configuration):
     write_outputs(tmp_path, configuration)
     fake_run(monkeypatch, tmp_path, fabricated_output(configuration, offset=273.15))
     assert sweep.run_sweep(configuration, tmp_path, (DEVICE,)).temperature_error_k() == pytest.approx(273.15)
+
+
+def test_options_of_another_configuration_fail(monkeypatch, tmp_path, configuration):
+    print("a run that read back trapezoidal integration and reltol 1e-4")
+    write_outputs(tmp_path, configuration)
+    options = (CASES / "options_block_tt_trap.txt").read_text()
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration, options=options))
+    for strict in (True, False):
+        with pytest.raises(spice.OptionMismatch, match="TRAPEZOIDAL"):
+            sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=strict)
+
+
+def test_run_without_option_block_fails(monkeypatch, tmp_path, configuration):
+    print("a run that printed no option block")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration, options=""))
+    with pytest.raises(spice.MissingOptions):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=False)
+
+
+def test_progress_line_per_temperature(monkeypatch, tmp_path, capsys, configuration):
+    print("one progress line as each linear sweep starts")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration))
+    capsys.readouterr()
+    sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+    assert capsys.readouterr().out.splitlines() == [
+        "  sweep -40 C (1 of 5)", "  sweep 0 C (2 of 5)", "  sweep 25 C (3 of 5)",
+        "  sweep 125 C (4 of 5)", "  sweep 55 C (5 of 5)"]
+
+
+def test_quiet_run_prints_nothing(monkeypatch, tmp_path, capsys, configuration):
+    print("no progress lines when asked to be quiet")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration))
+    capsys.readouterr()
+    sweep.run_sweep(configuration, tmp_path, (DEVICE,), quiet=True)
+    assert capsys.readouterr().out == ""

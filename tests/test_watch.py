@@ -94,7 +94,7 @@ def test_bench_prints_failing_figures_and_goes_on(monkeypatch, tmp_path, capsys)
     (tmp_path / "configs").mkdir()
     (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
     header = tmp_path / "header.spice"
-    header.write_text("* header\n")
+    header.write_text("* header\n.include /kit/combined/corners/tt.spice\n")
     monkeypatch.chdir(tmp_path)
     for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
                         ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
@@ -139,3 +139,51 @@ def test_truncated_gate_sweep_fails(vgs):
 
 def test_whole_gate_sweep_passes():
     sweep.check_gate_sweep("linear_25.txt", np.linspace(-0.4, 1.8, 441), 1.8)
+
+
+def test_bench_baseline_counts_moves(monkeypatch, tmp_path, capsys):
+    print("the baseline bench against a baseline of the same run, then one with VTH moved by 2 mV")
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.include /kit/combined/corners/tt.spice\n")
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
+        monkeypatch.setenv(name, value)
+    bench_config = config.from_mapping("tt", {})
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(bench_config))
+
+    # write the baseline from the same synthetic run
+    assert cli.main(["baseline", "configs/tt.toml"]) == 0
+    stored = tmp_path / "baseline" / "tt" / "devices.txt"
+    assert stored.is_file()
+    capsys.readouterr()
+    assert cli.main(["bench", "baseline"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "moved = 0"
+
+    # shift the stored VTH at 300 K by 2 mV
+    lines = stored.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("vth "))
+    fields = lines[row].split()
+    fields[1] = f"{float(fields[1]) + 0.002:.4g}"
+    lines[row] = " ".join(fields)
+    stored.write_text("\n".join(lines) + "\n")
+    assert cli.main(["bench", "baseline"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "moved = 4"
+    assert any(line.startswith("# moved: nfet_01v8 5/1 vth p300") for line in out)
+
+
+def test_bench_baseline_without_a_baseline_fails(monkeypatch, tmp_path, capsys, no_run):
+    print("the baseline bench with no committed baseline for its corner")
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.include /kit/combined/corners/tt.spice\n")
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
+        monkeypatch.setenv(name, value)
+    assert cli.main(["bench", "baseline"]) == 1
+    assert "baseline/tt/devices.txt does not exist" in capsys.readouterr().err

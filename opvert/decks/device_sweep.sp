@@ -35,6 +35,10 @@ foreach t @TEMPERATURES@
   wrdata saturation_{$t}.txt @CURRENTS@
   destroy all
 end
+
+* print the options in force, which hold only once an analysis has run
+echo "opvert options"
+option
 .endc
 
 .end

@@ -42,17 +42,29 @@ def fit(celsius, values):
         raise ValueError("the fit was given a value that is not finite")
 
     # least squares on P300, a1, a2
-    matrix = basis(celsius)
+    try:
+        solution, errors = least_squares(basis(celsius), values)
+    except ValueError:
+        raise ValueError("the temperatures do not determine three coefficients") from None
+    return Fit(*(float(v) for v in solution), *(float(e) for e in errors), len(values))
+
+
+def least_squares(matrix, values):
+    matrix = np.asarray(matrix, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rows, columns = matrix.shape
+    if rows <= columns:
+        raise ValueError(f"{rows} points leave no degree of freedom for {columns} coefficients")
     solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
-    if rank < 3:
-        raise ValueError("the temperatures do not determine three coefficients")
+    if rank < columns:
+        raise ValueError(f"the points determine {rank} of {columns} coefficients")
 
     # standard errors from the residual variance
     residual = values - matrix @ solution
-    variance = float(residual @ residual) / (len(values) - 3)
+    variance = float(residual @ residual) / (rows - columns)
     covariance = variance * np.linalg.inv(matrix.T @ matrix)
     errors = np.sqrt(np.maximum(np.diag(covariance), 0.0))
-    return Fit(*(float(v) for v in solution), *(float(e) for e in errors), len(values))
+    return solution, errors
 
 
 def evaluate(result, celsius):

@@ -1,11 +1,12 @@
-"""Device watch results and summary"""
+"""Device watch results, summary and report"""
 
 import json
 import math
 from pathlib import Path
 
-from opvert.devices import fit
-from opvert.devices.watch import PARAMETERS
+from opvert import compare
+from opvert.devices import fit, plots
+from opvert.devices.watch import PARAMETERS, WatchResult
 from opvert.temperature import in_kit_range
 
 UNITS = {"vth": "V", "ss": "mV/dec", "slope_factor": "", "mu0": "cm2/Vs", "theta": "1/V"}
@@ -16,6 +17,10 @@ FCRYO_STATEMENT = (
     "It switches on only far below the kit's range, so its column is zero from -40 C to 125 C "
     "and its coefficient cannot be identified from these temperatures."
 )
+
+
+class ReportError(ValueError):
+    """A result set that cannot be reported."""
 
 
 def role(config, celsius):
@@ -72,6 +77,13 @@ def cell(value, digits=4):
     return "failed" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}g}"
 
 
+def basis_sentence(fit_temperatures, whose="the fit temperatures"):
+    return (f"Over {whose} the two basis functions correlate at "
+            f"{fit.basis_correlation(fit_temperatures):.4f} and the basis has a condition number of "
+            f"{fit.condition_number(fit_temperatures):.0f}, so P300 and the curve are well determined "
+            "while a1 and a2 alone are not.")
+
+
 def markdown(result, generator):
     config = result.config
     lines = [
@@ -81,10 +93,7 @@ def markdown(result, generator):
         f"options `{config.options}`, VDD {config.vdd:g} V.",
         "",
         FCRYO_STATEMENT,
-        f"Over the fit temperatures the two basis functions correlate at "
-        f"{fit.basis_correlation(config.fit_temperatures):.4f} and the basis has a condition number of "
-        f"{fit.condition_number(config.fit_temperatures):.0f}, so P300 and the curve are well determined "
-        "while a1 and a2 alone are not.",
+        basis_sentence(config.fit_temperatures),
         "",
         f"Simulated temperature against requested: worst {cell(result.temperature_error_k)} K. "
         f"Extraction failures: {result.extraction_failures()}.",
@@ -104,7 +113,7 @@ def markdown(result, generator):
         for parameter in PARAMETERS:
             result_fit = item.fits[parameter]
             if result_fit is None:
-                lines.append(f"| {parameter} | {UNITS[parameter]} | failed | | | | | | |")
+                lines.append(f"| {parameter} | {UNITS[parameter]} | " + " | ".join(["failed"] * 7) + " |")
                 continue
             lines.append(
                 f"| {parameter} | {UNITS[parameter]} | {cell(result_fit.p300)} | {cell(result_fit.a1)} | "
@@ -123,7 +132,7 @@ def markdown(result, generator):
                 row.append(cell(float(fit.evaluate(fitted, celsius))) if fitted else "failed")
             lines.append("| " + " | ".join(row) + " |")
         for failure in item.failures:
-            lines.append(f"\nExtraction failed: {failure.parameter} at {cell(failure.celsius)} C ({failure.reason}).")
+            lines.append(f"\nFailed: {failure_text(failure)}.")
     return "\n".join(lines) + "\n"
 
 
@@ -133,3 +142,185 @@ def write(result, out_dir, generator):
     (out_dir / "coefficients.json").write_text(json.dumps(as_dict(result, generator), indent=1) + "\n")
     (out_dir / "summary.md").write_text(markdown(result, generator))
     return out_dir
+
+
+def check_results(results, moves):
+    if not isinstance(results, (list, tuple)) or not 1 <= len(results) <= 2:
+        raise ReportError("a report takes a list of one or two device watch results")
+    for result in results:
+        if not isinstance(result, WatchResult):
+            raise ReportError(f"{result!r} is not a device watch result")
+        name = result.config.name
+        if not result.devices:
+            raise ReportError(f"configuration {name} has no devices to report")
+
+        # fit and unseen points must lie inside the kit's range
+        outside = [t for t in result.config.fit_temperatures + result.config.unseen_temperatures
+                   if not in_kit_range(t)]
+        if outside:
+            raise ReportError(f"configuration {name} fits or replays at {outside} C, outside -40 C to 125 C")
+
+        # every device once, with an entry for every parameter
+        labels = [item.device.label for item in result.devices]
+        if len(set(labels)) != len(labels):
+            raise ReportError(f"configuration {name} holds a device twice")
+        for item in result.devices:
+            missing = [p for p in PARAMETERS if p not in item.fits or p not in item.replay]
+            if missing:
+                raise ReportError(f"configuration {name}, {item.device.label}: no fit or replay entry for "
+                                  f"{', '.join(missing)}")
+
+    # moves belong to a comparison of exactly two configurations
+    if len(results) == 2 and moves is None:
+        raise ReportError("two configurations need the moves of their comparison")
+    if len(results) == 1 and moves is not None:
+        raise ReportError("moves were given for a single configuration")
+    for move in moves or ():
+        if not isinstance(move, compare.Move):
+            raise ReportError(f"{move!r} is not a move of the comparison")
+
+
+def display_names(results):
+    names = [result.config.name for result in results]
+    if len(set(names)) < len(names):
+        return [f"{name} ({side})" for name, side in zip(names, "AB")]
+    return names
+
+
+def device_labels(results):
+    labels = []
+    for result in results:
+        labels += [item.device.label for item in result.devices if item.device.label not in labels]
+
+    # two labels must not share one plot file
+    files = [plots.file_name(label) for label in labels]
+    shared = sorted({name for name in files if files.count(name) > 1})
+    if shared:
+        raise ReportError(f"several devices would share the plot file {', '.join(shared)}")
+    return labels
+
+
+def device_of(result, label):
+    return next((item for item in result.devices if item.device.label == label), None)
+
+
+def point_role(config, celsius):
+    return "extrapolated" if not in_kit_range(celsius) else role(config, celsius)
+
+
+def failure_text(failure):
+    if math.isnan(failure.celsius):
+        return f"{failure.parameter}: {failure.reason}"
+    marker = ", extrapolated" if not in_kit_range(failure.celsius) else ""
+    return f"{failure.parameter} at {failure.celsius:g} C{marker}: {failure.reason}"
+
+
+def coefficient_rows(parameter, named):
+    rows = []
+    for name, item in named:
+        if item is None:
+            cells = ["missing"] * 6
+        elif item.fits[parameter] is None:
+            cells = ["failed"] * 6
+        else:
+            result_fit = item.fits[parameter]
+            cells = [cell(result_fit.p300), cell(result_fit.a1), cell(result_fit.a2),
+                     cell(result_fit.p300_se, 2), cell(result_fit.a1_se, 2), cell(result_fit.a2_se, 2)]
+        rows.append(f"| {parameter} | {name} | {UNITS[parameter]} | " + " | ".join(cells) + " |")
+    return rows
+
+
+def point_rows(results, names, label):
+    rows = []
+    entries = [(celsius, side) for side, result in enumerate(results) for celsius in result.config.temperatures]
+    for celsius, side in sorted(entries):
+        config, item = results[side].config, device_of(results[side], label)
+        if item is None:
+            continue
+        values = item.values.get(celsius, {})
+        row = [f"{celsius:g}", point_role(config, celsius), names[side]]
+        for parameter in PARAMETERS:
+            fitted = item.fits[parameter]
+            row.append(cell(values.get(parameter)))
+            row.append(cell(float(fit.evaluate(fitted, celsius))) if fitted else "failed")
+        rows.append("| " + " | ".join(row) + " |")
+    return rows
+
+
+def report_markdown(results, names, generator, moves, plot_paths, out_dir):
+    lines = [f"Generated by `{generator}`.", "", f"# Device watch, {' and '.join(names)}", "", FCRYO_STATEMENT]
+
+    # one basis sentence per distinct set of fit temperatures
+    fit_sets = {result.config.fit_temperatures for result in results}
+    if len(fit_sets) == 1:
+        lines.append(basis_sentence(results[0].config.fit_temperatures))
+    else:
+        for name, result in zip(names, results):
+            lines.append(basis_sentence(result.config.fit_temperatures, f"the fit temperatures of {name}"))
+
+    # worst replay error per parameter and configuration
+    lines += ["", "## Worst replay error at the unseen temperatures", "",
+              "| parameter | unit | " + " | ".join(names) + " |",
+              "|---|---|" + "---|" * len(names)]
+    for parameter in PARAMETERS:
+        worst = [cell(result.worst(parameter), 3) for result in results]
+        lines.append(f"| {parameter} | {REPLAY_UNITS[parameter]} | " + " | ".join(worst) + " |")
+
+    # the runs behind the figures
+    lines += ["", "## Configurations", "",
+              "| configuration | section | model library | options | VDD (V) | temperature error (K) "
+              "| extraction failures |",
+              "|---|---|---|---|---|---|---|"]
+    for name, result in zip(names, results):
+        config = result.config
+        lines.append(f"| {name} | {config.section} | {config.models} | `{config.options}` | {config.vdd:g} | "
+                     f"{cell(result.temperature_error_k)} | {result.extraction_failures()} |")
+
+    # per device, coefficients, points, failures and plot
+    for label, plot_path in plot_paths.items():
+        named = [(name, device_of(result, label)) for name, result in zip(names, results)]
+        lines += ["", f"## {label}", "",
+                  "| parameter | configuration | unit | P300 | a1 | a2 | se P300 | se a1 | se a2 |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for parameter in PARAMETERS:
+            lines += coefficient_rows(parameter, named)
+        lines += ["", "| T (C) | role | configuration | "
+                  + " | ".join(f"{p} | {p} curve" for p in PARAMETERS) + " |",
+                  "|---|---|---|" + "---|---|" * len(PARAMETERS)]
+        lines += point_rows(results, names, label)
+        for name, item in named:
+            if item is not None and item.failures:
+                lines += ["", f"Failures in {name}:", ""]
+                lines += [f"- {failure_text(failure)}" for failure in item.failures]
+        lines += ["", f"![{label}]({plot_path.relative_to(out_dir).as_posix()})"]
+
+    # comparison of the two configurations
+    if len(results) == 2:
+        lines += ["", "## Comparison of A and B", "",
+                  f"A is configuration {names[0]} and B is configuration {names[1]}. "
+                  "The bounds are read from opvert/bounds.toml.", ""]
+        if moves:
+            heading = ("1 quantity moved beyond its bound" if len(moves) == 1
+                       else f"{len(moves)} quantities moved beyond their bounds")
+            lines += [f"{heading}:", ""]
+            lines += [f"- {compare.format_move(move)}" for move in moves]
+        else:
+            lines.append("No quantity moved beyond its bound.")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(results, out_dir, generator, moves=None):
+    check_results(results, moves)
+    names = display_names(results)
+    labels = device_labels(results)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+
+    # plot each device with every configuration on the same axes
+    def series_of(label):
+        return [(name, result.config, device_of(result, label)) for name, result in zip(names, results)]
+    plot_paths = plots.write_plots(labels, series_of, out_dir / "plots", UNITS)
+
+    path = out_dir / "report.md"
+    path.write_text(report_markdown(results, names, generator, moves, plot_paths, out_dir))
+    return path

@@ -54,6 +54,7 @@ class Curve:
 
 DRAINS = ("linear", "saturation")
 RUN_MARKER = re.compile(r"^opvert sweep t=(\S+) drain=(\S+)\s*$", re.MULTILINE)
+OPTIONS_MARKER = re.compile(rf"^{spice.OPTIONS_MARKER}\s*$", re.MULTILINE)
 
 
 @dataclass
@@ -144,15 +145,34 @@ def read_curves(run_dir, prefix, temperature_text, devices, vds, vdd):
 
 def split_runs(output):
     markers = list(RUN_MARKER.finditer(output))
+    options = OPTIONS_MARKER.search(output)
     runs = []
     for index, marker in enumerate(markers):
-        end = markers[index + 1].start() if index + 1 < len(markers) else len(output)
+        if index + 1 < len(markers):
+            end = markers[index + 1].start()
+        elif options and options.start() > marker.end():
+            end = options.start()
+        else:
+            end = len(output)
         runs.append((marker.group(1), marker.group(2), output[marker.end():end]))
     return output[:markers[0].start()] if markers else output, runs
 
 
-def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True):
-    run = spice.run_ngspice(build_deck(config, devices), run_dir, "device_sweep")
+def progress_printer(count):
+    started = []
+
+    # print a line as each temperature's linear sweep starts
+    def show(line):
+        marker = RUN_MARKER.match(line)
+        if marker and marker.group(2) == "linear":
+            started.append(marker.group(1))
+            print(f"  sweep {marker.group(1)} C ({len(started)} of {count})", flush=True)
+    return show
+
+
+def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True, quiet=False):
+    on_line = None if quiet else progress_printer(len(config.temperatures))
+    run = spice.run_ngspice(build_deck(config, devices), run_dir, "device_sweep", on_line=on_line)
     preamble, runs = split_runs(run.output)
 
     # check that every run was started in the order asked
@@ -162,6 +182,10 @@ def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True):
         raise spice.SimulationError(
             f"ngspice started {len(started)} of {len(expected)} sweeps in the expected order; see {run.log}")
     oxide = read_oxide(preamble, devices)
+
+    # check that ngspice ran with the configuration's options
+    spice.verify_start_up(run.output, run.log)
+    spice.verify_options(config.options, run.output, run.log)
 
     # read back the simulated temperature of every run
     simulated = []

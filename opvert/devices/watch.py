@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from opvert.devices import extract, fit, replay, sweep
+from opvert.devices import extract, fit, geometries, replay, sweep
 
 PARAMETERS = ("vth", "ss", "slope_factor", "mu0", "theta")
 
@@ -84,7 +84,13 @@ def fit_device(result, config):
         result.replay[parameter] = replay.replay_error(parameter, result.fits[parameter], unseen)
 
 
-def run_watch(config, run_dir, devices=sweep.WATCHED_DEVICES, strict=True):
+def watched_devices():
+    return sweep.WATCHED_DEVICES + geometries.cell_devices()
+
+
+def run_watch(config, run_dir, devices=None, strict=True):
+    if devices is None:
+        devices = watched_devices()
     swept = sweep.run_sweep(config, run_dir, devices, strict=strict)
     results = []
     for device in swept.devices:

@@ -1,0 +1,207 @@
+"""Comparison of two result sets"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from opvert.devices import fit
+
+PARAMETERS = ("vth", "ss", "slope_factor", "mu0", "theta")
+TERMS = ("p300", "a1", "a2")
+CURVE_CELSIUS = (-40.0, 27.0, 125.0)
+BOUNDS_FILE = Path(__file__).parent / "bounds.toml"
+BOUND_KINDS = ("p300", "curve", "terms")
+
+
+class CompareError(ValueError):
+    """A result set or bound that cannot be compared."""
+
+
+@dataclass(frozen=True)
+class ResultSet:
+    name: str
+    source: str
+    devices: dict
+
+    def quantities(self):
+        return {(label, parameter) for label, fits in self.devices.items() for parameter in fits}
+
+
+@dataclass(frozen=True)
+class Move:
+    device: str
+    parameter: str
+    quantity: str
+    value_a: float | None
+    value_b: float | None
+    bound: float | None
+    unit: str
+    why: str
+
+    def excess(self):
+        if self.bound is None or self.value_a is None or self.value_b is None:
+            return math.inf
+        return abs(self.value_b - self.value_a) / self.bound if self.bound > 0 else math.inf
+
+
+@dataclass(frozen=True)
+class Bound:
+    parameter: str
+    kind: str
+    absolute: float | None
+    relative: float | None
+    standard_errors: float | None
+    floor: float | None
+    unit: str
+    reason: str
+
+
+def positive_number(value, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise CompareError(f"{where} must be a positive number")
+    return float(value)
+
+
+def read_bound(parameter, kind, entry, where):
+    if not isinstance(entry, dict):
+        raise CompareError(f"{where} is not a table")
+    allowed = {"absolute", "relative", "standard_errors", "floor", "unit", "reason"}
+    unknown = sorted(set(entry) - allowed)
+    if unknown:
+        raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
+    reason = entry.get("reason")
+    if not isinstance(reason, str) or len(reason.split()) < 5:
+        raise CompareError(f"{where} has no written reason")
+    unit = entry.get("unit", "")
+    if not isinstance(unit, str):
+        raise CompareError(f"{where}: unit must be text")
+
+    # fixed bounds for P300 and the curve, standard errors with a floor for a1 and a2
+    if kind == "terms":
+        if "absolute" in entry or "relative" in entry:
+            raise CompareError(f"{where}: a1 and a2 take standard_errors and floor, not a fixed bound")
+        return Bound(parameter, kind, None, None,
+                     positive_number(entry.get("standard_errors"), f"{where} standard_errors"),
+                     positive_number(entry.get("floor"), f"{where} floor"), unit, reason)
+    if "standard_errors" in entry or "floor" in entry:
+        raise CompareError(f"{where}: {kind} takes a fixed bound, not standard errors")
+    if ("absolute" in entry) == ("relative" in entry):
+        raise CompareError(f"{where} needs exactly one of absolute and relative")
+    if "absolute" in entry:
+        return Bound(parameter, kind, positive_number(entry["absolute"], f"{where} absolute"), None,
+                     None, None, unit, reason)
+    return Bound(parameter, kind, None, positive_number(entry["relative"], f"{where} relative"),
+                 None, None, unit, reason)
+
+
+def load_bounds(path=BOUNDS_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"bounds file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path}: not valid TOML ({error})") from None
+
+    # one entry for every parameter and kind, and nothing else
+    unknown = sorted(set(data) - set(PARAMETERS))
+    if unknown:
+        raise CompareError(f"{path}: unknown parameter {', '.join(unknown)}")
+    bounds = {}
+    for parameter in PARAMETERS:
+        kinds = data.get(parameter)
+        if not isinstance(kinds, dict):
+            raise CompareError(f"{path}: no bounds for {parameter}")
+        extra = sorted(set(kinds) - set(BOUND_KINDS))
+        if extra:
+            raise CompareError(f"{path}: unknown kind {parameter}.{', '.join(extra)}")
+        for kind in BOUND_KINDS:
+            if kind not in kinds:
+                raise CompareError(f"{path}: no bound for {parameter}.{kind}")
+            bounds[parameter, kind] = read_bound(parameter, kind, kinds[kind], f"{path} {parameter}.{kind}")
+    return bounds
+
+
+def fixed_limit(bound, a, b):
+    if bound.absolute is not None:
+        return bound.absolute
+    return bound.relative * (abs(a) + abs(b)) / 2
+
+
+def curve_values(result):
+    return {celsius: float(fit.evaluate(result, celsius)) for celsius in CURVE_CELSIUS}
+
+
+def compare_fits(label, parameter, a, b, bounds):
+    moves = []
+
+    # a fit present on one side only changes kind
+    if a is None or b is None:
+        if a is None and b is None:
+            return moves
+        side = "A" if a is None else "B"
+        return [Move(label, parameter, "fit", a.p300 if a else None, b.p300 if b else None, None,
+                     bounds[parameter, "p300"].unit, f"no fit in {side}")]
+
+    # P300 and the curve against fixed bounds
+    checks = [("p300", a.p300, b.p300, bounds[parameter, "p300"])]
+    curve_a, curve_b = curve_values(a), curve_values(b)
+    for celsius in CURVE_CELSIUS:
+        checks.append((f"curve at {celsius:g} C", curve_a[celsius], curve_b[celsius], bounds[parameter, "curve"]))
+    for quantity, value_a, value_b, bound in checks:
+        limit = fixed_limit(bound, value_a, value_b)
+        if abs(value_b - value_a) > limit:
+            moves.append(Move(label, parameter, quantity, value_a, value_b, limit, bound.unit, "beyond its bound"))
+
+    # a1 and a2 against combined standard errors with a floor
+    terms = bounds[parameter, "terms"]
+    for quantity in ("a1", "a2"):
+        value_a, value_b = getattr(a, quantity), getattr(b, quantity)
+        combined = math.hypot(getattr(a, f"{quantity}_se"), getattr(b, f"{quantity}_se"))
+        limit = max(terms.standard_errors * combined, terms.floor)
+        if abs(value_b - value_a) > limit:
+            moves.append(Move(label, parameter, quantity, value_a, value_b, limit, terms.unit, "beyond its bound"))
+    return moves
+
+
+def compare(a, b, bounds):
+    moves = []
+    for label in sorted(set(a.devices) | set(b.devices)):
+        # a device on one side only moves every parameter
+        if label not in a.devices or label not in b.devices:
+            side = "A" if label not in a.devices else "B"
+            for parameter in PARAMETERS:
+                moves.append(Move(label, parameter, "device", None, None, None,
+                                  bounds[parameter, "p300"].unit, f"device missing in {side}"))
+            continue
+        fits_a, fits_b = a.devices[label], b.devices[label]
+        for parameter in PARAMETERS:
+            if parameter not in fits_a or parameter not in fits_b:
+                side = "A" if parameter not in fits_a else "B"
+                moves.append(Move(label, parameter, "fit", None, None, None,
+                                  bounds[parameter, "p300"].unit, f"parameter missing in {side}"))
+                continue
+            moves += compare_fits(label, parameter, fits_a[parameter], fits_b[parameter], bounds)
+
+    # worst first, then by name
+    return sorted(moves, key=lambda move: (-move.excess(), move.device, move.parameter, move.quantity))
+
+
+def from_watch(result, source):
+    devices = {item.device.label: {p: item.fits[p] for p in PARAMETERS} for item in result.devices}
+    return ResultSet(result.config.name, source, devices)
+
+
+def format_value(value):
+    return "none" if value is None else f"{value:.6g}"
+
+
+def format_move(move):
+    if move.bound is None:
+        return f"{move.device} {move.parameter} {move.quantity}: {move.why}"
+    unit = f" {move.unit}" if move.unit else ""
+    return (f"{move.device} {move.parameter} {move.quantity}: A {format_value(move.value_a)}, "
+            f"B {format_value(move.value_b)}, moved {abs(move.value_b - move.value_a):.4g}{unit}, "
+            f"bound {move.bound:.4g}{unit}")
+

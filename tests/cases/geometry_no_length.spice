@@ -1,0 +1,4 @@
+* inputiso1p_1 with a transistor that has no length
+.subckt sky130_fd_sc_hd__lpflow_inputiso1p_1 A SLEEP VGND VNB VPB VPWR X
+X0 VGND SLEEP a_68_297 VNB sky130_fd_pr__nfet_01v8 ad=0.10025 pd=0.985 as=0.0567 ps=0.69 w=0.42
+.ends sky130_fd_sc_hd__lpflow_inputiso1p_1

@@ -1,0 +1,1 @@
+* inputiso1p_1 with its title line alone

@@ -1,0 +1,160 @@
+"""Comparison of result sets against their bounds"""
+
+import pytest
+
+from opvert import compare
+from opvert.devices.fit import Fit
+
+BOUNDS = compare.load_bounds()
+PARAMETERS = compare.PARAMETERS
+
+
+def fit_of(p300, a1=0.1, a2=0.05, se=(1e-5, 1e-4, 1e-4)):
+    return Fit(p300, a1, a2, *se, points=8)
+
+
+def device(vth=0.6, ss=80.0, slope_factor=1.3, mu0=300.0, theta=0.1):
+    # a number is a P300, a Fit or None stands as given
+    given = {"vth": vth, "ss": ss, "slope_factor": slope_factor, "mu0": mu0, "theta": theta}
+    return {p: fit_of(v) if isinstance(v, float) else v for p, v in given.items()}
+
+
+def result_set(name="a", **devices):
+    return compare.ResultSet(name, f"{name}.txt", devices)
+
+
+def moved(a, b):
+    return [(m.device, m.parameter, m.quantity) for m in compare.compare(a, b, BOUNDS)]
+
+
+def test_bounds_file_holds_every_kind_with_a_reason():
+    print("opvert/bounds.toml: one entry per parameter and kind, each with its reason")
+    assert set(BOUNDS) == {(p, k) for p in PARAMETERS for k in compare.BOUND_KINDS}
+    assert all(len(bound.reason.split()) >= 5 for bound in BOUNDS.values())
+
+
+def test_same_result_set_moves_nothing():
+    print("a result set against itself")
+    a = result_set(nfet=device(), pfet=device(vth=-0.8))
+    assert moved(a, a) == []
+
+
+@pytest.mark.parametrize("shift, expected", [(0.00099, 0), (0.00101, 4)], ids=["inside", "past"])
+def test_vth_p300_at_its_fixed_bound(shift, expected):
+    print(f"VTH P300 moved by {shift * 1e3:g} mV against a 1 mV bound")
+    a = result_set(nfet=device())
+    b = result_set(nfet=device(vth=0.6 + shift))
+
+    # a shift of P300 shifts the curve at -40, 27 and 125 C by as much
+    assert len(moved(a, b)) == expected
+    if expected:
+        assert ("nfet", "vth", "p300") in moved(a, b)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0201, 0), (1.0203, 4)], ids=["inside", "past"])
+def test_mu0_p300_at_its_relative_bound(ratio, expected):
+    print(f"mu0 P300 in the ratio {ratio} against 2 % of the mean magnitude, both orders")
+    low, high = 300.0, 300.0 * ratio
+    a = result_set(nfet=device(mu0=low))
+    b = result_set(nfet=device(mu0=high))
+
+    # the bound is reached at a ratio of 1.0202, where 6.06 is 2 % of the mean 303.03
+    assert len(moved(a, b)) == expected
+    assert len(moved(b, a)) == expected
+
+
+def collinear_pair(delta, se):
+    # a1 up and a2 down by the same amount moves the VTH curve by under 0.05 delta
+    a = result_set(nfet=device(vth=fit_of(0.6, 0.1, 0.05, (1e-5, se, se))))
+    b = result_set(nfet=device(vth=fit_of(0.6, 0.1 + delta, 0.05 - delta, (1e-5, se, se))))
+    return a, b
+
+
+@pytest.mark.parametrize("delta, expected", [(0.0084, 0), (0.0086, 2)], ids=["inside", "past"])
+def test_terms_at_three_combined_standard_errors(delta, expected):
+    print(f"a1 and a2 moved by {delta} V against 3 x sqrt(2) x 2 mV = 8.49 mV")
+    a, b = collinear_pair(delta, 0.002)
+    found = moved(a, b)
+    assert len(found) == expected
+    assert all(quantity in ("a1", "a2") for _, _, quantity in found)
+
+
+@pytest.mark.parametrize("delta, expected", [(0.0029, 0), (0.0031, 2)], ids=["inside", "past"])
+def test_terms_at_their_floor(delta, expected):
+    print(f"a1 and a2 with standard errors of 0.1 mV moved by {delta * 1e3:g} mV against the 3 mV floor")
+    a, b = collinear_pair(delta, 1e-4)
+    assert len(moved(a, b)) == expected
+
+
+def test_unequal_moves_are_listed_worst_first_in_both_orders():
+    print("two devices moved by 5 mV and 2 mV, in either order and either direction")
+    a = result_set(first=device(), second=device())
+    for big, small in (("first", "second"), ("second", "first")):
+        b = result_set(**{big: device(vth=0.605), small: device(vth=0.602)})
+        for left, right in ((a, b), (b, a)):
+            moves = compare.compare(left, right, BOUNDS)
+            assert moves[0].device == big
+            assert moves[-1].device == small
+            assert moves[0].excess() > moves[-1].excess()
+
+
+def test_device_on_one_side_only_moves_every_parameter():
+    print("a device present in A only, then in B only")
+    a = result_set(nfet=device(), pfet=device(vth=-0.8))
+    b = result_set(nfet=device())
+    for left, right, side in ((a, b, "B"), (b, a, "A")):
+        moves = compare.compare(left, right, BOUNDS)
+        assert len(moves) == len(PARAMETERS)
+        assert all(m.device == "pfet" and m.why == f"device missing in {side}" for m in moves)
+
+
+def test_parameter_on_one_side_only_is_a_move():
+    print("a parameter missing from one side")
+    a = result_set(nfet=device())
+    fits = device()
+    del fits["theta"]
+    b = result_set(nfet=fits)
+    assert moved(a, b) == [("nfet", "theta", "fit")]
+    assert moved(b, a) == [("nfet", "theta", "fit")]
+
+
+def test_none_on_one_side_changes_kind():
+    print("a failed fit on one side, then on both")
+    a = result_set(nfet=device())
+    b = result_set(nfet=device(ss=None))
+    for left, right, side in ((a, b, "B"), (b, a, "A")):
+        moves = compare.compare(left, right, BOUNDS)
+        assert [(m.parameter, m.why) for m in moves] == [("ss", f"no fit in {side}")]
+        assert moves[0].bound is None
+    assert moved(b, b) == []
+
+
+def test_move_lists_both_values_and_the_bound():
+    print("the printed line of a move")
+    a = result_set(nfet=device())
+    b = result_set(nfet=device(vth=0.61))
+    p300 = [m for m in compare.compare(a, b, BOUNDS) if m.quantity == "p300"][0]
+    line = compare.format_move(p300)
+    assert line.startswith("nfet vth p300: ")
+    assert "A 0.6" in line and "B 0.61" in line and "bound 0.001 V" in line
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no bounds for vth"),
+    ('[vth.p300]\nabsolute = 0.001\nreason = "a reason that is long enough"\n', "no bound for vth.curve"),
+    ('[vth.p300]\nabsolute = 0.001\nrelative = 0.02\nreason = "a reason that is long enough"\n', "exactly one"),
+    ('[vth.p300]\nabsolute = 0.001\n', "no written reason"),
+    ('[vth.p300]\nabsolute = -1\nreason = "a reason that is long enough"\n', "positive"),
+    ("[vth.p300\n", "not valid TOML"),
+], ids=["empty", "missing kind", "two bounds", "no reason", "negative", "garbled"])
+def test_garbled_bounds_fail(tmp_path, text, message):
+    print(f"a bounds file that must be refused: {message}")
+    path = tmp_path / "bounds.toml"
+    path.write_text(text)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.load_bounds(path)
+
+
+def test_missing_bounds_file_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="does not exist"):
+        compare.load_bounds(tmp_path / "absent.toml")
