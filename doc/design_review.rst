@@ -15,13 +15,13 @@ This table follows the findings of the design review of the Opvert plan, by thei
    * - O1
      - The kelvin fault shifts every sweep by 273.15 K, and the fit absorbs the shift, so the replay alone stays within its bound.
      - high
-     - Every sweep reads back ngspice's simulated temperature and reports ``temperature_error_k``. A baseline comparison is to be a CI gate as well.
-     - The ``kelvin_temperature`` [[fault]] in signoff/devices.toml, caught by ``spec:temperature_readback``. The baseline gate is pending (``devices:spec:baseline_moved``).
+     - Every sweep reads back ngspice's simulated temperature and reports ``temperature_error_k``. The baseline bench compares tt and ff with their committed baselines, and ``spec:baseline_moved`` holds the moved count to zero in CI.
+     - Two [[fault]] entries in signoff/devices.toml apply the kelvin patch. One is caught by ``spec:temperature_readback`` (273.15 K), the other by ``spec:baseline_moved`` (every fit fails under the fault, so all 60 fits of tt change kind).
    * - O2
      - A detector that takes the minimum reports ``none`` for a peaked arc, and a comparison of a temperature with ``none`` crashes or is skipped.
      - medium
      - A change of kind counts as a move, and the worst-case temperature is reported beside the turns.
-     - Not built yet (``opvert:inversion:prediction``, ``opvert:faults:inversion_minimum``).
+     - For device coefficients, tests/test_compare.py: a failed fit (``none``) on either side and a device or parameter present on one side only each count as a move, in both orders, and ``none`` on both sides is none. The inversion detector and its fault are not built yet (``opvert:inversion:prediction``, ``opvert:faults:inversion_minimum``).
    * - O3
      - A voltage_map taken from the nearest kit header puts 1.8 V into a 1.4 V corner.
      - medium
@@ -31,7 +31,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
      - medium
      - Device geometries are collected from the extracted netlists, and stages are weighted by measured crossings.
-     - Not built yet (``opvert:devices:cell_geometries``, ``opvert:inversion:prediction``).
+     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). The stage weighting is not built yet (``opvert:inversion:prediction``).
    * - O5
      - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
      - medium
@@ -46,7 +46,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - Under the kelvin fault, an empty extraction window raised inside the bench, and signoff counts a crash as no catch.
      - high
      - An empty window, and a sweep that ngspice could not finish, is recorded as a failure and the bench goes on. The read-back temperature is printed as a value.
-     - tests/test_extract.py (a curve with no weak-inversion decade), and the ``kelvin_temperature`` fault, under which every sweep fails to converge and the bench still prints ``temperature_error_k = 273.15``.
+     - tests/test_extract.py (a curve with no weak-inversion decade), and the ``kelvin_temperature`` fault, under which every sweep fails to converge and the bench still prints ``temperature_error_k = 273.15``. The baseline bench goes on in the same way and prints ``moved = 60`` under the fault.
    * - L3
      - A delay that moves less than reltol's noise lets the argmax land on noise.
      - medium
@@ -66,7 +66,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The section check would accept ``tt_mm`` and ``mc``, which load random mismatch.
      - medium
      - Only the plain process sections are accepted.
-     - tests/test_config.py (``tt_mm``, ``ff_mm`` and ``mc`` refused).
+     - tests/test_config.py (``tt_mm``, ``ff_mm`` and ``mc`` refused, and configs/ss.toml, ff.toml, sf.toml, fs.toml and tt_trap.toml accepted).
    * - B1
      - A geometric 10 by 10 grid misses the between-point bound at 7 of 16 kit corners.
      - high
@@ -76,12 +76,12 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - Nine device processes spent 72 s loading models alone.
      - medium
      - One process holds every device of a configuration.
-     - .ci/run prints the device watch's CPU time against its 30 s benchmark (5.6 s in the CI run of commit e4ff0b7 on a clean clone).
+     - .ci/run prints the device watch's CPU time against its 30 s benchmark. With the 12 devices of this release the tt watch took 7.8 s of CPU on the tree of commit e31c771.
    * - B3
      - The baseline came to 9.4 KB a configuration.
      - medium
      - Derived numbers are recomputed, and a configuration's baseline is at most 4 KB.
-     - Not built yet (``devices:spec:baseline_moved``).
+     - ``opvert baseline`` stores only the coefficients and standard errors at four significant digits and refuses a part over 4 KB. baseline/tt/devices.txt and baseline/ff/devices.txt hold 12 devices in about 3.7 KB each, and tests/test_baseline.py checks both sizes and reproduces both files from fresh runs.
    * - B4
      - The CI budget left out the inversion sweep and signoff's reruns.
      - medium

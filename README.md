@@ -4,27 +4,27 @@ Opvert is a regression bench for the temperature behaviour of the sky130 low-pow
 
     P(T) = P300 + a1 ln(300/T) + a2 (1 - T/300)     (T in kelvin)
 
-The fit is replayed at temperatures it never saw, and the replay error is the release 0.1 gate. The kit's models are trusted from -40 C to 125 C only. A temperature outside that range is simulated only when you ask for it, is marked `extrapolated` in every table, and never enters a fit or a gate.
+The fit is replayed at temperatures it never saw, and the replay error is the release 0.1 gate. `opvert compare` lists every coefficient that moved beyond its stated bound between two configurations, or between a fresh run and the committed baseline of tt and ff, which is the second gate. The kit's models are trusted from -40 C to 125 C only. A temperature outside that range is simulated only when you ask for it, is marked `extrapolated` in every table, and never enters a fit or a gate.
 
 The cell watch (Liberty for six lpflow cells, the inversion point, timing checks) is not built yet. What is not built stands on signoff/pending.
 
 ## Set-up and use
 
-You need Python 3.11 or newer, ngspice, the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else.
+You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else (numpy and matplotlib come from the package's dependencies).
 
-Both commands were run at commit a6da50d with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, pytest 9.2.0). Python 3.12 was not run.
+Both commands were run at commit e31c771 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, pytest 9.2.0). Python 3.12 was not run.
 
 | purpose | command |
 |---|---|
-| main job: the device watch on the default configuration | `python3 -m pip install -e . && python3 -m opvert devices configs/tt.toml` |
+| main job: the device watch on tt, compared with its committed baseline | `python3 -m pip install -e . && python3 -m opvert compare configs/tt.toml baseline/tt/devices.txt` |
 | tests | `python3 -m pip install -e '.[test]' && python3 -m pytest` |
 
-The device watch writes build/devices/tt/coefficients.json and build/devices/tt/summary.md. Add `--extrapolate -55 150` to see points outside the kit's range.
+The comparison prints every quantity that moved beyond its bound and `moved = N`, and exits with 1 when N is not zero. `python3 -m opvert devices configs/tt.toml` writes build/devices/tt/coefficients.json and summary.md, and `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` writes build/devices/report.md with a plot per device, with points outside the kit's range marked extrapolated.
 
 ## Sign-off
 
 Opvert is signed off by `signoff`, a tool that the project needs and does not supply. `signoff run signoff/devices.toml` judges the device watch against the locked specification in signoff/devices.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
 
-CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch, runs `signoff run signoff/devices.toml` whole and prints signoff/pending.
+CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch on tt as a benchmark, runs `signoff run signoff/devices.toml` whole (the replay and baseline benches at tt and ff, and four planted faults) and prints signoff/pending.
 
 See doc/user_guide.md for the method and doc/design_review.rst for the findings of the design review.

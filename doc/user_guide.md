@@ -1,6 +1,6 @@
 # Opvert user guide
 
-Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built. It sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature and replays the fit at temperatures that the fit did not use.
+Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built. It sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature, replays the fit at temperatures that the fit did not use, and compares the fitted coefficients of one configuration with a committed baseline or with a second configuration.
 
 ## Device watch
 
@@ -14,8 +14,20 @@ A run goes through these stages. Each stage reads what the one before it wrote.
 | fit | P300, a1 and a2 with their standard errors | `opvert.devices.fit` |
 | replay | worst error of the fit at the unseen temperatures | `opvert.devices.replay` |
 | results | coefficients.json and summary.md | `opvert.devices.report` |
+| comparison | quantities that moved beyond their bounds | `opvert.compare`, bounds in `opvert/bounds.toml` |
+| baseline | the committed coefficients of tt and ff | `opvert.baseline`, files in baseline/ |
+| report | report.md with a plot per device | `opvert.devices.report`, `opvert.devices.plots` |
 
-Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build/devices/tt/, and the run folder with the deck, the ngspice output and the `wrdata` files goes to build/devices/tt/run/. The command prints the worst replay error of each parameter and its own CPU time, user and child processes together, against a benchmark of 30 s.
+Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build/devices/tt/, and the run folder with the deck, the ngspice output and the `wrdata` files goes to build/devices/tt/run/. The command prints a progress line as each temperature's sweep starts, then the worst replay error of each parameter and its own CPU time, user and child processes together, against a benchmark of 30 s.
+
+| command | does |
+|---|---|
+| `opvert devices CONFIG` | runs the device watch and writes coefficients.json and summary.md |
+| `opvert compare A B` | lists every quantity that moved beyond its bound between two result sets |
+| `opvert baseline CONFIG...` | writes the committed baseline of each configuration |
+| `opvert report CONFIG [CONFIG]` | writes build/devices/report.md with plots, and a comparison section for two configurations |
+| `opvert geometries` | collects the watched cells' devices from their extracted netlists |
+| `opvert bench replay`, `opvert bench baseline` | the signoff benches (see Sign-off) |
 
 ### Configuration
 
@@ -31,6 +43,17 @@ A configuration is a TOML file. A key that is left out takes its default.
 | `unseen_temperatures` | -30, 10, 40, 70, 110 | temperatures of the replay (C) |
 | `extrapolated_temperatures` | none | temperatures outside -40 C to 125 C to simulate and show |
 
+Each committed configuration names only what differs from these defaults (configs/tt.toml spells every default out).
+
+| file | section | options |
+|---|---|---|
+| configs/tt.toml | tt | default |
+| configs/ss.toml | ss | default |
+| configs/ff.toml | ff | default |
+| configs/sf.toml | sf (slow nfet, fast pfet) | default |
+| configs/fs.toml | fs (fast nfet, slow pfet) | default |
+| configs/tt_trap.toml | tt | `klu method=trap reltol=1e-4` |
+
 The loader refuses the following, by name and before any run:
 - `PDK_ROOT` unset, or a model library that does not exist (a misspelt kit, say)
 - a section that the library does not hold as a `.lib` section
@@ -40,22 +63,30 @@ The loader refuses the following, by name and before any run:
 - a temperature that stands in both the fit and the unseen lists
 - a fit or unseen temperature outside -40 C to 125 C, and an extrapolated temperature inside it
 - fewer than four fit temperatures, because the standard errors need one degree of freedom
+- an option that the read-back cannot confirm (see below), an option given twice, and a value that ngspice would round when it prints it back (it prints six significant digits)
+
+Only these options are accepted: `klu`, `method=gear` or `method=trap`, a number for `reltol`, `abstol`, `vntol`, `chgtol`, `trtol` and `gmin`, and a whole number for `itl1`, `itl2` and `itl4`. After the sweeps the deck runs ngspice's `option` command, and the runner compares every option of the configuration with the value that ngspice reports in force (a relative tolerance of 1e-9). A difference, a missing block or an unreadable line of it is a named error (`OptionMismatch`, `MissingOptions`, `UnparsedLine`).
 
 Temperatures are in Celsius everywhere. Kelvin is used only inside the fit basis and the thermal voltage, through `opvert.temperature.kelvin`.
 
 ### Devices and sweep
 
-| device | W/L (um) |
-|---|---|
-| sky130_fd_pr__nfet_01v8 | 5/1 |
-| sky130_fd_pr__pfet_01v8 | 5/1 |
-| sky130_fd_pr__nfet_01v8_lvt | 5/1 |
-| sky130_fd_pr__pfet_01v8_lvt | 5/1 |
-| sky130_fd_pr__pfet_01v8_hvt | 5/1 |
+| device | W/L for extraction (um) | W/L used in the watched cells (um) |
+|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 5/1 | 0.42/0.15, 0.65/0.15 |
+| sky130_fd_pr__pfet_01v8 | 5/1 | |
+| sky130_fd_pr__nfet_01v8_lvt | 5/1 | |
+| sky130_fd_pr__pfet_01v8_lvt | 5/1 | |
+| sky130_fd_pr__pfet_01v8_hvt | 5/1 | 0.42/0.15, 0.55/0.15, 0.64/0.15, 1/0.15 |
+| sky130_fd_pr__special_nfet_01v8 | | 0.36/0.15 (latch only) |
+
+The 5/1 devices are listed in `opvert.devices.sweep`. The cell geometries are not typed in. `opvert geometries` runs `signoff extract` on the cells listed in opvert/cells.toml, reads every transistor of the extracted netlists (model, W and L in microns), and writes the distinct devices with the cells that use each to opvert/cell_devices.toml, a generated file that is committed. The watch sweeps both lists, 12 devices, in one ngspice process. A netlist that is missing, holds no transistor, has a line that is not a sky130 fet or a W or L that is missing, scaled or not a number is refused by name, and the watch refuses a cell_devices.toml that no longer matches the cell list. A test extracts the six cells afresh and checks that the committed file still follows from them.
 
 Every device is instantiated in one deck behind its own zero-volt ammeter. The n-channel devices share one gate and one drain source, and the p-channel devices take the same voltages mirrored below ground through two VCVS, so one DC sweep serves all of them. The deck loads the model library once and loops over the temperatures with `option temp`. At each temperature the gate is swept from -0.4 V (off) to VDD in 5 mV steps at |VDS| = 50 mV and again at |VDS| = VDD. The sweep starts below zero because the low-threshold pfet is already in weak inversion at VGS = 0.
 
 The deck sets `abstol=1e-15` ahead of the configuration's options. With ngspice's default of 1 pA, the weak-inversion currents near 10 pA converged to different values in two runs of one configuration, and the SS of nfet_01v8_lvt 5/1 at -40 C moved by 4 % between them. A configuration can still override `abstol`, and the watch will then report the moves that it causes.
+
+The runner gives each ngspice process its own start-up file in the run folder (`SPICE_USERINIT_DIR`), so a run inherits nothing from its caller. The file sets the kit's compatibility mode (`ngbehavior=hsa`, as the kit's own spinit and signoff's start-up file do), `numdgt=10` and one thread. The runner checks the log for ngspice's `Compatibility modes selected: hs a` note and stops with `StartUpMismatch` without it. Before the runner wrote this file, a bench under signoff ran with signoff's start-up file (hsa mode, ten printed digits) and the command line with none, and the P300 of VTH of pfet_01v8_hvt 0.55/0.15 at ff differed by 8 mV between the two.
 
 The runner gives each ngspice process one thread (`OMP_NUM_THREADS=1`) and a fixed seed. It sets no time limit, and ngspice's own iteration counts (`itl1`, `itl2`) bound each DC point. Every sweep prints a marker and ngspice's `Doing analysis at TEMP` line, and the runner compares the simulated temperature with the requested Celsius value. The worst difference is the figure `temperature_error_k`.
 
@@ -88,7 +119,9 @@ with T in kelvin. The standard error of each coefficient is taken from the resid
 
 The Fcryo term of The EPFL Cryogenic MOSFET Model, section V, equation (12), is left out. It switches on only far below the kit's range, so its column is zero from -40 C to 125 C and its coefficient cannot be identified there.
 
-The two remaining basis functions are almost collinear over the kit's range. Over the default fit temperatures they correlate at 0.9974 and the basis has a condition number of 109. P300 and the fitted curve are well determined, but a1 and a2 alone can move much more than the curve does. Compare a1 and a2 only against their standard errors.
+The two remaining basis functions are almost collinear over the kit's range. Over the default fit temperatures they correlate at 0.9974 and the basis has a condition number of 109. P300 and the fitted curve are well determined, but a1 and a2 alone can move much more than the curve does. The comparison therefore judges a1 and a2 against their standard errors (see Comparison and baseline).
+
+The standard errors come from one least-squares routine (`fit.least_squares`), which refuses a fit with no degree of freedom and a basis of lower rank. Its standard errors are checked against a hand calculation on a straight line through three points, and the temperature fit's against the normal equations written out term by term.
 
 ### Replay and figures
 
@@ -104,7 +137,7 @@ The fit is evaluated at the unseen temperatures and compared with the extracted 
 | `extraction_failures` | extractions that found no points in their window | count |
 | `temperature_error_k` | simulated against requested temperature | K |
 
-The run `python3 -m opvert devices configs/tt.toml` at commit 740ee2b gave a worst VTH replay error of 0.31 mV (nfet_01v8_lvt), SS 0.17 %, slope factor 0.16 %, mu0 0.90 % (nfet_01v8) and theta 0.0035 1/V, with no extraction failure and a temperature error of 0 K. It took between 5.6 s and 8.8 s of CPU in the runs made here, depending on the load of the machine.
+The run `python3 -m opvert devices configs/tt.toml` on the tree of commit e31c771, with the 12 devices, gave a worst VTH replay error of 0.40 mV (special_nfet_01v8 0.36/0.15), SS 0.31 % and slope factor 0.54 % (pfet_01v8_hvt 0.42/0.15), mu0 0.90 % (nfet_01v8 5/1) and theta 0.0044 1/V (nfet_01v8 0.42/0.15), with no extraction failure and a temperature error of 0 K. It took 7.8 s of CPU. The ss, ff, sf, fs and tt_trap configurations were run once each on the same tree, with no extraction failure and every replay error within its limit (the largest was SS 1.1 % at fs).
 
 ### Extrapolated temperatures
 
@@ -119,17 +152,58 @@ The run `python3 -m opvert devices configs/tt.toml` at commit 740ee2b gave a wor
 
 Units are V for VTH, mV/dec for SS, cm2/Vs for mu0 and 1/V for theta.
 
+## Comparison and baseline
+
+A result set is the fitted coefficients of every device and parameter of one configuration. `opvert compare A B` takes each side as a configuration (a .toml file, which it runs), a stored coefficients.json of `opvert devices`, or a baseline file. It prints every quantity that moved beyond its bound, worst first, with both values, the move and the bound, then `moved = N`. It exits with 1 when N is not zero, and with 1 and a named error when a side is missing or cannot be read.
+
+For every device and parameter it compares these quantities:
+
+| quantity | bound kind | bound |
+|---|---|---|
+| P300 | `p300` | fixed |
+| the fitted curve at -40, 27 and 125 C, recomputed from the coefficients | `curve` | fixed |
+| a1, a2 | `terms` | three combined standard errors, sqrt(se_A^2 + se_B^2), and never less than the floor |
+
+The bounds are kept in opvert/bounds.toml, one entry per parameter and kind, each with its written reason. A relative bound is taken against the mean magnitude of the two values, so the order of A and B does not change it.
+
+| parameter | P300 and curve | floor of a1 and a2 |
+|---|---|---|
+| VTH | 1 mV | 3 mV |
+| SS | 2 % | 3.5 mV/dec |
+| slope factor | 2 % | 0.075 |
+| mu0 | 2 % | 2 cm2/Vs |
+| theta | 0.01 1/V | 0.03 1/V |
+
+The fixed bounds are the replay limits, because a smaller move cannot be told from the fit's own error. A floor is the change of a1 or a2 alone that moves the curve by about its fixed bound, because neither basis function exceeds 0.327 in magnitude from -40 C to 125 C. A quantity that is present on one side only (a device or a parameter), and a fit that failed on one side (`none`), count as one move each. A fit that failed on both sides is no move.
+
+`opvert baseline CONFIG...` runs each configuration and writes baseline/NAME/devices.txt. The first line names the command and the configuration. Each device has a `device LABEL` line and one row per parameter with P300, a1, a2 and their three standard errors at four significant digits, or `none` for a failed fit. Curve values are recomputed, not stored. A part over 4 KB is refused, and no baseline is written from a run with an extraction failure. The committed baselines are tt and ff, 3.7 KB each. Regenerate a baseline only with this command, and name the configuration and the reason in the commit.
+
+The tests read the committed baselines back, check their size, and rerun tt and ff in ngspice to check that the files are reproduced byte for byte. `opvert compare configs/tt.toml baseline/tt/devices.txt` lists no move. `opvert compare configs/tt.toml configs/ss.toml` lists 163 moves, led by the VTH of special_nfet_01v8 0.36/0.15 (113 mV at 300 K) and of the short hvt pfets (63 mV to 95 mV). `opvert compare configs/tt.toml configs/tt_trap.toml` lists none, because reltol 1e-4 and trapezoidal integration move no coefficient of these DC sweeps beyond its bound. These three comparisons were run on the tree of commit e31c771.
+
+## Report
+
+`opvert report CONFIG [CONFIG] [--extrapolate CELSIUS...]` runs one or two configurations and writes build/devices/report.md with a PNG plot per device under build/devices/plots/. The report holds the Fcryo statement and the basis conditioning, the worst replay error per parameter and configuration, and per device a coefficient table, a table of every extracted point with its role and the fitted value, and the plot. Each plot has a panel per parameter with the fit points, the unseen points and the fitted curve of each configuration. With two configurations, a comparison section lists the moves of `opvert compare` (A is the first configuration), or says that no quantity moved.
+
+With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and marked `extrapolated` in every table, and in the plots they are grey, the curve continues dashed, and the region outside -40 C to 125 C is shaded and labelled. The run `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` on the tree of commit e31c771 took 29 s and wrote 12 plots of about 48 KB each. The plots are not committed.
+
 ## Sign-off
 
-signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml, has the tt corner and the bench `replay`, which runs `python3 -m opvert bench replay`. The bench loads configs/CORNER.toml, checks that its section is the corner's process, and uses signoff's model header in place of the configuration's `.lib` line. It writes its results and a line per device to its own folder under build/signoff/devices/.
+signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
+
+| bench | command | runs with | prints |
+|---|---|---|---|
+| `replay` | `python3 -m opvert bench replay` | signoff's model header in place of the configuration's `.lib` line | the replay figures, `extraction_failures`, `temperature_error_k` |
+| `baseline` | `python3 -m opvert bench baseline` | the configuration's own `.lib` line and options, as `opvert baseline` ran it | a line per move, then `moved = N` against baseline/CORNER/devices.txt |
+
+The locked row `baseline_moved` holds `moved` to zero at both corners.
 
 | planted fault | patch | caught by |
 |---|---|---|
 | temperature passed in kelvin where ngspice expects Celsius | tests/faults/kelvin_temperature.patch | `temperature_readback` (273.15 K) |
+| temperature passed in kelvin (second entry) | tests/faults/kelvin_temperature.patch | `baseline_moved` (every fit fails, 60 moves at tt) |
 | a1 and a2 exchanged in the fit evaluation | tests/faults/swapped_fit_terms.patch | `vth_replay` |
+| the ss section loaded where ff was asked | tests/faults/ss_for_ff.patch | `baseline_moved` (193 moves at ff) |
 
 Under the kelvin fault, the models fail to converge at the temperatures that ngspice is given (233 C and above), and every sweep fails. The bench records each failed sweep as an extraction failure and still prints the read-back temperature, so the fault is caught on a value and not by a crash.
-
-The row `baseline_moved` has no bench yet and stands on signoff/pending with everything else that is not built.
 
 The cell watch is judged by the locked signoff/cells.limits.toml, whose rows `baseline_moved`, `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet. They stand on signoff/pending as `cells:spec:ROW`.
