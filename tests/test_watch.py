@@ -89,8 +89,9 @@ def test_command_line_stops_on_extraction_failure(monkeypatch, tmp_path, capsys,
     assert (tmp_path / "coefficients.json").is_file()
 
 
-def test_bench_prints_failing_figures_and_goes_on(monkeypatch, tmp_path, capsys):
-    print("the bench prints every figure with a failed sweep")
+@pytest.fixture
+def signoff_corner(monkeypatch, tmp_path):
+    # a project folder with configs/tt.toml and the environment signoff gives a bench at tt
     (tmp_path / "configs").mkdir()
     (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
     header = tmp_path / "header.spice"
@@ -99,6 +100,11 @@ def test_bench_prints_failing_figures_and_goes_on(monkeypatch, tmp_path, capsys)
     for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
                         ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
         monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_bench_prints_failing_figures_and_goes_on(monkeypatch, signoff_corner, capsys):
+    print("the bench prints every figure with a failed sweep")
     bench_config = config.from_mapping("tt", {})
     monkeypatch.setattr(sweep, "run_sweep",
                         lambda *args, **kwargs: synthetic_sweep(bench_config, {(-40.0, "linear")}))
@@ -141,22 +147,14 @@ def test_whole_gate_sweep_passes():
     sweep.check_gate_sweep("linear_25.txt", np.linspace(-0.4, 1.8, 441), 1.8)
 
 
-def test_bench_baseline_counts_moves(monkeypatch, tmp_path, capsys):
+def test_bench_baseline_counts_moves(monkeypatch, signoff_corner, capsys):
     print("the baseline bench against a baseline of the same run, then one with VTH moved by 2 mV")
-    (tmp_path / "configs").mkdir()
-    (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n.include /kit/combined/corners/tt.spice\n")
-    monkeypatch.chdir(tmp_path)
-    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
-                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
-        monkeypatch.setenv(name, value)
     bench_config = config.from_mapping("tt", {})
     monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(bench_config))
 
     # write the baseline from the same synthetic run
     assert cli.main(["baseline", "configs/tt.toml"]) == 0
-    stored = tmp_path / "baseline" / "tt" / "devices.txt"
+    stored = signoff_corner / "baseline" / "tt" / "devices.txt"
     assert stored.is_file()
     capsys.readouterr()
     assert cli.main(["bench", "baseline"]) == 0
@@ -175,15 +173,7 @@ def test_bench_baseline_counts_moves(monkeypatch, tmp_path, capsys):
     assert any(line.startswith("# moved: nfet_01v8 5/1 vth p300") for line in out)
 
 
-def test_bench_baseline_without_a_baseline_fails(monkeypatch, tmp_path, capsys, no_run):
+def test_bench_baseline_without_a_baseline_fails(signoff_corner, capsys, no_run):
     print("the baseline bench with no committed baseline for its corner")
-    (tmp_path / "configs").mkdir()
-    (tmp_path / "configs" / "tt.toml").write_text('section = "tt"\n')
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n.include /kit/combined/corners/tt.spice\n")
-    monkeypatch.chdir(tmp_path)
-    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
-                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path / "out"))):
-        monkeypatch.setenv(name, value)
     assert cli.main(["bench", "baseline"]) == 1
     assert "baseline/tt/devices.txt does not exist" in capsys.readouterr().err
