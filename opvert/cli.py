@@ -73,11 +73,15 @@ def command_devices(arguments):
     print(f"  extraction_failures = {result.extraction_failures()}")
     print(f"wrote {out_dir}/coefficients.json and {out_dir}/summary.md")
     print(f"device watch CPU time {cpu_seconds():.1f} s (benchmark {DEVICE_WATCH_BENCHMARK_S:.0f} s)")
-    failures = [f"{item.device.label} {failure.parameter} at {failure.celsius:g} C: {failure.reason}"
-                for item in result.devices for failure in item.failures]
+    failures = failure_lines(result)
     if failures:
         raise ExtractionFailed("; ".join(failures))
     return 0
+
+
+def failure_lines(result):
+    return [f"{item.device.label} {failure.parameter} at {failure.celsius:g} C: {failure.reason}"
+            for item in result.devices for failure in item.failures]
 
 
 def header_sections(path):
@@ -165,17 +169,16 @@ def result_set(argument, out_dir):
         config = configuration.load(path)
         run_dir = fresh_folder(Path(out_dir) / "run")
         print(f"running the device watch on {path} in {run_dir}", flush=True)
-        result = watch.run_watch(config, run_dir, strict=False)
-        return comparison.from_watch(result, str(path)), result
+        return comparison.from_watch(watch.run_watch(config, run_dir, strict=False), str(path))
     if path.suffix == ".json":
-        return baseline.read_coefficients(path), None
-    return baseline.read_devices(path), None
+        return baseline.read_coefficients(path)
+    return baseline.read_devices(path)
 
 
 def command_compare(arguments):
     sets = []
     for side, argument in (("a", arguments.a), ("b", arguments.b)):
-        sets.append(result_set(argument, Path(arguments.out) / side)[0])
+        sets.append(result_set(argument, Path(arguments.out) / side))
     a, b = sets
     moves = comparison.compare(a, b, comparison.load_bounds())
 
@@ -188,6 +191,8 @@ def command_compare(arguments):
 
 
 def command_report(arguments):
+    if len(arguments.configs) > 2:
+        raise report.ReportError(f"the report takes one or two configurations, not {len(arguments.configs)}")
     out_dir = Path(arguments.out)
     generator = "opvert report " + " ".join(arguments.configs)
     if arguments.extrapolate:
@@ -220,8 +225,7 @@ def command_baseline(arguments):
         run_dir = fresh_folder(out_dir / "run")
         print(f"baseline of {argument}: run folder {run_dir}", flush=True)
         result = watch.run_watch(config, run_dir)
-        failures = [f"{item.device.label} {failure.parameter} at {failure.celsius:g} C: {failure.reason}"
-                    for item in result.devices for failure in item.failures]
+        failures = failure_lines(result)
         if failures:
             raise ExtractionFailed("no baseline is written from a failed extraction: " + "; ".join(failures))
         text = baseline.device_text(comparison.from_watch(result, argument), config, argument)

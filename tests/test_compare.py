@@ -1,8 +1,10 @@
 """Comparison of result sets against their bounds"""
 
+import numpy as np
 import pytest
 
 from opvert import compare
+from opvert.devices import fit
 from opvert.devices.fit import Fit
 
 BOUNDS = compare.load_bounds()
@@ -158,3 +160,66 @@ def test_garbled_bounds_fail(tmp_path, text, message):
 def test_missing_bounds_file_fails(tmp_path):
     with pytest.raises(compare.CompareError, match="does not exist"):
         compare.load_bounds(tmp_path / "absent.toml")
+
+
+def boundary_move(bound, value, factor, sign=1):
+    # the move from value that lands at factor times the bound, for an absolute or a mean-relative bound
+    if bound.absolute is not None:
+        return factor * bound.absolute
+    relative = factor * bound.relative
+    return 2 * relative * abs(value) / (2 - sign * relative)
+
+
+PLAIN = {"vth": 0.6, "ss": 80.0, "slope_factor": 1.3, "mu0": 300.0, "theta": 0.1}
+
+
+@pytest.mark.parametrize("factor, expected", [(0.999, 0), (1.001, 4)], ids=["inside", "past"])
+@pytest.mark.parametrize("parameter", PARAMETERS)
+def test_p300_bound_of_every_parameter(parameter, factor, expected):
+    print(f"{parameter} P300 moved up and down to {factor} of its bound, with a flat curve")
+    value = PLAIN[parameter]
+    a = result_set(nfet=device(**{parameter: fit_of(value, 0.0, 0.0)}))
+    for sign in (1, -1):
+        # with a1 = a2 = 0 the curve at -40, 27 and 125 C moves with P300
+        shift = boundary_move(BOUNDS[parameter, "p300"], value, factor, sign)
+        b = result_set(nfet=device(**{parameter: fit_of(value + sign * shift, 0.0, 0.0)}))
+        assert len(moved(a, b)) == expected
+        assert len(moved(b, a)) == expected
+
+
+@pytest.mark.parametrize("factor, expected", [(0.999, []), (1.001, ["curve at 125 C"])], ids=["inside", "past"])
+@pytest.mark.parametrize("parameter", PARAMETERS)
+def test_curve_bound_of_every_parameter(parameter, factor, expected):
+    print(f"{parameter} curve at 125 C moved to {factor} of its bound through a2 alone")
+    value = PLAIN[parameter]
+    wide = (1e-5, 1e3, 1e3)
+    a = fit_of(value, 0.0, 0.0, wide)
+
+    # a2 alone moves the curve most at 125 C, where 1 - T/300 is -0.3272
+    at_125 = float(fit.basis([125.0])[0, 2])
+    move = boundary_move(BOUNDS[parameter, "curve"], value, factor)
+    b = fit_of(value, 0.0, move / at_125, wide)
+    found = moved(result_set(nfet=device(**{parameter: a})), result_set(nfet=device(**{parameter: b})))
+    assert [quantity for _, _, quantity in found] == expected
+
+
+@pytest.mark.parametrize("factor, expected", [(0.999, 0), (1.001, 2)], ids=["inside", "past"])
+@pytest.mark.parametrize("parameter", PARAMETERS)
+def test_terms_floor_of_every_parameter(parameter, factor, expected):
+    print(f"{parameter} a1 up and a2 down by {factor} of the floor, with standard errors of zero")
+    value = PLAIN[parameter]
+    delta = factor * BOUNDS[parameter, "terms"].floor
+    a = fit_of(value, 0.1, 0.05, (0.0, 0.0, 0.0))
+    b = fit_of(value, 0.1 + delta, 0.05 - delta, (0.0, 0.0, 0.0))
+    found = moved(result_set(nfet=device(**{parameter: a})), result_set(nfet=device(**{parameter: b})))
+    assert sorted(quantity for _, _, quantity in found) == ["a1", "a2"][:expected]
+
+
+@pytest.mark.parametrize("parameter", ["vth", "theta"])
+def test_absolute_floor_keeps_the_curve_within_its_bound(parameter):
+    print(f"{parameter}: either term alone changed by its floor moves the curve by at most its bound")
+    celsius = np.linspace(-40.0, 125.0, 166)
+    largest = float(np.max(np.abs(fit.basis(celsius)[:, 1:])))
+    # by hand: 1 - T/300 at 125 C is 1 - 398.15/300 = -0.32717, the largest of both functions
+    assert largest == pytest.approx(0.32717, abs=1e-5)
+    assert BOUNDS[parameter, "terms"].floor * largest <= BOUNDS[parameter, "curve"].absolute

@@ -200,3 +200,10 @@ def test_refused_inputs(tmp_path, configurations, case):
     with pytest.raises(report.ReportError):
         report.write_report(results, tmp_path, "opvert report", moves)
     assert not (tmp_path / "report.md").exists()
+
+
+def test_report_command_refuses_three_configurations(capsys, no_run):
+    print("opvert report with three configurations stops before any run")
+    from opvert import cli
+    assert cli.main(["report", "configs/tt.toml", "configs/ss.toml", "configs/ff.toml"]) == 1
+    assert "one or two configurations, not 3" in capsys.readouterr().err
