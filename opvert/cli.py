@@ -14,6 +14,8 @@ from opvert import baseline
 from opvert import compare as comparison
 from opvert import config as configuration
 from opvert import spice
+from opvert.cells import build as cell_build
+from opvert.cells import characterize, kit, ranges
 from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
@@ -236,6 +238,20 @@ def command_baseline(arguments):
     return 0
 
 
+def command_cells(arguments):
+    if not arguments.corner:
+        raise ValueError("name at least one corner with --corner")
+    _, failures = cell_build.build(arguments.config, arguments.corner, jobs=arguments.jobs)
+    return 1 if failures else 0
+
+
+def command_loads(arguments):
+    for cell in cell_build.liberty_cells():
+        load = ranges.largest_load(arguments.config, arguments.corner, cell, Path("build/loads") / cell)
+        print(f"{cell}: {load:.3g} pF", flush=True)
+    return 0
+
+
 def command_geometries(arguments):
     geometries.update()
     return 0
@@ -274,6 +290,19 @@ def parser():
     device_report.add_argument("--out", default="build/devices", help="output folder (default build/devices)")
     device_report.set_defaults(handler=command_report)
 
+    cells = commands.add_parser("cells", help="characterise the watched cells and write Liberty per corner")
+    cells.add_argument("config", help="configuration file whose section is the corners' process")
+    cells.add_argument("--corner", action="append", metavar="NAME",
+                       help="corner named as the kit names it (tt_025C_1v80); repeat for more")
+    cells.add_argument("-j", "--jobs", type=int, help="parallel ngspice processes (default: the core count)")
+    cells.set_defaults(handler=command_cells)
+
+    loads = commands.add_parser(
+        "loads", help="print the load at which each cell's output transition reaches 1.5 ns")
+    loads.add_argument("config", help="configuration file")
+    loads.add_argument("--corner", required=True, metavar="NAME", help="corner named as the kit names it")
+    loads.set_defaults(handler=command_loads)
+
     cell_geometries = commands.add_parser(
         "geometries", help="collect the watched cells' devices from their extracted netlists")
     cell_geometries.set_defaults(handler=command_geometries)
@@ -285,6 +314,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
-            report.ReportError, ValueError) as error:
+            report.ReportError, cell_build.BuildError, characterize.CharacterisationError, kit.KitError,
+            ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

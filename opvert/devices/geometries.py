@@ -176,7 +176,7 @@ def collect(netlists):
     return in_order(users)
 
 
-def extract(cells, root=Path("."), to=EXTRACTED, out=EXTRACT_LOGS):
+def extract(cells, root=Path("."), to=EXTRACTED, out=EXTRACT_LOGS, config=SIGNOFF_CONFIG, cores=EXTRACT_CORES):
     root = Path(root)
     netlists = {cell: root / to / f"{cell}.spice" for cell in cells}
 
@@ -185,8 +185,8 @@ def extract(cells, root=Path("."), to=EXTRACTED, out=EXTRACT_LOGS):
         path.unlink(missing_ok=True)
 
     # run signoff extract with its own log folder, because it empties that folder first
-    command = ["signoff", "extract", str(SIGNOFF_CONFIG), *cells,
-               "--to", str(to), "--out", str(out), "-j", str(EXTRACT_CORES)]
+    command = ["signoff", "extract", str(config), *cells,
+               "--to", str(to), "--out", str(out), "-j", str(cores)]
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
