@@ -26,7 +26,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A voltage_map taken from the nearest kit header puts 1.8 V into a 1.4 V corner.
      - medium
      - Supply and temperature attributes are written from the corner and checked against the kit where it ships that corner.
-     - Not built yet (``opvert:cells:corners``).
+     - tests/test_liberty.py writes the header of tt_n40C_1v40, which the kit does not ship (1.4 V on VPWR, KAPWR and VPB, -40 C, operating_conditions tt_n40C_1v40). ``opvert cells`` checks every written header against the kit's at the kit corners and stops a corner that disagrees (tests/test_kit.py, one voltage_map entry off by 0.01 V). signoff's liberty check passes the conditions of all four corners of signoff/cells.toml, tt_n40C_1v40 among them.
    * - O4
      - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
      - medium
@@ -71,7 +71,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A geometric 10 by 10 grid misses the between-point bound at 7 of 16 kit corners.
      - high
      - The index is placed per arc and corner from a placement sweep, with points around zero crossings.
-     - Not built yet (``opvert:cells:corners``).
+     - tests/test_grid.py places the index of a made-up delay surface that crosses zero, keeps the points around the crossing, and shows that dropping any other interior point breaks the bound. signoff's arcs check (a grid point and a point between grid points of every table) passed at the 4 corners of signoff/cells.toml and the 13 of signoff/kit_corners.toml, on Liberty built at commit f07330f. The largest placed table is 12 by 12 (isobufsrc_4 SLEEP to X fall at ff_n40C_1v76).
    * - B2
      - Nine device processes spent 72 s loading models alone.
      - medium
@@ -91,7 +91,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The per-cell budget named an impossible unit and gave the latch no margin.
      - medium
      - The unit is one cell, one section and one supply, with a separate latch line.
-     - Not built yet (``opvert:cells:corners``).
+     - ``opvert cells`` runs one ngspice process per cell, section and supply, and prints each process's CPU time against the 40 s benchmark of one cell at one corner. In the build of all 16 kit corners and tt_n40C_1v40 at commit f07330f, the largest one-corner process was isobufsrc_4 at ss_n40C_1v28 and at tt_n40C_1v40, 28.7 s each including its model load and grid placement, and the two-corner process of isobufsrc_4 at ff and 1.95 V took 60.8 s. The latch is not built yet (``opvert:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``).
    * - C1
      - A maximum-only detector reports nothing useful for troughs and monotonic arcs.
      - high

@@ -52,6 +52,16 @@ class Configuration:
         return f".lib {self.models} {self.section}"
 
 
+def read_toml(path, error):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path} is not valid TOML: {problem}") from None
+
+
 def lib_sections(path):
     sections = []
     with open(path, errors="replace") as handle:

@@ -32,11 +32,11 @@ def characterised(tmp_path_factory):
     conventions = kit.read_conventions()
     cell_range = characterize.read_ranges()[CELL]
     ports = characterize.netlist_ports(NETLIST, CELL)
-    deck = characterize.build_deck(kit_cell, NETLIST, ports, tt.models_line(),
-                                   characterize.cell_options(tt.options, corner.vdd), corner.vdd)
+    options = characterize.cell_options(tt.options, corner.vdd)
+    deck = characterize.build_deck(kit_cell, NETLIST, ports, tt.models_line(), options, corner.vdd)
     run_dir = tmp_path_factory.mktemp("characterise")
     with NgspiceSession(deck, run_dir, "char") as session:
-        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, conventions, cell_range)
+        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, conventions, cell_range, options)
         result = runner.run_corner(corner.temperature)
 
     # write the library and read its tables back

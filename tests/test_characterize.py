@@ -319,6 +319,27 @@ def test_transition_load_first_crossing():
     assert load == pytest.approx(0.1 * 2 ** (1.0 / 1.1), rel=1e-12)
 
 
+def test_transition_load_in_last_interval():
+    print("transition_load: 1.5 ns lies three quarters of the way from 1.2 ns at 0.4 pF to 1.6 ns at 0.8 pF")
+    load = ranges.transition_load(SWEEP_LOADS, [0.5, 0.8, 1.2, 1.6])
+    assert load == pytest.approx(0.4 * 2 ** 0.75, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_slowest_transitions_in_both_orders(order):
+    print(f"slowest_transitions: two edges whose slowest point swaps, taken in {order} order")
+    curves = [[0.5, 1.4, 2.0], [0.6, 1.1, 2.2]]
+    if order == "reversed":
+        curves.reverse()
+    assert list(ranges.slowest_transitions(curves)) == [0.6, 1.4, 2.2]
+
+
+def test_slowest_transitions_of_nothing():
+    print("slowest_transitions: no curve at all is refused")
+    with pytest.raises(ranges.RangeSearchError):
+        ranges.slowest_transitions([])
+
+
 def test_transition_load_at_last_point():
     print("transition_load: a sweep that reaches exactly 1.5 ns at its last load gives that load")
     assert ranges.transition_load(SWEEP_LOADS, [0.5, 0.8, 1.1, 1.5]) == pytest.approx(0.8, rel=1e-12)

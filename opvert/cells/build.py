@@ -4,7 +4,6 @@ import json
 import os
 import resource
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,9 +50,9 @@ class Task:
 def liberty_cells(path=CELLS_FILE):
     path = Path(path)
     try:
-        cells = tomllib.loads(path.read_text())["liberty"]["cells"]
-    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise BuildError(f"{path} holds no readable [liberty] cells list ({error!r})") from None
+        cells = configuration.read_toml(path, BuildError)["liberty"]["cells"]
+    except (KeyError, TypeError):
+        raise BuildError(f"{path} holds no [liberty] cells list") from None
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise BuildError(f"{path}: [liberty] cells must be a list of cell names")
     return tuple(cells)
@@ -76,12 +75,12 @@ def run_task(task):
         conventions = kit.read_conventions()
         cell_range = characterize.read_ranges()[task.cell]
         ports = characterize.netlist_ports(task.netlist, task.cell)
-        deck = characterize.build_deck(kit_cell, task.netlist, ports, config.models_line(),
-                                       characterize.cell_options(config.options, task.vdd), task.vdd)
+        options = characterize.cell_options(config.options, task.vdd)
+        deck = characterize.build_deck(kit_cell, task.netlist, ports, config.models_line(), options, task.vdd)
 
         # characterise each corner of this supply in one session
         session = NgspiceSession(deck, task.run_dir, "char")
-        runner = characterize.CellCharacteriser(session, kit_cell, task.vdd, conventions, cell_range)
+        runner = characterize.CellCharacteriser(session, kit_cell, task.vdd, conventions, cell_range, options)
         for name in task.corners:
             corner = parse_corner(name)
             try:

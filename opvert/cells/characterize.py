@@ -2,13 +2,13 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from opvert import spice
+from opvert.config import read_toml
 from opvert.cells import arcs, grid, measure
 from opvert.cells.model import Leakage, Table, TimingArc
 from opvert.cells.session import NgspiceSession
@@ -85,12 +85,7 @@ class CornerResult:
 
 def read_ranges(path=RANGES_FILE):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RangeError(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RangeError(f"{path} is not valid TOML: {error}") from None
+    data = read_toml(path, RangeError)
 
     # read the common slew range and each cell's loads
     ranges = {}
@@ -171,8 +166,10 @@ def build_deck(kit_cell, netlist, ports, models_line, options, vdd):
 class CellCharacteriser:
     """Characterises one cell at one supply, temperature by temperature, in one ngspice session."""
 
-    def __init__(self, session, kit_cell, vdd, conventions, cell_range, progress=None):
+    def __init__(self, session, kit_cell, vdd, conventions, cell_range, options, progress=None):
         self.session = session
+        self.options = options
+        self.options_checked = False
         self.cell = kit_cell
         self.vdd = vdd
         self.conventions = conventions
@@ -211,6 +208,14 @@ class CellCharacteriser:
         lines.append("destroy all")
         return lines
 
+    def check_options(self):
+        # read back the options in force once, after the first analysis has set them
+        if self.options_checked:
+            return
+        lines = self.session.run([f"echo {spice.OPTIONS_MARKER}", "option"])
+        spice.verify_options(self.options, "\n".join(lines), self.session.log)
+        self.options_checked = True
+
     def vectors(self, transient, with_current=False):
         vectors = [f"v({transient.pin.lower()})", f"v({self.output.lower()})"]
         if with_current:
@@ -236,6 +241,7 @@ class CellCharacteriser:
             lines = self.session.run(commands)
             self.check_temperatures(lines, len(pending))
             self.count += len(pending)
+            self.check_options()
 
             # read each waveform and rerun the unsettled ones with a longer tail
             unsettled = []

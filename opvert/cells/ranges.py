@@ -39,19 +39,26 @@ def largest_load(config_path, corner_name, cell, run_dir):
     kit_cell = kit.read_cell(cell)
     netlist = f"build/extracted/{cell}.spice"
     ports = characterize.netlist_ports(netlist, cell)
-    deck = characterize.build_deck(kit_cell, netlist, ports, config.models_line(),
-                                   characterize.cell_options(config.options, corner.vdd), corner.vdd)
+    options = characterize.cell_options(config.options, corner.vdd)
+    deck = characterize.build_deck(kit_cell, netlist, ports, config.models_line(), options, corner.vdd)
     cell_range = characterize.read_ranges()[cell]
 
     # sweep the load at the sharpest input edge for every arc edge
     with NgspiceSession(deck, run_dir, "range") as session:
-        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, kit.read_conventions(), cell_range)
+        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, kit.read_conventions(), cell_range,
+                                                 options)
         runner.set_temperature(corner.temperature)
-        worst = np.zeros(len(SWEEP_LOADS_PF))
+        curves = []
         for edge in runner.edges:
             side = tuple(sorted(edge.side_state.items()))
             jobs = [characterize.Transient(edge.related_pin, edge.input_edge, edge.output_edge, side,
                                            cell_range.min_slew, load) for load in SWEEP_LOADS_PF]
-            transitions = np.array([slew for _, slew in runner.measure(jobs)])
-            worst = np.maximum(worst, transitions)
-    return transition_load(SWEEP_LOADS_PF, worst)
+            curves.append([slew for _, slew in runner.measure(jobs)])
+    return transition_load(SWEEP_LOADS_PF, slowest_transitions(curves))
+
+
+def slowest_transitions(curves):
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or curves.shape[0] == 0:
+        raise RangeSearchError("no output transition curve was measured")
+    return curves.max(axis=0)

@@ -5,6 +5,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from opvert.config import read_toml
 from opvert.devices.sweep import Device
 
 PACKAGE = Path(__file__).resolve().parent.parent
@@ -70,12 +71,7 @@ class CellDevicesError(GeometryError):
 
 def read_cells(path=CELLS_FILE):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CellListError(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellListError(f"{path} is not valid TOML: {error}") from None
+    data = read_toml(path, CellListError)
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
         raise CellListError(f"{path} must hold cells = [...], a list of one or more cell names")

@@ -1,6 +1,6 @@
 # Opvert user guide
 
-Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built. It sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature, replays the fit at temperatures that the fit did not use, and compares the fitted coefficients of one configuration with a committed baseline or with a second configuration.
+Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built, and release 0.2, the cell watch, writes Liberty for five of its six cells. The device watch sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature, replays the fit at temperatures that the fit did not use, and compares the fitted coefficients of one configuration with a committed baseline or with a second configuration.
 
 ## Device watch
 
@@ -27,6 +27,8 @@ Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build
 | `opvert baseline CONFIG...` | writes the committed baseline of each configuration |
 | `opvert report CONFIG [CONFIG]` | writes build/devices/report.md with plots, and a comparison section for two configurations |
 | `opvert geometries` | collects the watched cells' devices from their extracted netlists |
+| `opvert cells CONFIG --corner NAME` | characterises the cells and writes Liberty per corner (see Cell watch) |
+| `opvert loads CONFIG --corner NAME` | prints each cell's largest load (see Cell watch) |
 | `opvert bench replay`, `opvert bench baseline` | the signoff benches (see Sign-off) |
 
 ### Configuration
@@ -186,6 +188,98 @@ The tests read the committed baselines back, check their size, and rerun tt and 
 
 With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and marked `extrapolated` in every table, and in the plots they are grey, the curve continues dashed, and the region outside -40 C to 125 C is shaded and labelled. The run `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` on the tree of commit e31c771 took 29 s and wrote 12 plots of about 48 KB each. The plots are not committed.
 
+## Cell watch
+
+The cell watch writes Liberty for the watched lpflow cells from the project's own ngspice runs. Release 0.2 writes the five combinational cells below. The isolation latch, the temperature grid, the cell baseline and the inversion point are not built yet, and each stands on signoff/pending.
+
+| cell | function | arcs |
+|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | X = A \| SLEEP | A to X and SLEEP to X, positive_unate |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X = A & !SLEEP | A to X positive_unate, SLEEP to X negative_unate |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X = A | A to X, positive_unate |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | Y = !A | A to Y, negative_unate |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | X = A & SLEEP_B | A to X and SLEEP_B to X, positive_unate |
+
+Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`. A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 1 and the named error of every cell and corner that failed.
+
+| stage | does | module |
+|---|---|---|
+| netlists | `signoff extract signoff/cells.toml` writes build/extracted/CELL.spice from the kit's layout with C-only parasitics | `opvert.devices.geometries` |
+| conventions | reads the kit's header and cell attributes with liberty-parser, and the area from the kit's LEF | `opvert.cells.kit` |
+| arcs | every input edge that changes the output, with every side state that the function allows | `opvert.cells.arcs` |
+| placement | places the slew and load index of each arc edge | `opvert.cells.grid` |
+| characterisation | delay, slew, pin capacitance and leakage in one ngspice process per cell, section and supply | `opvert.cells.characterize`, deck `opvert/decks/cell_char.sp` |
+| Liberty | one library per cell and corner | `opvert.cells.liberty` |
+
+### Netlists and conventions
+
+Each cell is simulated on the netlist that `signoff extract` writes from the kit's layout, the same netlist that signoff simulates with `parasitics = "c"`. The kit's schematic netlists are not used.
+
+These attributes are read from the kit's tt_025C_1v80 Liberty and written unchanged: the units, `delay_model`, the 50 % delay thresholds, the 20 % and 80 % slew thresholds, `slew_derate_from_library`, the `ramp` driver waveform name, the pg_pin structure (KAPWR as backup_power on the kapwr cells), `related_power_pin`, `related_ground_pin`, `power_down_function`, `always_on`, `is_isolation_cell`, the isolation pin attributes, `clock` and `cell_footprint`. The area comes from the kit's LEF. No table, index or value group is read from the kit's Liberty. The reader cuts the header and the one cell group out of the 13 MB file and parses only those, and a missing attribute stops it with an error that names the attribute.
+
+`voltage_map`, `nom_voltage`, `nom_temperature`, `nom_process` and `operating_conditions` are written from the corner itself (VPWR, KAPWR and VPB at the corner's supply, VGND and VNB at 0 V). Where the kit ships the corner, these values are checked against the kit's header, and a disagreement stops the corner. Each file has its own library name, such as `opvert_lpflow_clkbufkapwr_8_tt_025C_1v80`, because OpenSTA warns when two files share one.
+
+### Ranges and grid placement
+
+The input slew runs from 0.01 ns to 1.5 ns for every cell. The load runs from 0.5 fF to the largest load in opvert/cell_ranges.toml, which is where the slowest output transition of the cell reaches 1.5 ns with a 10 ps input edge at tt_025C_1v80. `python3 -m opvert loads configs/tt.toml --corner tt_025C_1v80` measures these loads.
+
+| cell | largest load (pF) |
+|---|---|
+| inputiso1p_1 | 0.14 |
+| isobufsrc_4 | 0.28 |
+| clkbufkapwr_8 | 1.13 |
+| clkinvkapwr_2 | 0.423 |
+| inputiso0n_1 | 0.14 |
+
+The index of each arc edge is placed at each corner before its tables are measured. A placement sweep runs 40 geometric slews at the smallest, middle and largest load, and 40 geometric loads at the smallest, middle and largest slew, for every side state. Index points are chosen from the sweep points, so that linear interpolation between neighbouring index points is within half of 5 % or 2 ps (whichever is larger) at every sweep point between them, for the delay and the slew. Points are added greedily at the worst error and then pruned while the bound still holds, so no single interior point can be dropped without breaking the bound. The two sweep points around a delay that crosses zero (isobufsrc_4 SLEEP to X fall at slow slews) are always kept. The placed index is then frozen and recorded in the grid file with the worst placement error of each axis.
+
+### Characterisation
+
+One ngspice process serves one cell at one section and supply. It loads the models and the netlist once and takes its commands in batches through ngspice's pipe mode, so the placement result can choose the table points without a second model load. Corners of the same supply (tt_025C_1v80 and tt_100C_1v80) share one process, with `option temp` between them. Processes run in parallel up to the core count, each with one thread.
+
+Each transient sets the input ramp with `alter`, sets the load, runs `tran` and writes the input and output with `wrdata`. The ramp starts at 0.1 ns and runs from rail to rail in slew / 0.6 (the slew thresholds and the derate). The options are the configuration's, with `chgtol=1e-16 trtol=0.15` and `abstol` of 1 nA per volt of supply added, and a maximum step of a twentieth of the simulated time, as signoff simulates its arcs. Every analysis reads back ngspice's simulated temperature, and after the first transient the options in force are read back and checked against the set asked for.
+
+| figure | measured as |
+|---|---|
+| delay | from the input's 50 % crossing to the output's 50 % crossing, negative where the output crosses first |
+| slew | the output's 20 % to 80 % time, divided by the derate |
+| pin capacitance | the charge drawn from the input source over the whole transient, over the swing, at 0.1 ns slew into the smallest load; rise and fall separately, the mean over the states of the other inputs |
+| leakage | the power drawn from VPWR, KAPWR and VPB at an operating point with gmin = 1e-15, in every input state, with `cell_leakage_power` the mean of the states |
+
+An output that has not settled within 2 % of its rail is simulated again with a tail four times longer, at most three times. An output that never crosses a threshold, an ngspice error and a run that does not converge stop that cell at that corner with a named error. No value is defaulted or copied from a neighbour. Each arc edge is measured from every side state that its function allows, and at each table point the side state with the largest delay is written with its slew. A point that the placement sweep already simulated is not simulated again.
+
+### Tests against ngspice
+
+tests/test_cells_ngspice.py characterises clkinvkapwr_2 at tt_025C_1v80, writes its Liberty and reads it back. A fresh ngspice process then runs a hand-written deck (tests/cases/direct_check.sp) with ngspice's own `meas` at four points of each output edge, off the grid in both axes and in the last interval of each axis. Every interpolated delay and slew is within 5 % or 2 ps of it. The same deck integrates the input current of a rising edge with `meas integ` (the rise capacitance agrees within 5 %), and prints the supply currents with the input high, from which the test works out the leakage power by hand (within 1 %).
+
+### Sign-off of the Liberty
+
+signoff/cells.toml judges the five cells at the corners of the CI sample with the locked signoff/cells.limits.toml and `parasitics = "c"`. Its [[rebuilt]] entry holds the committed sample liberty/tt_025C_1v80/*.lib equal to a fresh build. signoff/kit_corners.toml judges the other 13 kit corners the same way while you work. It is not run in CI.
+
+The medians below come from signoff's reference check on Liberty built at commit f07330f (the CI corners by `signoff run signoff/cells.toml`, the others by the same check with every kit corner's lib in place). "CI" marks the corners that signoff/cells.toml judges on every CI run.
+
+| corner | median error against the kit's tables | written |
+|---|---|---|
+| tt_025C_1v80 | 5.22 % | yes, CI |
+| tt_100C_1v80 | 5.00 % | yes, CI |
+| ss_n40C_1v76 | 8.93 % | yes, CI |
+| tt_n40C_1v40 | not shipped by the kit | yes, CI |
+| ss_n40C_1v60 | 9.66 % | yes |
+| ss_n40C_1v44 | 10.97 % | no |
+| ss_n40C_1v40 | 13.12 % | no |
+| ss_n40C_1v35 | 13.53 % | no |
+| ss_n40C_1v28 | 13.41 % | no |
+| ss_100C_1v60 | 11.75 % | no |
+| ss_100C_1v40 | 12.93 % | no |
+| ff_n40C_1v95 | 10.63 % | no |
+| ff_n40C_1v76 | 9.96 % | yes |
+| ff_n40C_1v65 | 9.61 % | yes |
+| ff_n40C_1v56 | 9.44 % | yes |
+| ff_100C_1v95 | 12.15 % | no |
+| ff_100C_1v65 | 12.30 % | no |
+
+A corner whose median misses 10 % is still characterised, and its arcs agree with ngspice. It is left out of the written library (its `lib` is dropped from signoff/kit_corners.toml) and stands on signoff/pending as `opvert:liberty:CORNER/present` with its median. signoff names inputiso1p_1 as the cell furthest from the kit's tables at every ff corner (21 % to 24 % over its own entries), and isobufsrc_4, clkbufkapwr_8 or inputiso0n_1 at the ss corners. signoff's arcs check passed every table of all 13 corners against fresh ngspice runs on the same build, so the disagreement lies between the kit's tables and the kit's own models.
+
 ## Sign-off
 
 signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
@@ -206,4 +300,4 @@ The locked row `baseline_moved` holds `moved` to zero at both corners.
 
 Under the kelvin fault, the models fail to converge at the temperatures that ngspice is given (233 C and above), and every sweep fails. The bench records each failed sweep as an extraction failure and still prints the read-back temperature, so the fault is caught on a value and not by a crash.
 
-The cell watch is judged by the locked signoff/cells.limits.toml, whose rows `baseline_moved`, `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet. They stand on signoff/pending as `cells:spec:ROW`.
+signoff/cells.toml and signoff/kit_corners.toml judge the cell watch (see Sign-off of the Liberty) with the locked signoff/cells.limits.toml. Its rows `baseline_moved`, `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet, so they stand on signoff/pending as `cells:spec:ROW` and `kit_corners:spec:ROW`, and both runs end `SIGNOFF OPEN`.
