@@ -138,7 +138,7 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
                                         f"but {config_path} loads section {config.section}")
     cells = tuple(cells or liberty_cells())
     conventions = kit.read_conventions()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
 
     # extract the netlists that signoff simulates
     out(f"extracting {len(cells)} cells with signoff extract {SIGNOFF_CONFIG}")
