@@ -20,10 +20,21 @@ class RunStarted(RuntimeError):
     """A simulation started where a refusal was expected."""
 
 
+def refuse(*arguments, **keywords):
+    raise RunStarted("an extraction or simulation started")
+
+
 @pytest.fixture
 def no_run(monkeypatch):
     # make every sweep or ngspice call fail loudly
-    def refuse(*arguments, **keywords):
-        raise RunStarted("a simulation started")
     monkeypatch.setattr("opvert.spice.run_ngspice", refuse)
     monkeypatch.setattr("opvert.devices.watch.run_watch", refuse)
+
+
+@pytest.fixture
+def no_build_run(monkeypatch):
+    # make extraction, ngspice sessions and worker pools fail loudly
+    monkeypatch.setattr("opvert.cells.build.geometries.extract", refuse)
+    monkeypatch.setattr("opvert.cells.build.NgspiceSession", refuse)
+    monkeypatch.setattr("opvert.cells.build.ProcessPoolExecutor", refuse)
+    monkeypatch.setattr("opvert.spice.run_ngspice", refuse)

@@ -21,6 +21,8 @@ CORNER = "tt_025C_1v80"
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 PRINTED = re.compile(r"^\s*([\w()]+)\s*=\s*(\S+)\s*$")
+CELL_RANGE = characterize.read_ranges()[CELL]
+CORNER_POINTS = {(CELL_RANGE.min_slew, CELL_RANGE.max_load)}
 
 
 @pytest.fixture(scope="module")
@@ -83,9 +85,10 @@ def point_commands(points, vdd):
 def direct(characterised, tmp_path_factory):
     tables = characterised["tables"]
     vdd = characterised["corner"].vdd
+    cell_range = characterize.read_ranges()[CELL]
     points = [("rise", s, c) for s, c in off_grid_points(tables["cell_fall"])]
     points += [("fall", s, c) for s, c in off_grid_points(tables["cell_rise"])]
-    cell_range = characterize.read_ranges()[CELL]
+    points += [(edge, cell_range.min_slew, cell_range.max_load) for edge in ("rise", "fall")]
     stop = 0.1 + characterize.CAPACITANCE_SLEW_NS / 0.6 + 2.0 + 40.0 * cell_range.min_load
     deck = DIRECT_DECK.read_text()
     for key, value in {
@@ -126,6 +129,8 @@ def test_interpolation_off_grid_against_ngspice(characterised, direct):
     tables = characterised["tables"]
     printed = direct["printed"]
     for k, (edge, slew, load) in enumerate(direct["points"]):
+        if (slew, load) in CORNER_POINTS:
+            continue
         output = "fall" if edge == "rise" else "rise"
         delay = liberty.interpolate(tables[f"cell_{output}"], slew, load)
         transition = liberty.interpolate(tables[f"{output}_transition"], slew, load)
@@ -137,11 +142,22 @@ def test_interpolation_off_grid_against_ngspice(characterised, direct):
         assert within_bound(transition, simulated_slew)
 
 
+def test_largest_load_against_ngspice(direct):
+    cell_range = CELL_RANGE
+    printed = direct["printed"]
+    slews = [printed[f"slew{k}"] * 1e9 for k, (_, slew, load) in enumerate(direct["points"])
+             if (slew, load) == (cell_range.min_slew, cell_range.max_load)]
+    print(f"output transitions at the committed largest load of {cell_range.max_load} pF with a 10 ps edge: "
+          f"{', '.join(f'{slew:.4g}' for slew in slews)} ns, the slower against 1.5 ns")
+    assert len(slews) == 2
+    assert max(slews) == pytest.approx(1.5, rel=0.02)
+
+
 def test_points_cover_last_interval(characterised, direct):
     print("checking that the direct points lie off the grid in both axes and in each last interval")
     table = characterised["tables"]["cell_fall"]
-    slews = [slew for edge, slew, _ in direct["points"] if edge == "rise"]
-    loads = [load for edge, _, load in direct["points"] if edge == "rise"]
+    slews = [slew for edge, slew, load in direct["points"] if edge == "rise" and (slew, load) not in CORNER_POINTS]
+    loads = [load for edge, slew, load in direct["points"] if edge == "rise" and (slew, load) not in CORNER_POINTS]
     assert not set(slews) & set(table.index_1) and not set(loads) & set(table.index_2)
     assert any(table.index_1[-2] < slew < table.index_1[-1] for slew in slews)
     assert any(table.index_2[-2] < load < table.index_2[-1] for load in loads)

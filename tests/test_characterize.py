@@ -377,21 +377,6 @@ def test_corner_groups_by_supply():
         assert groups == {1.8: ["tt_025C_1v80", "tt_100C_1v80"], 1.4: ["tt_n40C_1v40"]}
 
 
-class RunStarted(RuntimeError):
-    """An extraction or simulation started where a refusal was expected."""
-
-
-@pytest.fixture
-def no_build_run(monkeypatch):
-    # make extraction, ngspice sessions and worker pools fail loudly
-    def refuse(*arguments, **keywords):
-        raise RunStarted("an extraction or simulation started")
-    monkeypatch.setattr("opvert.cells.build.geometries.extract", refuse)
-    monkeypatch.setattr("opvert.cells.build.NgspiceSession", refuse)
-    monkeypatch.setattr("opvert.cells.build.ProcessPoolExecutor", refuse)
-    monkeypatch.setattr("opvert.spice.run_ngspice", refuse)
-
-
 @pytest.mark.parametrize("config_name, corners", [
     ("ss.toml", ["tt_025C_1v80"]),
     ("ss.toml", ["ss_n40C_1v76", "tt_025C_1v80"]),
@@ -409,6 +394,6 @@ def test_build_corner_process_mismatch(tmp_path, no_build_run, config_name, corn
 def test_build_matching_corner_reaches_extraction(tmp_path, no_build_run):
     print("build: configs/ss.toml with ss_n40C_1v76 passes the process check and reaches extraction")
     printed = []
-    with pytest.raises(RunStarted):
+    with pytest.raises(RuntimeError, match="an extraction or simulation started"):
         build.build(ROOT / "configs" / "ss.toml", ["ss_n40C_1v76"], jobs=1, root=tmp_path, out=printed.append)
     assert printed and printed[0].startswith("extracting")

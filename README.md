@@ -12,7 +12,7 @@ Release 0.2, the cell watch, is under way. `opvert cells` characterises five com
 
 You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
 
-Both commands were run at commit e31c771 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, pytest 9.2.0). Python 3.12 was not run.
+Both commands were run on the tree of commit 0408ab8 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0). Python 3.12 was not run.
 
 | purpose | command |
 |---|---|

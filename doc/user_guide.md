@@ -250,7 +250,7 @@ An output that has not settled within 2 % of its rail is simulated again with a 
 
 ### Tests against ngspice
 
-tests/test_cells_ngspice.py characterises clkinvkapwr_2 at tt_025C_1v80, writes its Liberty and reads it back. A fresh ngspice process then runs a hand-written deck (tests/cases/direct_check.sp) with ngspice's own `meas` at four points of each output edge, off the grid in both axes and in the last interval of each axis. Every interpolated delay and slew is within 5 % or 2 ps of it. The same deck integrates the input current of a rising edge with `meas integ` (the rise capacitance agrees within 5 %), and prints the supply currents with the input high, from which the test works out the leakage power by hand (within 1 %).
+tests/test_cells_ngspice.py characterises clkinvkapwr_2 at tt_025C_1v80, writes its Liberty and reads it back. A fresh ngspice process then runs a hand-written deck (tests/cases/direct_check.sp) with ngspice's own `meas` at four points of each output edge, off the grid in both axes and in the last interval of each axis. Every interpolated delay and slew is within 5 % or 2 ps of it. The same deck integrates the input current of a rising edge with `meas integ` (the rise capacitance agrees within 5 %), and prints the supply currents with the input high, from which the test works out the leakage power by hand (within 1 %). Two more transients at the committed largest load with a 10 ps edge check that the slower output transition is 1.5 ns within 2 %.
 
 ### Sign-off of the Liberty
 
