@@ -223,12 +223,7 @@ class CellCharacteriser:
         return vectors
 
     def check_temperatures(self, lines, count):
-        found = spice.simulated_temperatures("\n".join(lines))
-        if len(found) != count:
-            raise TemperatureMismatch(f"ngspice reported {len(found)} analysis temperatures for {count} analyses")
-        for value in found:
-            if abs(value - self.temperature) > TEMPERATURE_TOLERANCE_K:
-                raise TemperatureMismatch(f"ngspice simulated {value} C where {self.temperature} C was asked")
+        check_temperatures(lines, count, self.temperature)
 
     def simulate(self, transients, with_current=False):
         waves = [None] * len(transients)
@@ -406,6 +401,15 @@ class CellCharacteriser:
         self.session.run(["option gmin = 1e-12"])
         result.transients = self.count - first
         return result
+
+
+def check_temperatures(lines, count, temperature):
+    found = spice.simulated_temperatures("\n".join(lines))
+    if len(found) != count:
+        raise TemperatureMismatch(f"ngspice reported {len(found)} analysis temperatures for {count} analyses")
+    for value in found:
+        if abs(value - temperature) > TEMPERATURE_TOLERANCE_K:
+            raise TemperatureMismatch(f"ngspice simulated {value} C where {temperature} C was asked")
 
 
 def read_wave(path, columns, vectors=None):

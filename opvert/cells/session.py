@@ -47,8 +47,14 @@ class NgspiceSession:
             raise SessionError("stdbuf is not on PATH") from None
 
         # read the model load and check the start-up mode
-        self.start_up = self.run([])
-        spice.verify_start_up("\n".join(self.start_up), self.log)
+        try:
+            self.start_up = self.run([])
+            spice.verify_start_up("\n".join(self.start_up), self.log)
+        except BaseException:
+            if self.process.poll() is None:
+                self.process.kill()
+            self.close()
+            raise
 
     def run(self, commands):
         self.batches += 1
