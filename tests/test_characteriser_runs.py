@@ -58,10 +58,12 @@ class StandInSession:
         (self.run_dir / name).write_text("\n".join(rows) + "\n")
 
 
-def characteriser(session):
+def characteriser(session, options=OPTIONS, temperature=25.0):
     kit_cell = kit.read_cell(CELL)
-    return characterize.CellCharacteriser(session, kit_cell, VDD, kit.read_conventions(),
-                                          characterize.read_ranges()[CELL], OPTIONS)
+    runner = characterize.CellCharacteriser(session, kit_cell, VDD, kit.read_conventions(),
+                                            characterize.read_ranges()[CELL], options)
+    runner.set_temperature(temperature)
+    return runner
 
 
 def transients(count):
@@ -76,7 +78,6 @@ def test_settled_edges_take_one_batch(tmp_path):
     print("three edges that settle at once take one batch and one option read-back")
     session = StandInSession(tmp_path, settle_ns=0.0)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     results = runner.measure(transients(3))
     assert len(results) == 3 and runner.count == 3
     firsts = [batch[0] for batch in session.batches]
@@ -90,7 +91,6 @@ def test_unsettled_edge_is_rerun_with_a_longer_tail(tmp_path):
     first_stop = 0.1 + 0.1 / 0.6 + characterize.SETTLE_BASE_NS + characterize.SETTLE_NS_PER_PF * 0.001
     session = StandInSession(tmp_path, settle_ns=first_stop * 1.5)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     runner.measure(transients(1))
     stops = [stop for batch in session.batches for stop in tran_stops(batch)]
     assert len(stops) == 2 and runner.count == 2
@@ -101,7 +101,6 @@ def test_edge_that_never_settles_stops_the_cell(tmp_path):
     print(f"an edge that never settles stops the cell after {characterize.SETTLE_TRIES} transients")
     session = StandInSession(tmp_path, settle_ns=1e9)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     with pytest.raises(characterize.MeasurementFailed, match="had not settled"):
         runner.measure(transients(1))
     assert runner.count == characterize.SETTLE_TRIES
@@ -111,7 +110,6 @@ def test_measured_points_are_not_run_again(tmp_path):
     print("a second sweep over points already measured at this temperature runs no transient")
     session = StandInSession(tmp_path, settle_ns=0.0)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     first = runner.measure(transients(2))
     batches = len(session.batches)
     assert runner.measure(list(reversed(transients(2)))) == list(reversed(first))
@@ -122,7 +120,6 @@ def test_new_temperature_measures_again(tmp_path):
     print("a new temperature clears the measured points")
     session = StandInSession(tmp_path, settle_ns=0.0)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     runner.measure(transients(2))
     runner.set_temperature(25.0)
     runner.measure(transients(2))
@@ -133,7 +130,6 @@ def test_wrong_simulated_temperature_stops_the_cell(tmp_path):
     print("a stand-in that simulates 26 C where 25 C was asked stops the cell")
     session = StandInSession(tmp_path, settle_ns=0.0, temperature=26.0)
     runner = characteriser(session)
-    runner.set_temperature(25.0)
     with pytest.raises(characterize.TemperatureMismatch, match="26"):
         runner.measure(transients(1))
 
@@ -158,9 +154,26 @@ def test_temperature_count_mismatch():
 def test_option_mismatch_stops_the_cell(tmp_path):
     print("an option block that does not show the asked reltol stops the cell")
     session = StandInSession(tmp_path, settle_ns=0.0)
-    kit_cell = kit.read_cell(CELL)
-    runner = characterize.CellCharacteriser(session, kit_cell, VDD, kit.read_conventions(),
-                                            characterize.read_ranges()[CELL], "klu method=gear reltol=1e-4")
-    runner.set_temperature(25.0)
+    runner = characteriser(session, options="klu method=gear reltol=1e-4")
     with pytest.raises(characterize.spice.OptionMismatch, match="reltol"):
         runner.measure(transients(1))
+
+
+def test_options_read_back_at_each_temperature(tmp_path):
+    print("the options in force are read back once at each temperature of a process")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session)
+    runner.measure(transients(1))
+    runner.set_temperature(25.0)
+    runner.measure(transients(1))
+    assert [batch[0] for batch in session.batches].count("echo opvert options") == 2
+
+
+@pytest.mark.parametrize("options, gmin", [
+    ("klu method=gear reltol=1e-3", "1e-12"),
+    ("klu method=gear reltol=1e-3 gmin=1e-13", "1e-13"),
+    ("GMIN=1e-11 klu", "1e-11"),
+])
+def test_gmin_given_back_after_leakage(options, gmin):
+    print(f"configured_gmin: after the leakage points, {options!r} runs on at gmin {gmin}")
+    assert characterize.configured_gmin(options) == gmin

@@ -24,6 +24,7 @@ SETTLE_TRIES = 3
 STEPS_PER_TRANSIENT = 20
 CAPACITANCE_SLEW_NS = 0.1
 LEAKAGE_GMIN = "1e-15"
+NGSPICE_GMIN = "1e-12"
 TEMPERATURE_TOLERANCE_K = 0.01
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")
@@ -285,6 +286,7 @@ class CellCharacteriser:
     def set_temperature(self, temperature):
         self.temperature = temperature
         self.measured = {}
+        self.options_checked = False
         self.session.run([f"option temp = {temperature:g}"])
 
     def arc_groups(self):
@@ -398,9 +400,18 @@ class CellCharacteriser:
         self.progress(f"{self.cell.name} {temperature:g} C: capacitance and leakage")
         result.capacitance = self.capacitance()
         result.leakage = self.leakage()
-        self.session.run(["option gmin = 1e-12"])
+        self.session.run([f"option gmin = {configured_gmin(self.options)}"])
         result.transients = self.count - first
         return result
+
+
+def configured_gmin(options):
+    # give back the configuration's gmin after the leakage points, or ngspice's own default
+    for token in options.split():
+        name, _, value = token.partition("=")
+        if name.lower() == "gmin":
+            return value
+    return NGSPICE_GMIN
 
 
 def check_temperatures(lines, count, temperature):
