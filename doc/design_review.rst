@@ -112,3 +112,43 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - high
      - The cells specification now holds ``baseline_moved`` (arc delays at each arc's committed slew and load, worst-case and inversion temperatures), with rows of their own for the report_dcalc check (``dcalc_unseen``, ``dcalc_coverage``) and the timed path (``timed_path``). The project's stand-in gate is no longer planned.
      - Not built yet. The cell baseline bench and the min-for-max [[fault]] are to be judged by ``spec:baseline_moved`` of signoff/cells.limits.toml, which stands on signoff/pending as ``cells:spec:baseline_moved``.
+
+Review of the device watch and the five cells
+---------------------------------------------
+
+A review of the built device watch and the five combinational cells ran the commands as a new user would and drew 30 random mutations of the code (24 were caught and one was equivalent). Its findings and their repairs follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - ``opvert cells`` stopped by a failure left three new and two old Liberty files in one corner folder, and ``opvert devices`` stopped by a killed ngspice left the previous coefficients.json and summary.md.
+     - high
+     - The old results of the named corners or configuration are removed before the run. Each corner is written into a staging folder and put in place only when every cell is written, and the two device results are put in place together. A coefficients.json whose run recorded an extraction failure is refused as a comparison side.
+     - tests/test_build.py (a stand-in session that fails on its third cell over an earlier good build, an unforeseen stop, one failed corner of two), tests/test_watch.py (a killed sweep over earlier results), and a real ``opvert cells`` run with one ngspice session killed.
+   * - V2
+     - Bad inputs reached ngspice. A cell missing from opvert/cell_ranges.toml gave a bare KeyError after a minute, ``tt_025C_9v99`` stalled ngspice, an empty configuration ran tt under its own name, a netlist cut before ``.ends`` was read, and ``opvert compare`` ran its sweep before it read the stored side.
+     - high
+     - Corners, cells, ranges and netlists are checked before the first ngspice process, a corner's supply must lie within 1.20 V to 1.95 V, a configuration file must name its section, a subcircuit needs its ``.ends``, and compare reads every stored side first. The corner name must also have the kit's form (``025C``, not ``25C``), which the corner tests found.
+     - tests/test_build.py, tests/test_corners.py, tests/test_config.py, tests/test_geometries.py, tests/test_baseline.py.
+   * - V3
+     - ``opvert compare`` exited with 1 both for a move and for an error, and a killed ngspice read as exit code -9.
+     - medium
+     - Every command exits with 0, 1 (compare only, something moved) or 2 (an error, including an unforeseen one), and a killed ngspice is named by its signal.
+     - tests/test_baseline.py, tests/test_cli.py, tests/test_spice.py, tests/test_session.py, tests/test_sweep.py.
+   * - V4
+     - Five mutations survived: a LEF macro held twice, an area finer than two decimals, a cell group with two names, a move with no bound, and a wave of exactly two rows.
+     - medium
+     - A cell group with other than one name is now refused. The other four needed only a case.
+     - tests/test_kit.py, tests/test_liberty.py, tests/test_compare.py, tests/test_characterize.py. Each case was run against its mutation and caught it.
+   * - V5
+     - tests/test_session.py::test_missing_ngspice_stops failed about one run in thirty, because a missing ngspice showed only as stdbuf's exit code 127, before or after the first write.
+     - low
+     - A session and a batch run refuse a missing ngspice or stdbuf before they start a process.
+     - The test ran 50 times in a loop without a failure.

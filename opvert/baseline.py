@@ -110,9 +110,12 @@ def read_devices(path):
 
 def read_coefficients(path):
     path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"coefficients file {path} does not exist")
     try:
         data = json.loads(path.read_text())
         name = data["configuration"]["name"]
+        failures = data["extraction_failures"]
         devices = {}
         for label, item in data["devices"].items():
             fits = {}
@@ -130,4 +133,8 @@ def read_coefficients(path):
         raise CompareError(f"{path}: not a coefficients file written by opvert devices ({error})") from None
     if not devices:
         raise CompareError(f"{path}: no device")
+
+    # a run with failed extractions is not a result set, even where its fits stand
+    if not isinstance(failures, int) or isinstance(failures, bool) or failures != 0:
+        raise CompareError(f"{path}: its run recorded {failures} extraction failures, so it is not compared")
     return ResultSet(name, str(path), devices)

@@ -8,6 +8,7 @@ import re
 import resource
 import shutil
 import sys
+import traceback
 from pathlib import Path
 
 from opvert import baseline
@@ -20,6 +21,9 @@ from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
+EXIT_SAME = 0
+EXIT_MOVED = 1
+EXIT_ERROR = 2
 CORNER_INCLUDE = re.compile(r'^\s*\.include\s+"?\S*/corners/([a-z]+)\.spice"?\s*$', re.IGNORECASE)
 
 
@@ -53,9 +57,20 @@ def with_extrapolated(config, celsius):
     })
 
 
+def remove_results(out_dir, names):
+    # remove a run's old results first, so that a failed run leaves none beside it
+    for name in names:
+        path = Path(out_dir) / name
+        if path.is_dir():
+            shutil.rmtree(path)
+        else:
+            path.unlink(missing_ok=True)
+
+
 def command_devices(arguments):
     config = with_extrapolated(configuration.load(arguments.config), arguments.extrapolate)
     out_dir = Path(arguments.out or f"build/devices/{config.name}")
+    remove_results(out_dir, report.RESULT_FILES)
     run_dir = fresh_folder(out_dir / "run")
     generator = f"opvert devices {arguments.config}"
     if arguments.extrapolate:
@@ -165,31 +180,37 @@ def bench_baseline():
     return 0
 
 
-def result_set(argument, out_dir):
+def stored_side(argument):
+    # read a stored result set, or load and check a configuration without running it
     path = Path(argument)
     if path.suffix == ".toml":
-        config = configuration.load(path)
-        run_dir = fresh_folder(Path(out_dir) / "run")
-        print(f"running the device watch on {path} in {run_dir}", flush=True)
-        return comparison.from_watch(watch.run_watch(config, run_dir, strict=False), str(path))
+        return configuration.load(path)
     if path.suffix == ".json":
         return baseline.read_coefficients(path)
     return baseline.read_devices(path)
 
 
 def command_compare(arguments):
+    bounds = comparison.load_bounds()
+    sides = [stored_side(argument) for argument in (arguments.a, arguments.b)]
+
+    # run the configurations only once every stored side has been read
     sets = []
-    for side, argument in (("a", arguments.a), ("b", arguments.b)):
-        sets.append(result_set(argument, Path(arguments.out) / side))
+    for name, argument, side in zip("ab", (arguments.a, arguments.b), sides):
+        if isinstance(side, configuration.Configuration):
+            run_dir = fresh_folder(Path(arguments.out) / name / "run")
+            print(f"running the device watch on {argument} in {run_dir}", flush=True)
+            side = comparison.from_watch(watch.run_watch(side, run_dir, strict=False), argument)
+        sets.append(side)
     a, b = sets
-    moves = comparison.compare(a, b, comparison.load_bounds())
+    moves = comparison.compare(a, b, bounds)
 
     # list every move, worst first
     print(f"A: {a.source} ({a.name}), B: {b.source} ({b.name}), bounds from opvert/bounds.toml")
     for move in moves:
         print(f"  {comparison.format_move(move)}")
     print(f"moved = {len(moves)}")
-    return 1 if moves else 0
+    return EXIT_MOVED if moves else EXIT_SAME
 
 
 def command_report(arguments):
@@ -200,10 +221,14 @@ def command_report(arguments):
     if arguments.extrapolate:
         generator += " --extrapolate " + " ".join(arguments.extrapolate)
 
+    # check every configuration, then remove the old report
+    configs = [with_extrapolated(configuration.load(argument), arguments.extrapolate)
+               for argument in arguments.configs]
+    remove_results(out_dir, report.REPORT_FILES)
+
     # run every configuration in its own folder
     results = []
-    for side, argument in zip("ab", arguments.configs):
-        config = with_extrapolated(configuration.load(argument), arguments.extrapolate)
+    for side, argument, config in zip("ab", arguments.configs, configs):
         run_dir = fresh_folder(out_dir / "runs" / side)
         print(f"device watch {argument}: {len(config.temperatures)} temperatures, run folder {run_dir}",
               flush=True)
@@ -242,12 +267,15 @@ def command_cells(arguments):
     if not arguments.corner:
         raise ValueError("name at least one corner with --corner")
     _, failures = cell_build.build(arguments.config, arguments.corner, jobs=arguments.jobs)
-    return 1 if failures else 0
+    return EXIT_ERROR if failures else EXIT_SAME
 
 
 def command_loads(arguments):
-    for cell in cell_build.liberty_cells():
-        load = ranges.largest_load(arguments.config, arguments.corner, cell, Path("build/loads") / cell)
+    inputs = cell_build.check_inputs(arguments.config, [arguments.corner])
+    corner = inputs.corners[0]
+    for cell in inputs.cells:
+        load = ranges.largest_load(inputs.config, corner, inputs.kit_cells[cell], inputs.ranges[cell],
+                                   inputs.conventions, Path("build/loads") / cell)
         print(f"{cell}: {load:.3g} pF", flush=True)
     return 0
 
@@ -317,4 +345,11 @@ def main(argv=None):
             report.ReportError, cell_build.BuildError, characterize.CharacterisationError, kit.KitError,
             ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+        return EXIT_ERROR
+
+    # Give an unforeseen failure the error status too, because Python's own status 1 would
+    # read as "something moved" to a script that runs opvert compare.
+    except Exception:
+        traceback.print_exc()
+        print("opvert: the command stopped on an unforeseen error", file=sys.stderr)
+        return EXIT_ERROR

@@ -171,4 +171,9 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
+
+    # take no section by default, so that an empty file is not run as tt under its own name
+    if "section" not in data:
+        raise ConfigError(f"{path} names no section, and a configuration must at least name its section "
+                          f"({', '.join(PROCESS_SECTIONS)})")
     return from_mapping(path.stem, data)

@@ -3,6 +3,8 @@
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +42,7 @@ NUMERIC_OPTIONS = {
     "trtol": "f", "itl1": "d", "itl2": "d", "itl4": "d",
 }
 RELATIVE_TOLERANCE = 1e-9
+TOOLS = ("stdbuf", "ngspice")
 
 
 class SimulationError(RuntimeError):
@@ -70,6 +73,25 @@ class UnverifiableOption(SimulationError):
     """An option that the read-back of the options in force cannot confirm."""
 
 
+def exit_status(returncode):
+    if returncode >= 0:
+        return f"exited with code {returncode}"
+    try:
+        name = signal.Signals(-returncode).name
+    except ValueError:
+        return f"was killed by signal {-returncode}"
+    return f"was killed by signal {name} ({-returncode})"
+
+
+def require_tools(env, error=SimulationError):
+    # Look each tool up on the PATH that the process will get, before starting it. A missing
+    # ngspice shows only as stdbuf's exit code 127, which can come before or after the first write.
+    path = env.get("PATH", os.defpath)
+    for tool in TOOLS:
+        if shutil.which(tool, path=path) is None:
+            raise error(f"{tool} is not on PATH")
+
+
 def render(template_name, values):
     text = (DECKS / template_name).read_text()
     for key, value in values.items():
@@ -94,7 +116,7 @@ class NgspiceRun:
 
     def check(self):
         if self.returncode != 0:
-            raise SimulationError(f"ngspice exited with code {self.returncode}; see {self.log}")
+            raise SimulationError(f"ngspice {exit_status(self.returncode)}; see {self.log}")
         found = self.error_lines()
         if found:
             raise SimulationError(f"ngspice reported an error ({found[0]}); see {self.log}")
@@ -112,6 +134,7 @@ def run_ngspice(deck_text, run_dir, name, on_line=None):
     # The kit's models need the hsa compatibility mode, which signoff sets in its own file too.
     (run_dir / ".spiceinit").write_text(START_UP)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(run_dir.resolve()))
+    require_tools(env)
 
     # run ngspice line-buffered through stdbuf, because piped output is otherwise held back
     # in 4 KB blocks. Standard error is kept apart, because its lines arrive out of order.

@@ -112,16 +112,65 @@ def test_compare_command_lists_moves_and_fails(tmp_path, capsys):
 
 
 def test_compare_command_fails_on_a_garbled_side(capsys):
-    print("opvert compare with a garbled baseline on one side")
-    assert cli.main(["compare", str(CASES / "good.txt"), str(CASES / "not_number.txt")]) == 1
+    print("opvert compare with a garbled baseline on one side exits with 2, not with the 1 of a move")
+    assert cli.main(["compare", str(CASES / "good.txt"), str(CASES / "not_number.txt")]) == 2
     assert "CompareError" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", ["configuration first", "configuration second"])
+@pytest.mark.parametrize("stored", ["not_number.txt", "absent.txt"])
+def test_compare_reads_stored_sides_before_any_run(capsys, no_run, order, stored):
+    print(f"opvert compare of configs/tt.toml and {stored}, {order}: refused before the device watch runs")
+    sides = [str(ROOT / "configs" / "tt.toml"), str(CASES / stored)]
+    if order == "configuration second":
+        sides.reverse()
+    assert cli.main(["compare", *sides]) == 2
+    assert "CompareError" in capsys.readouterr().err
+
+
+def test_compare_checks_a_configuration_before_any_run(tmp_path, capsys, no_run):
+    print("opvert compare of an empty configuration and a good baseline: refused before any run")
+    empty = tmp_path / "empty.toml"
+    empty.write_text("")
+    assert cli.main(["compare", str(CASES / "good.txt"), str(empty)]) == 2
+    assert "names no section" in capsys.readouterr().err
+
+
+def coefficients(failures=0):
+    # a coefficients.json of one device as opvert devices writes it
+    return {"configuration": {"name": "tt"}, "extraction_failures": failures, "devices": {"nfet_01v8 5/1": {
+        "fits": {p: {"p300": 0.6, "a1": 0.1, "a2": 0.05, "p300_se": 1e-5, "a1_se": 1e-4, "a2_se": 1e-4}
+                 for p in compare.PARAMETERS}}}}
+
+
+@pytest.mark.parametrize("failures", [1, 3, True, "0", None])
+def test_coefficients_of_a_failed_run_are_refused(tmp_path, failures):
+    print(f"a coefficients.json whose run recorded {failures!r} extraction failures is not a result set")
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps(coefficients(failures)))
+    with pytest.raises(compare.CompareError, match="extraction failures"):
+        baseline.read_coefficients(path)
+
+
+def test_coefficients_without_failure_count_are_refused(tmp_path):
+    print("a coefficients.json without its extraction failure count is not a coefficients file")
+    data = coefficients()
+    del data["extraction_failures"]
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(compare.CompareError, match="not a coefficients file"):
+        baseline.read_coefficients(path)
+
+
+def test_missing_coefficients_are_refused(tmp_path):
+    print("a coefficients.json that does not exist is refused by name")
+    with pytest.raises(compare.CompareError, match="does not exist"):
+        baseline.read_coefficients(tmp_path / "coefficients.json")
 
 
 def test_coefficients_json_is_a_result_set(tmp_path):
     print("a coefficients.json of opvert devices, good and garbled")
-    data = {"configuration": {"name": "tt"}, "devices": {"nfet_01v8 5/1": {"fits": {
-        p: {"p300": 0.6, "a1": 0.1, "a2": 0.05, "p300_se": 1e-5, "a1_se": 1e-4, "a2_se": 1e-4}
-        for p in compare.PARAMETERS}}}}
+    data = coefficients()
     path = tmp_path / "coefficients.json"
     path.write_text(json.dumps(data))
     assert baseline.read_coefficients(path).devices["nfet_01v8 5/1"]["vth"].p300 == 0.6

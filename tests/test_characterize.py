@@ -273,6 +273,15 @@ def test_read_wave(tmp_path):
     assert np.allclose(wave["output"], [1.8, 1.8, 1.79, 0.9, 0.0])
 
 
+def test_read_wave_two_rows(tmp_path):
+    print("read_wave: a wrdata file with a header line and exactly two rows parses")
+    wave = characterize.read_wave(write_wave(tmp_path, [WAVE_HEADER] + WAVE_ROWS[2:4]), WAVE_COLUMNS)
+    assert list(wave) == WAVE_COLUMNS
+    assert np.allclose(wave["time"], [0.25, 0.4], rtol=0, atol=1e-12)
+    assert np.allclose(wave["input"], [0.9, 1.8])
+    assert np.allclose(wave["output"], [1.79, 0.9])
+
+
 @pytest.mark.parametrize("label, lines", [
     ("a short row", [WAVE_HEADER] + WAVE_ROWS[:2] + [" 2.50000000e-10  9.00000000e-01 "] + WAVE_ROWS[3:]),
     ("a text field", [WAVE_HEADER] + WAVE_ROWS[:2] + [" 2.50000000e-10  9.00000000e-01  high "] + WAVE_ROWS[3:]),

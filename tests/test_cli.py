@@ -39,14 +39,14 @@ def test_bench_without_signoff_environment(tmp_path):
 
 def test_bench_refuses_other_process(tmp_path, corner):
     result = bench(tmp_path, **dict(corner, SIGNOFF_PROCESS="ss"))
-    assert result.returncode == 1
+    assert result.returncode == 2
     assert "configs/slow.toml loads section tt, but the corner's process is ss" in result.stderr
     assert not (tmp_path / "signoff").exists()
 
 
 def test_bench_refuses_missing_header(tmp_path, corner):
     result = bench(tmp_path, **dict(corner, SIGNOFF_HEADER=str(tmp_path / "absent.spice")))
-    assert result.returncode == 1
+    assert result.returncode == 2
     assert "the signoff header" in result.stderr and "does not exist" in result.stderr
     assert not (tmp_path / "signoff").exists()
 
@@ -55,7 +55,7 @@ def test_bench_refuses_vdd_outside_range(tmp_path, corner, monkeypatch, capsys, 
     monkeypatch.chdir(tmp_path)
     for key, value in dict(corner, SIGNOFF_VDD="5").items():
         monkeypatch.setenv(key, value)
-    assert cli.main(["bench", "replay"]) == 1
+    assert cli.main(["bench", "replay"]) == 2
     assert "vdd" in capsys.readouterr().err
 
 
@@ -71,7 +71,7 @@ def test_bench_refuses_a_header_of_another_section(tmp_path, corner, monkeypatch
     for key, value in corner.items():
         monkeypatch.setenv(key, value)
     for name in ("replay", "baseline"):
-        assert cli.main(["bench", name]) == 1
+        assert cli.main(["bench", name]) == 2
         assert f"loads the corner files of {found}, but configs/slow.toml asks for tt" in capsys.readouterr().err
 
 

@@ -141,6 +141,25 @@ def test_move_lists_both_values_and_the_bound():
     assert "A 0.6" in line and "B 0.61" in line and "bound 0.001 V" in line
 
 
+def test_move_without_bound_lists_its_reason():
+    print("the printed line of a move without a bound")
+    move = compare.Move("nfet", "theta", "fit", None, None, None, "", "parameter missing in B")
+    assert compare.format_move(move) == "nfet theta fit: parameter missing in B"
+
+
+def test_compared_moves_without_bound_list_their_reason():
+    print("the printed lines of a device, a parameter and a fit missing from B")
+    fits = device(ss=None)
+    del fits["theta"]
+    a = result_set(nfet=device(), pfet=device(vth=-0.8))
+    b = result_set(nfet=fits)
+    lines = sorted(compare.format_move(m) for m in compare.compare(a, b, BOUNDS))
+    assert lines == sorted([
+        "nfet ss fit: no fit in B",
+        "nfet theta fit: parameter missing in B",
+    ] + [f"pfet {parameter} device: device missing in B" for parameter in PARAMETERS])
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "no bounds for vth"),
     ('[vth.p300]\nabsolute = 0.001\nreason = "a reason that is long enough"\n', "no bound for vth.curve"),

@@ -22,7 +22,7 @@ def refused(tmp_path, capsys, text, *words):
     path = tmp_path / "corner.toml"
     path.write_text(text)
     out = tmp_path / "out"
-    assert cli.main(["devices", str(path), "--out", str(out)]) == 1
+    assert cli.main(["devices", str(path), "--out", str(out)]) == 2
     message = capsys.readouterr().err
     assert "ConfigError" in message
     for word in words:
@@ -182,3 +182,10 @@ def test_verifiable_options_accepted(tmp_path, model_library):
     path = tmp_path / "corner.toml"
     path.write_text(toml(model_library("tt")).replace("klu method=gear reltol=1e-3", options))
     assert configuration.load(path).options == options
+
+
+@pytest.mark.parametrize("text", ["", "# a comment only\n", 'options = "klu method=gear reltol=1e-3"\n'],
+                         ids=["empty", "comment only", "options only"])
+def test_configuration_without_section_is_refused(tmp_path, capsys, no_run, text):
+    print("a configuration file that names no section is refused, not run as tt under its own name")
+    refused(tmp_path, capsys, text, "names no section")

@@ -116,6 +116,7 @@ def test_hand_written_netlist_is_read():
     ("geometry_resistor", geometries.UnparsedNetlistLine, ":4", "Rw0"),
     ("geometry_after_ends", geometries.UnparsedNetlistLine, ":5", "X1"),
     ("geometry_garbled_instance", geometries.UnparsedNetlistLine, ":3", "X0"),
+    ("geometry_end_without_ends", geometries.UnclosedSubcircuit, ":5", ".end comes before the .ends"),
 ])
 def test_garbled_netlist_is_refused(case, error, where, words):
     print(f"{case} is refused with {error.__name__}")
@@ -123,6 +124,13 @@ def test_garbled_netlist_is_refused(case, error, where, words):
     with pytest.raises(error) as refusal:
         geometries.read_netlist(path, CELL)
     assert f"{path}{where}:" in str(refusal.value) and words in str(refusal.value)
+
+
+def test_netlist_cut_short_is_refused():
+    print("a netlist cut at a line end, after three of its six transistors and before .ends, is refused")
+    path = CASES / "geometry_cut_short.spice"
+    with pytest.raises(geometries.UnclosedSubcircuit, match="has no .ends line"):
+        geometries.read_netlist(path, CELL)
 
 
 def test_missing_netlist_is_refused(tmp_path):

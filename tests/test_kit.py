@@ -316,6 +316,23 @@ def test_garbled_lef(tmp_path, old, new, error):
         kit.read_area(INPUTISO1P, path)
 
 
+def test_macro_twice_in_lef(tmp_path):
+    print("a LEF that holds the inputiso1p_1 macro twice is refused")
+    text = (FIXTURES / "inputiso1p_1.lef").read_text()
+    macro = text.removesuffix("END LIBRARY\n")
+    assert macro.startswith(f"MACRO {INPUTISO1P}\n") and macro.endswith(f"END {INPUTISO1P}\n")
+    path = tmp_path / "inputiso1p_1.lef"
+    path.write_text(macro + macro + "END LIBRARY\n")
+    with pytest.raises(kit.RepeatedKitAttribute, match="2 times"):
+        kit.read_area(INPUTISO1P, path)
+
+
+def test_area_rounded_to_six_decimals(tmp_path):
+    print("SIZE 0.1235 BY 2.345 gives an area of 0.2896075, rounded to 0.289608")
+    path = edited_case(tmp_path, "inputiso1p_1.lef", "SIZE 2.300 BY 2.720 ;", "SIZE 0.1235 BY 2.345 ;")
+    assert kit.read_area(INPUTISO1P, path) == 0.289608
+
+
 def test_cell_cut_time():
     print("cut and parse one cell group from the kit's 13 MB Liberty")
     path = kit.kit_liberty_path(kit.CONVENTIONS_CORNER)

@@ -392,6 +392,25 @@ def test_small_case_reads():
     assert cell["arcs"][("A", "Y")]["cell_fall"].values == [[0.05, 0.2], [0.08, 0.25]]
 
 
+@pytest.mark.parametrize("names, words", [
+    ('"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__nokit_cell"',
+     r"cell group \(sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__nokit_cell\) has 2 names"),
+    ("", r"cell group \(\) has 0 names"),
+], ids=["two names", "no name"])
+def test_cell_group_without_one_name_fails(tmp_path, names, words):
+    print(f"read the small library with its cell group named ({names})")
+    text = (CASES / "small.lib").read_text()
+    line = 'cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {'
+    assert text.count(line) == 1
+    assert list(liberty.read_library(text)["cells"]) == ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"]
+
+    # rename the one cell group
+    path = tmp_path / "small.lib"
+    path.write_text(text.replace(line, f"cell ({names}) {{"))
+    with pytest.raises(liberty.UnreadLibrary, match=words):
+        liberty.read_library(path)
+
+
 def test_missing_library_fails(tmp_path):
     print("read a library that does not exist")
     with pytest.raises(liberty.UnreadLibrary, match="does not exist"):

@@ -205,5 +205,5 @@ def test_refused_inputs(tmp_path, configurations, case):
 def test_report_command_refuses_three_configurations(capsys, no_run):
     print("opvert report with three configurations stops before any run")
     from opvert import cli
-    assert cli.main(["report", "configs/tt.toml", "configs/ss.toml", "configs/ff.toml"]) == 1
+    assert cli.main(["report", "configs/tt.toml", "configs/ss.toml", "configs/ff.toml"]) == 2
     assert "one or two configurations, not 3" in capsys.readouterr().err

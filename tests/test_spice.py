@@ -125,14 +125,33 @@ def test_failing_callback_stops_the_run(tmp_path):
         spice.run_ngspice("* empty deck\n.end\n", tmp_path, "refused", on_line=refuse)
 
 
-def test_run_without_ngspice_fails(tmp_path, monkeypatch):
-    print("a PATH that holds stdbuf and no ngspice")
+@pytest.mark.parametrize("present, missing", [("stdbuf", "ngspice"), ("ngspice", "stdbuf")])
+def test_run_without_a_tool_fails(tmp_path, monkeypatch, present, missing):
+    print(f"a PATH that holds {present} and no {missing}")
     tools = tmp_path / "bin"
     tools.mkdir()
-    (tools / "stdbuf").symlink_to(shutil.which("stdbuf"))
+    (tools / present).symlink_to(shutil.which(present))
     monkeypatch.setenv("PATH", str(tools))
-    with pytest.raises(spice.SimulationError, match="could not be started"):
+    with pytest.raises(spice.SimulationError, match=f"^{missing} is not on PATH$"):
         spice.run_ngspice("* empty deck\n.end\n", tmp_path / "run", "absent")
+    assert not (tmp_path / "run" / "absent.log").exists()
+
+
+@pytest.mark.parametrize("returncode, text", [
+    (-9, "was killed by signal SIGKILL (9)"),
+    (-15, "was killed by signal SIGTERM (15)"),
+    (3, "exited with code 3"),
+])
+def test_exit_status(returncode, text):
+    print(f"return code {returncode} reads '{text}'")
+    assert spice.exit_status(returncode) == text
+
+
+def test_killed_run_fails_by_signal(tmp_path):
+    print("a made-up run killed by SIGKILL is reported by its signal")
+    run = spice.NgspiceRun(-9, "Circuit: * divider\n", "", tmp_path / "killed.log")
+    with pytest.raises(spice.SimulationError, match=r"^ngspice was killed by signal SIGKILL \(9\); see "):
+        run.check()
 
 
 def test_run_ignores_the_callers_start_up_file(tmp_path, monkeypatch):

@@ -97,6 +97,43 @@ def test_failed_run_stops_strict_and_is_recorded_otherwise(monkeypatch, tmp_path
     assert "timestep too small" in result.failed[(25.0, "linear")]
 
 
+def test_killed_run_is_reported_by_signal(monkeypatch, tmp_path, configuration):
+    print("a run killed by SIGKILL after writing every output")
+    write_outputs(tmp_path, configuration)
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration), returncode=-9)
+    for strict in (True, False):
+        with pytest.raises(spice.SimulationError, match=r"^ngspice was killed by signal SIGKILL \(9\); see "):
+            sweep.run_sweep(configuration, tmp_path, (DEVICE,), strict=strict)
+
+
+def test_failed_sweep_of_a_killed_run_gives_the_signal(monkeypatch, tmp_path, configuration):
+    print("one sweep that wrote nothing, in a run killed by SIGKILL")
+    write_outputs(tmp_path, configuration, skip={(125.0, "saturation")})
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration), returncode=-9)
+    with pytest.raises(spice.SimulationError,
+                       match=r"1 sweeps failed, .*, and ngspice was killed by signal SIGKILL \(9\); see "):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+
+
+def test_run_killed_part_way_gives_the_signal(monkeypatch, tmp_path, configuration):
+    print("a run killed by SIGKILL before its last sweep started names the signal")
+    output = fabricated_output(configuration)
+    cut = output[:output.index(f"opvert sweep t={configuration.temperatures[-1]:g}")]
+    fake_run(monkeypatch, tmp_path, cut, returncode=-9)
+    with pytest.raises(spice.SimulationError, match=r"started \d+ of \d+ sweeps .*, and ngspice was killed by "
+                                                    r"signal SIGKILL \(9\); see "):
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+
+
+def test_failed_sweep_of_a_clean_exit_gives_no_status(monkeypatch, tmp_path, configuration):
+    print("one sweep that wrote nothing, in a run that exited with code 0")
+    write_outputs(tmp_path, configuration, skip={(125.0, "saturation")})
+    fake_run(monkeypatch, tmp_path, fabricated_output(configuration))
+    with pytest.raises(spice.SimulationError, match="1 sweeps failed") as failure:
+        sweep.run_sweep(configuration, tmp_path, (DEVICE,))
+    assert "ngspice exited" not in str(failure.value)
+
+
 def test_run_without_temperature_line_is_failed(monkeypatch, tmp_path, configuration):
     write_outputs(tmp_path, configuration)
     output = fabricated_output(configuration, missing_temperature={(0.0, "saturation")})

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from opvert import cli, config
+from opvert import baseline, cli, config, spice
+from opvert.compare import CompareError
 from opvert.devices import sweep, watch
 from opvert.temperature import thermal_voltage
 
@@ -84,9 +85,34 @@ def test_command_line_stops_on_extraction_failure(monkeypatch, tmp_path, capsys,
     swept.linear[25.0] = {DEVICE: flat}
     monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: swept)
     monkeypatch.setattr(config, "load", lambda path: configuration)
-    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 1
+    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 2
     assert "ExtractionFailed" in capsys.readouterr().err
     assert (tmp_path / "coefficients.json").is_file()
+    with pytest.raises(CompareError, match="recorded 5 extraction failures"):
+        baseline.read_coefficients(tmp_path / "coefficients.json")
+
+
+def test_stopped_run_leaves_no_old_results(monkeypatch, tmp_path, capsys, configuration):
+    print("a device watch stopped by a killed ngspice leaves neither the old nor a new coefficients.json")
+    for name in ("coefficients.json", "summary.md", "coefficients.json.partial"):
+        (tmp_path / name).write_text("from an earlier good run\n")
+
+    def killed(*args, **kwargs):
+        raise spice.SimulationError("ngspice was killed by signal SIGKILL (9)")
+    monkeypatch.setattr(sweep, "run_sweep", killed)
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 2
+    assert "killed by signal SIGKILL" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
+
+
+def test_good_run_writes_both_results(monkeypatch, tmp_path, capsys, configuration):
+    print("a device watch with no failure puts coefficients.json and summary.md in place, and no partial file")
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration))
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    assert cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["coefficients.json", "run", "summary.md"]
+    assert baseline.read_coefficients(tmp_path / "coefficients.json").name == configuration.name
 
 
 @pytest.fixture
@@ -175,5 +201,5 @@ def test_bench_baseline_counts_moves(monkeypatch, signoff_corner, capsys):
 
 def test_bench_baseline_without_a_baseline_fails(signoff_corner, capsys, no_run):
     print("the baseline bench with no committed baseline for its corner")
-    assert cli.main(["bench", "baseline"]) == 1
+    assert cli.main(["bench", "baseline"]) == 2
     assert "baseline/tt/devices.txt does not exist" in capsys.readouterr().err

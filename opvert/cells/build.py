@@ -1,8 +1,10 @@
 """Liberty build of the watched cells"""
 
+import contextlib
 import json
 import os
 import resource
+import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +13,7 @@ from pathlib import Path
 from opvert import config as configuration
 from opvert.cells import characterize, kit, liberty
 from opvert.cells.corners import parse_corner
-from opvert.cells.model import CellModel
+from opvert.cells.model import CellModel, KitCell, KitConventions
 from opvert.cells.session import NgspiceSession, SessionError
 from opvert.devices import geometries
 
@@ -22,6 +24,7 @@ EXTRACTED = Path("build/extracted")
 EXTRACT_LOGS = Path("build/extract_cells")
 LIBRARY_ROOT = Path("build/lib")
 RUN_ROOT = Path("build/cells")
+STAGING_ROOT = RUN_ROOT / "staging"
 BENCHMARK_CPU_S = 40.0
 
 
@@ -37,14 +40,31 @@ class HeaderMismatch(BuildError):
     """The header written for a kit corner disagrees with the kit's own."""
 
 
+class RepeatedName(BuildError):
+    """A corner or cell is named twice."""
+
+
 @dataclass(frozen=True)
 class Task:
     cell: str
-    config_path: str
     vdd: float
     corners: tuple
-    netlist: str
+    deck: str
     run_dir: str
+    kit_cell: KitCell
+    cell_range: characterize.CellRange
+    conventions: KitConventions
+    options: str
+
+
+@dataclass(frozen=True)
+class Inputs:
+    config: configuration.Configuration
+    corners: tuple
+    cells: tuple
+    kit_cells: dict
+    ranges: dict
+    conventions: KitConventions
 
 
 def liberty_cells(path=CELLS_FILE):
@@ -69,26 +89,21 @@ def run_task(task):
     results, errors = {}, {}
     session = None
     try:
-        # build the deck from the kit's pins and the extracted netlist
-        config = configuration.load(task.config_path)
-        kit_cell = kit.read_cell(task.cell)
-        conventions = kit.read_conventions()
-        cell_range = characterize.read_ranges()[task.cell]
-        ports = characterize.netlist_ports(task.netlist, task.cell)
-        options = characterize.cell_options(config.options, task.vdd)
-        deck = characterize.build_deck(kit_cell, task.netlist, ports, config.models_line(), options, task.vdd)
+        # start from an empty run folder, so that no log of an earlier run is left beside this one
+        if Path(task.run_dir).exists():
+            shutil.rmtree(task.run_dir)
+        session = NgspiceSession(task.deck, task.run_dir, "char")
+        runner = characterize.CellCharacteriser(session, task.kit_cell, task.vdd, task.conventions,
+                                                 task.cell_range, task.options)
 
         # characterise each corner of this supply in one session
-        session = NgspiceSession(deck, task.run_dir, "char")
-        runner = characterize.CellCharacteriser(session, kit_cell, task.vdd, conventions, cell_range, options)
         for name in task.corners:
             corner = parse_corner(name)
             try:
                 results[name] = runner.run_corner(corner.temperature)
             except characterize.CharacterisationError as error:
                 errors[name] = f"{type(error).__name__}: {error}"
-    except (SessionError, characterize.CharacterisationError, kit.KitError,
-            configuration.ConfigError) as error:
+    except (SessionError, characterize.CharacterisationError) as error:
         for name in task.corners:
             if name not in results:
                 errors.setdefault(name, f"{type(error).__name__}: {error}")
@@ -106,74 +121,143 @@ def corner_groups(corners):
     return groups
 
 
-def write_cell(result, task, corner, conventions, generator, root):
-    kit_cell = kit.read_cell(task.cell)
-    cell_range = characterize.read_ranges()[task.cell]
-    model = CellModel(kit_cell, corner.name, result.capacitance, result.arcs, result.leakage,
-                      {pin.name: cell_range.max_load for pin in kit_cell.outputs}, cell_range.max_slew)
-    header = liberty.corner_header(corner, [kit_cell])
+def write_cell(result, task, corner, generator, folder):
+    model = CellModel(task.kit_cell, corner.name, result.capacitance, result.arcs, result.leakage,
+                      {pin.name: task.cell_range.max_load for pin in task.kit_cell.outputs},
+                      task.cell_range.max_slew)
+    header = liberty.corner_header(corner, [task.kit_cell])
     if corner.kit_ships:
         disagreements = kit.check_corner_header(corner, header)
         if disagreements:
             raise HeaderMismatch(f"{corner.name}: the written header disagrees with the kit's: {disagreements[0]}")
 
-    # write the library and the frozen grid beside the run
-    path = root / LIBRARY_ROOT / corner.name / f"{task.cell}.lib"
+    # write the library and the frozen grid into the corner's staging folder
+    path = folder / "lib" / f"{task.cell}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.write_library([model], conventions, header, generator))
-    record = root / RUN_ROOT / corner.name / f"{task.cell}.grid.json"
+    path.write_text(liberty.write_library([model], task.conventions, header, generator))
+    record = folder / "grid" / f"{task.cell}.grid.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps({"cell": task.cell, "corner": corner.name, "transients": result.transients,
                                   "grids": result.grids}, indent=1) + "\n")
     return path
 
 
-def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=print):
-    root = Path(root)
+def check_inputs(config_path, corner_names, cells=None):
     config = configuration.load(config_path)
-    corners = [parse_corner(name) for name in corner_names]
+
+    # check every corner's name, range and process
+    if not corner_names:
+        raise BuildError("name at least one corner")
+    repeated = sorted({name for name in corner_names if list(corner_names).count(name) > 1})
+    if repeated:
+        raise RepeatedName(f"corner {repeated[0]} is named more than once")
+    corners = tuple(parse_corner(name) for name in corner_names)
     for corner in corners:
         if corner.process != config.section:
             raise CornerProcessMismatch(f"corner {corner.name} is of process {corner.process}, "
                                         f"but {config_path} loads section {config.section}")
+
+    # check every cell against the kit and the cell ranges
     cells = tuple(cells or liberty_cells())
-    conventions = kit.read_conventions()
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        raise RepeatedName(f"cell {repeated[0]} is listed more than once")
+    kit_cells = {cell: kit.read_cell(cell) for cell in cells}
+    ranges = characterize.read_ranges()
+    missing = [cell for cell in cells if cell not in ranges]
+    if missing:
+        raise characterize.RangeError(f"{characterize.RANGES_FILE} has no entry for {', '.join(missing)}")
+    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions())
+
+
+def remove_corner_results(root, corners):
+    # remove the corners' old results, so that a failed run leaves none that reads as good
+    for corner in corners:
+        for folder in (root / LIBRARY_ROOT / corner.name, root / RUN_ROOT / corner.name):
+            if folder.exists():
+                shutil.rmtree(folder)
+    if (root / STAGING_ROOT).exists():
+        shutil.rmtree(root / STAGING_ROOT)
+
+
+def make_tasks(inputs, netlists, root):
+    tasks = []
+    for vdd, names in corner_groups(inputs.corners).items():
+        options = characterize.cell_options(inputs.config.options, vdd)
+        for cell in inputs.cells:
+            # read each netlist whole and build its deck before any simulation
+            netlist = str(netlists[cell])
+            geometries.read_netlist(netlist, cell)
+            ports = characterize.netlist_ports(netlist, cell)
+            deck = characterize.build_deck(inputs.kit_cells[cell], netlist, ports, inputs.config.models_line(),
+                                           options, vdd)
+            run_dir = root / RUN_ROOT / "runs" / f"{inputs.config.section}_{vdd:.2f}V" / cell
+            tasks.append(Task(cell, vdd, tuple(names), deck, str(run_dir), inputs.kit_cells[cell],
+                              inputs.ranges[cell], inputs.conventions, options))
+    return tasks
+
+
+def place_corner(root, name):
+    # put the grid records in place first, so that a library folder never stands without them
+    staged = root / STAGING_ROOT / name
+    for part, target in (("grid", root / RUN_ROOT / name), ("lib", root / LIBRARY_ROOT / name)):
+        target.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(staged / part, target)
+    return sorted((root / LIBRARY_ROOT / name).glob("*.lib"))
+
+
+def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=print):
+    root = Path(root)
+    inputs = check_inputs(config_path, corner_names, cells)
     jobs = jobs or len(os.sched_getaffinity(0))
+    remove_corner_results(root, inputs.corners)
 
     # extract the netlists that signoff simulates
-    out(f"extracting {len(cells)} cells with signoff extract {SIGNOFF_CONFIG}")
-    netlists = geometries.extract(cells, root=root, to=EXTRACTED, out=EXTRACT_LOGS, config=SIGNOFF_CONFIG,
-                                  cores=min(jobs, len(cells)))
+    out(f"extracting {len(inputs.cells)} cells with signoff extract {SIGNOFF_CONFIG}")
+    netlists = geometries.extract(inputs.cells, root=root, to=EXTRACTED, out=EXTRACT_LOGS, config=SIGNOFF_CONFIG,
+                                  cores=min(jobs, len(inputs.cells)))
 
     # one process per cell, section and supply
-    tasks = []
-    for vdd, names in corner_groups(corners).items():
-        for cell in cells:
-            run_dir = root / RUN_ROOT / "runs" / f"{config.section}_{vdd:.2f}V" / cell
-            tasks.append(Task(cell, str(config_path), vdd, tuple(names), str(netlists[cell]), str(run_dir)))
-    out(f"characterising {len(cells)} cells at {', '.join(corner_names)} in {len(tasks)} processes, "
-        f"{min(jobs, len(tasks))} at a time")
+    tasks = make_tasks(inputs, netlists, root)
+    workers = min(jobs, len(tasks))
+    out(f"characterising {len(inputs.cells)} cells at {', '.join(corner_names)} in {len(tasks)} processes, "
+        f"{workers} at a time")
 
     written, failures = [], []
+    complete = {corner.name: 0 for corner in inputs.corners}
     wall_start = time.monotonic()
     total_cpu = 0.0
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
-        for outcome in pool.map(run_task, tasks):
-            task = outcome["task"]
-            total_cpu += outcome["cpu"]
-            per_corner = outcome["cpu"] / len(task.corners)
-            out(f"{task.cell} {config.section} {task.vdd:g} V ({', '.join(task.corners)}): "
-                f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {BENCHMARK_CPU_S:.0f} s), "
-                f"wall {outcome['wall']:.1f} s")
-            for name in task.corners:
-                if name in outcome["errors"]:
-                    failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
-                    continue
-                try:
-                    written.append(write_cell(outcome["results"][name], task, parse_corner(name), conventions,
-                                              f"opvert cells {config_path} --corner {name}", root))
-                except (liberty.LibertyError, kit.KitError, BuildError) as error:
-                    failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
+    try:
+        # Run a single worker in this process, because a pool of one only adds a fork.
+        with (ProcessPoolExecutor(max_workers=workers) if workers > 1 else contextlib.nullcontext()) as pool:
+            outcomes = pool.map(run_task, tasks) if pool else map(run_task, tasks)
+            for outcome in outcomes:
+                task = outcome["task"]
+                total_cpu += outcome["cpu"]
+                per_corner = outcome["cpu"] / len(task.corners)
+                out(f"{task.cell} {inputs.config.section} {task.vdd:g} V ({', '.join(task.corners)}): "
+                    f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {BENCHMARK_CPU_S:.0f} s), "
+                    f"wall {outcome['wall']:.1f} s")
+                for name in task.corners:
+                    if name in outcome["errors"]:
+                        failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
+                        continue
+                    try:
+                        write_cell(outcome["results"][name], task, parse_corner(name),
+                                   f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name)
+                        complete[name] += 1
+                    except (liberty.LibertyError, kit.KitError, BuildError) as error:
+                        failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
+
+        # put in place only the corners whose every cell was written
+        for name, count in complete.items():
+            if count == len(inputs.cells):
+                written += place_corner(root, name)
+            else:
+                out(f"corner {name} is not written: {len(inputs.cells) - count} of {len(inputs.cells)} cells failed")
+    finally:
+        if (root / STAGING_ROOT).exists():
+            shutil.rmtree(root / STAGING_ROOT)
     out(f"wrote {len(written)} libraries; CPU {total_cpu:.1f} s, wall {time.monotonic() - wall_start:.1f} s")
     for line in failures:
         out(f"failed: {line}")

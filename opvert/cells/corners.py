@@ -3,9 +3,16 @@
 import re
 from dataclasses import dataclass
 
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n\d{2}|\d{3})C_(\d)v(\d{2})$")
 LOWEST_TEMPERATURE = -40.0
 HIGHEST_TEMPERATURE = 125.0
+
+# The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study run from 1.20 V.
+# Outside this range the models are not trusted for these cells, and a transient at 9.99 V stalled.
+LOWEST_SUPPLY = 1.20
+HIGHEST_SUPPLY = 1.95
+SUPPLY_REASON = ("the kit's corners span 1.28 V to 1.95 V, and the grid and the inversion study "
+                 "reach down to 1.20 V")
 
 KIT_CORNERS = (
     "tt_025C_1v80", "tt_100C_1v80",
@@ -37,11 +44,15 @@ def parse_corner(name):
     match = CORNER_NAME.match(name)
     if not match:
         raise CornerError(f"corner {name!r} is not named as the kit names its corners (tt_n40C_1v40)")
-    process, minus, degrees, volts, hundredths = match.groups()
-    temperature = -float(degrees) if minus else float(degrees)
+    process, degrees, volts, hundredths = match.groups()
+    temperature = -float(degrees[1:]) if degrees.startswith("n") else float(degrees)
     if not LOWEST_TEMPERATURE <= temperature <= HIGHEST_TEMPERATURE:
         raise CornerError(f"corner {name} lies outside -40 C to 125 C and is never written as Liberty")
-    return Corner(name, process, temperature, int(volts) + int(hundredths) / 100)
+    vdd = int(volts) + int(hundredths) / 100
+    if not LOWEST_SUPPLY <= vdd <= HIGHEST_SUPPLY:
+        raise CornerError(f"corner {name} has a supply of {vdd:.2f} V, outside the {LOWEST_SUPPLY:.2f} V to "
+                          f"{HIGHEST_SUPPLY:.2f} V that the kit's models serve for these cells ({SUPPLY_REASON})")
+    return Corner(name, process, temperature, vdd)
 
 
 def corner_name(process, temperature, vdd):

@@ -609,6 +609,9 @@ def read_library(text_or_path):
 
     # read the cells
     for group in library.get_groups("cell"):
+        if len(group.args) != 1:
+            names = ", ".join(plain(argument) for argument in group.args)
+            raise UnreadLibrary(f"cell group ({names}) has {len(group.args)} names, expected one")
         name = plain(group.args[0])
         result["cells"][name] = read_cell(group, f"cell {name}")
     if not result["cells"]:

@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from opvert import config as configuration
-from opvert.cells import characterize, kit
-from opvert.cells.corners import parse_corner
+from opvert.cells import characterize
 from opvert.cells.session import NgspiceSession
+from opvert.devices import geometries
 
 TRANSITION_LIMIT_NS = 1.5
 SWEEP_LOADS_PF = np.geomspace(0.02, 3.0, 30)
@@ -33,20 +32,17 @@ def transition_load(loads, transitions, limit=TRANSITION_LIMIT_NS):
     return float(np.exp(np.log(loads[k - 1]) + share * (np.log(loads[k]) - np.log(loads[k - 1]))))
 
 
-def largest_load(config_path, corner_name, cell, run_dir):
-    config = configuration.load(config_path)
-    corner = parse_corner(corner_name)
-    kit_cell = kit.read_cell(cell)
+def largest_load(config, corner, kit_cell, cell_range, conventions, run_dir):
+    cell = kit_cell.name
     netlist = f"build/extracted/{cell}.spice"
+    geometries.read_netlist(netlist, cell)
     ports = characterize.netlist_ports(netlist, cell)
     options = characterize.cell_options(config.options, corner.vdd)
     deck = characterize.build_deck(kit_cell, netlist, ports, config.models_line(), options, corner.vdd)
-    cell_range = characterize.read_ranges()[cell]
 
     # sweep the load at the sharpest input edge for every arc edge
     with NgspiceSession(deck, run_dir, "range") as session:
-        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, kit.read_conventions(), cell_range,
-                                                 options)
+        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, conventions, cell_range, options)
         runner.set_temperature(corner.temperature)
         curves = []
         for edge in runner.edges:

@@ -34,6 +34,7 @@ class NgspiceSession:
         # start ngspice with the run folder's own start-up file
         (self.run_dir / ".spiceinit").write_text(spice.START_UP)
         env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(self.run_dir.resolve()))
+        spice.require_tools(env, SessionError)
         self.log_handle = open(self.log, "w")
         self.err_handle = open(self.err, "w")
         try:
@@ -59,11 +60,18 @@ class NgspiceSession:
     def run(self, commands):
         self.batches += 1
         marker = f"{BATCH_MARKER} {self.batches}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SessionError(f"ngspice stopped before batch {self.batches}; see {self.log}") from None
+
+        # write the batch unless ngspice has stopped
+        stopped = self.process.stdin.closed
+        if not stopped:
+            try:
+                self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                stopped = True
+        if stopped:
+            status = self.finish()
+            raise SessionError(f"ngspice {status} before batch {self.batches}; see {self.log}")
 
         # collect the output up to the batch marker
         lines = []
@@ -74,9 +82,8 @@ class NgspiceSession:
                 break
             lines.append(line)
         else:
-            self.log_handle.flush()
-            code = self.process.wait()
-            raise SessionError(f"ngspice exited with code {code} during batch {self.batches}; see {self.log}")
+            status = self.finish()
+            raise SessionError(f"ngspice {status} during batch {self.batches}; see {self.log}")
         self.log_handle.flush()
 
         # refuse a batch with an error on either stream
@@ -89,6 +96,20 @@ class NgspiceSession:
             raise SessionError(f"ngspice reported an error in batch {self.batches} ({found[0]}); see {self.log}")
         return lines
 
+    def finish(self):
+        # keep the last output of a stopped ngspice and read its exit status
+        for line in self.process.stdout:
+            self.log_handle.write(line)
+        self.log_handle.flush()
+        status = spice.exit_status(self.process.wait())
+
+        # drop the input that ngspice never read
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        return status
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -100,6 +121,13 @@ class NgspiceSession:
             for line in self.process.stdout:
                 self.log_handle.write(line)
             self.process.wait()
+
+        # close both pipes of the finished process and the run's files
+        for pipe in (self.process.stdin, self.process.stdout):
+            try:
+                pipe.close()
+            except BrokenPipeError:
+                pass
         self.log_handle.close()
         self.err_handle.close()
 

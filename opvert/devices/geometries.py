@@ -57,6 +57,10 @@ class BadSize(NetlistError):
     """A W or L is not a plain positive number in microns."""
 
 
+class UnclosedSubcircuit(NetlistError):
+    """A netlist ends before the .ends of its subcircuit."""
+
+
 class UnparsedNetlistLine(NetlistError):
     """A netlist line is neither a transistor, a capacitor nor a subcircuit bound."""
 
@@ -141,8 +145,10 @@ def read_netlist(path, cell):
             if state != "before":
                 raise WrongSubcircuit(f"{path}:{number}: defines {cell} a second time")
             state = "inside"
-        elif keyword in (".ends", ".end") and state == "inside":
+        elif keyword == ".ends" and state == "inside":
             state = "after"
+        elif keyword == ".end" and state == "inside":
+            raise UnclosedSubcircuit(f"{path}:{number}: .end comes before the .ends of {cell}")
         elif keyword[0] == "x" and state == "inside":
             devices.append(transistor(path, number, line))
         elif keyword[0] == "c" and state == "inside":
@@ -154,6 +160,8 @@ def read_netlist(path, cell):
 
     if state == "before":
         raise WrongSubcircuit(f"{path}: holds no .subckt line for {cell}")
+    if state == "inside":
+        raise UnclosedSubcircuit(f"{path}: {cell} has no .ends line, so the netlist is cut short")
     if not devices:
         raise NoTransistor(f"{path}: {cell} holds no transistor")
     return devices

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 from pathlib import Path
 
 from opvert import compare
@@ -9,6 +10,10 @@ from opvert.devices import fit, plots
 from opvert.devices.watch import PARAMETERS, WatchResult
 from opvert.temperature import in_kit_range
 
+COEFFICIENTS = "coefficients.json"
+SUMMARY = "summary.md"
+RESULT_FILES = (COEFFICIENTS, SUMMARY, f"{COEFFICIENTS}.partial", f"{SUMMARY}.partial")
+REPORT_FILES = ("report.md", "plots")
 UNITS = {"vth": "V", "ss": "mV/dec", "slope_factor": "", "mu0": "cm2/Vs", "theta": "1/V"}
 REPLAY_UNITS = {"vth": "mV", "ss": "%", "slope_factor": "%", "mu0": "%", "theta": "1/V"}
 
@@ -139,8 +144,14 @@ def markdown(result, generator):
 def write(result, out_dir, generator):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "coefficients.json").write_text(json.dumps(as_dict(result, generator), indent=1) + "\n")
-    (out_dir / "summary.md").write_text(markdown(result, generator))
+    texts = {COEFFICIENTS: json.dumps(as_dict(result, generator), indent=1) + "\n",
+             SUMMARY: markdown(result, generator)}
+
+    # write beside the results, then put both in place
+    for name, text in texts.items():
+        (out_dir / f"{name}.partial").write_text(text)
+    for name in texts:
+        os.replace(out_dir / f"{name}.partial", out_dir / name)
     return out_dir
 
 

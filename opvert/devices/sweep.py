@@ -179,8 +179,10 @@ def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True, quiet=False
     expected = [(spice_temperature(t), drain) for t in config.temperatures for drain in DRAINS]
     started = [(text, drain) for text, drain, _ in runs]
     if started != expected:
+        status = f", and ngspice {spice.exit_status(run.returncode)}" if run.returncode != 0 else ""
         raise spice.SimulationError(
-            f"ngspice started {len(started)} of {len(expected)} sweeps in the expected order; see {run.log}")
+            f"ngspice started {len(started)} of {len(expected)} sweeps in the expected order{status}; "
+            f"see {run.log}")
     oxide = read_oxide(preamble, devices)
 
     # check that ngspice ran with the configuration's options
@@ -211,12 +213,13 @@ def run_sweep(config, run_dir, devices=WATCHED_DEVICES, strict=True, quiet=False
     if errors and not failed:
         raise spice.SimulationError(f"ngspice reported an error ({errors[0]}); see {run.log}")
     if run.returncode != 0 and not failed:
-        raise spice.SimulationError(f"ngspice exited with code {run.returncode}; see {run.log}")
+        raise spice.SimulationError(f"ngspice {spice.exit_status(run.returncode)}; see {run.log}")
     if failed and strict:
         first = next(iter(failed))
+        status = f", and ngspice {spice.exit_status(run.returncode)}" if run.returncode != 0 else ""
         raise spice.SimulationError(
             f"{len(failed)} sweeps failed, the first at {first[0]:g} C ({first[1]}): "
-            f"{errors[0] if errors else failed[first]}; see {run.log}")
+            f"{errors[0] if errors else failed[first]}{status}; see {run.log}")
     for key in failed:
         failed[key] = f"{failed[key]} ({errors[0]})" if errors else failed[key]
 

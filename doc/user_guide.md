@@ -18,7 +18,7 @@ A run goes through these stages. Each stage reads what the one before it wrote.
 | baseline | the committed coefficients of tt and ff | `opvert.baseline`, files in baseline/ |
 | report | report.md with a plot per device | `opvert.devices.report`, `opvert.devices.plots` |
 
-Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build/devices/tt/, and the run folder with the deck, the ngspice output and the `wrdata` files goes to build/devices/tt/run/. The command prints a progress line as each temperature's sweep starts, then the worst replay error of each parameter and its own CPU time, user and child processes together, against a benchmark of 30 s.
+Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build/devices/tt/, and the run folder with the deck, the ngspice output and the `wrdata` files goes to build/devices/tt/run/. The old coefficients.json and summary.md are removed before the sweep starts, and the new ones are written beside the results and put in place together, so a run that stops leaves no result from an earlier run beside its own folder. The command prints a progress line as each temperature's sweep starts, then the worst replay error of each parameter and its own CPU time, user and child processes together, against a benchmark of 30 s.
 
 | command | does |
 |---|---|
@@ -31,21 +31,29 @@ Run it with `python3 -m opvert devices configs/tt.toml`. The results go to build
 | `opvert loads CONFIG --corner NAME` | prints each cell's largest load (see Cell watch) |
 | `opvert bench replay`, `opvert bench baseline` | the signoff benches (see Sign-off) |
 
+Every command exits with the same codes, so a script can tell a regression from a broken run.
+
+| exit status | meaning |
+|---|---|
+| 0 | the command ran, and for `opvert compare` nothing moved |
+| 1 | `opvert compare` only: a quantity moved beyond its bound |
+| 2 | an error: a refused input, a failed extraction or cell, an ngspice run that failed or was killed (named by its signal, such as SIGKILL), or an unforeseen error with its traceback |
+
 ### Configuration
 
-A configuration is a TOML file. A key that is left out takes its default.
+A configuration is a TOML file. It must name its `section`, and any other key that is left out takes its default.
 
 | key | default | meaning |
 |---|---|---|
 | `models` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library |
-| `section` | `tt` | `.lib` section, one of `tt`, `ss`, `ff`, `sf`, `fs` |
+| `section` | none, required | `.lib` section, one of `tt`, `ss`, `ff`, `sf`, `fs` |
 | `options` | `klu method=gear reltol=1e-3` | ngspice options under test |
 | `vdd` | 1.8 | supply (V), the drain bias of the saturation sweep and the top of the gate sweep |
 | `fit_temperatures` | -40, -15, 0, 25, 55, 85, 100, 125 | temperatures of the fit (C) |
 | `unseen_temperatures` | -30, 10, 40, 70, 110 | temperatures of the replay (C) |
 | `extrapolated_temperatures` | none | temperatures outside -40 C to 125 C to simulate and show |
 
-Each committed configuration names only what differs from these defaults (configs/tt.toml spells every default out).
+Each committed configuration names its section and only what differs from the other defaults (configs/tt.toml spells every default out).
 
 | file | section | options |
 |---|---|---|
@@ -57,6 +65,7 @@ Each committed configuration names only what differs from these defaults (config
 | configs/tt_trap.toml | tt | `klu method=trap reltol=1e-4` |
 
 The loader refuses the following, by name and before any run:
+- a file that names no section (an empty file, say), so that it is never run as tt under its own name
 - `PDK_ROOT` unset, or a model library that does not exist (a misspelt kit, say)
 - a section that the library does not hold as a `.lib` section
 - a mismatch or Monte Carlo section (`tt_mm`, `mc` and the like), because it loads random mismatch and two runs would differ
@@ -156,7 +165,7 @@ Units are V for VTH, mV/dec for SS, cm2/Vs for mu0 and 1/V for theta.
 
 ## Comparison and baseline
 
-A result set is the fitted coefficients of every device and parameter of one configuration. `opvert compare A B` takes each side as a configuration (a .toml file, which it runs), a stored coefficients.json of `opvert devices`, or a baseline file. It prints every quantity that moved beyond its bound, worst first, with both values, the move and the bound, then `moved = N`. It exits with 1 when N is not zero, and with 1 and a named error when a side is missing or cannot be read.
+A result set is the fitted coefficients of every device and parameter of one configuration. `opvert compare A B` takes each side as a configuration (a .toml file, which it runs), a stored coefficients.json of `opvert devices`, or a baseline file. It prints every quantity that moved beyond its bound, worst first, with both values, the move and the bound, then `moved = N`. It reads and checks every stored side and loads every configuration before it runs one, so a missing or garbled side is refused before the 9 s sweep. Its exit status follows diff: 0 when nothing moved, 1 when something moved, and 2 for an error, such as a side that is missing or cannot be read. A coefficients.json whose run recorded an extraction failure is refused as a side.
 
 For every device and parameter it compares these quantities:
 
@@ -184,7 +193,7 @@ The tests read the committed baselines back, check their size, and rerun tt and 
 
 ## Report
 
-`opvert report CONFIG [CONFIG] [--extrapolate CELSIUS...]` runs one or two configurations and writes build/devices/report.md with a PNG plot per device under build/devices/plots/. The report holds the Fcryo statement and the basis conditioning, the worst replay error per parameter and configuration, and per device a coefficient table, a table of every extracted point with its role and the fitted value, and the plot. Each plot has a panel per parameter with the fit points, the unseen points and the fitted curve of each configuration. With two configurations, a comparison section lists the moves of `opvert compare` (A is the first configuration), or says that no quantity moved.
+`opvert report CONFIG [CONFIG] [--extrapolate CELSIUS...]` runs one or two configurations and writes build/devices/report.md with a PNG plot per device under build/devices/plots/. The report holds the Fcryo statement and the basis conditioning, the worst replay error per parameter and configuration, and per device a coefficient table, a table of every extracted point with its role and the fitted value, and the plot. Each plot has a panel per parameter with the fit points, the unseen points and the fitted curve of each configuration. With two configurations, a comparison section lists the moves of `opvert compare` (A is the first configuration), or says that no quantity moved. The old report.md and plots are removed once both configurations have been read, before the first sweep.
 
 With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and marked `extrapolated` in every table, and in the plots they are grey, the curve continues dashed, and the region outside -40 C to 125 C is shaded and labelled. The run `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` on the tree of commit e31c771 took 29 s and wrote 12 plots of about 48 KB each. The plots are not committed.
 
@@ -200,7 +209,9 @@ The cell watch writes Liberty for the watched lpflow cells from the project's ow
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | Y = !A | A to Y, negative_unate |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | X = A & SLEEP_B | A to X and SLEEP_B to X, positive_unate |
 
-Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`. A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 1 and the named error of every cell and corner that failed.
+Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`. A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused, and so is a corner whose supply lies outside 1.20 V to 1.95 V. The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study reach down to 1.20 V. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 2 and the named error of every cell and corner that failed.
+
+Before the first ngspice process starts, the command checks every corner (its name, temperature, supply and process, and that none is named twice), every cell (that the kit holds it, that opvert/cell_ranges.toml has its entry, and that none is listed twice), and every extracted netlist (read whole, with its `.ends`, and with the kit's pins). A failure is refused by name. The old results of the named corners are then removed. Each corner's files are written into a staging folder under build/cells/staging/ and moved to build/lib/CORNER and build/cells/CORNER only when every cell of the corner is written. A corner with a failed cell is not written at all, and the command prints which corners it left out.
 
 | stage | does | module |
 |---|---|---|
