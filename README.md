@@ -10,16 +10,16 @@ Release 0.2, the cell watch, is under way. `opvert cells` characterises five com
 
 ## Set-up and use
 
-You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
+You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), Yosys and OpenSTA (`sta`), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. The tests run Yosys and OpenSTA on the written Liberty. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
 
-Both commands were run on the tree of commit 0408ab8 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0). Python 3.12 was not run.
+Both commands were last run on the tree of commit 93feb07 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0). Python 3.12 was not run.
 
 | purpose | command |
 |---|---|
 | main job: the device watch on tt, compared with its committed baseline | `python3 -m pip install -e . && python3 -m opvert compare configs/tt.toml baseline/tt/devices.txt` |
 | tests | `python3 -m pip install -e '.[test]' && python3 -m pytest` |
 
-The comparison prints every quantity that moved beyond its bound and `moved = N`, and exits with 1 when N is not zero. `python3 -m opvert cells configs/tt.toml --corner tt_025C_1v80` writes build/lib/tt_025C_1v80/CELL.lib for the five cells. `python3 -m opvert devices configs/tt.toml` writes build/devices/tt/coefficients.json and summary.md, and `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` writes build/devices/report.md with a plot per device, with points outside the kit's range marked extrapolated.
+The comparison prints every quantity that moved beyond its bound and `moved = N`. Its exit status follows diff: 0 when nothing moved, 1 when something moved, and 2 for an error (a side that is missing or cannot be read, a refused input, or an ngspice run that failed or was killed, which is named by its signal). Every other command exits with 0, or with 2 for an error. `python3 -m opvert cells configs/tt.toml --corner tt_025C_1v80` writes build/lib/tt_025C_1v80/CELL.lib for the five cells. `python3 -m opvert devices configs/tt.toml` writes build/devices/tt/coefficients.json and summary.md, and `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` writes build/devices/report.md with a plot per device, with points outside the kit's range marked extrapolated.
 
 ## Sign-off
 
