@@ -79,3 +79,27 @@ def test_header_sections_of_a_signoff_header():
     print("the corner files of a header as signoff writes it")
     header = Path(__file__).parent / "fixtures" / "signoff_header_ff.spice"
     assert cli.header_sections(header) == ["ff"]
+
+
+def test_unforeseen_error_exits_with_error_status(monkeypatch, capsys):
+    print("an unforeseen error inside opvert compare exits with 2 and its traceback, not with the 1 of a move")
+
+    def broken(arguments):
+        raise KeyError("sky130_fd_sc_hd__nokit_cell")
+    monkeypatch.setattr(cli.comparison, "load_bounds", lambda: broken(None))
+    assert cli.main(["compare", "a.txt", "b.txt"]) == 2
+    error = capsys.readouterr().err
+    assert "Traceback" in error and "KeyError" in error and "unforeseen error" in error
+
+
+@pytest.mark.parametrize("corner, words", [
+    ("tt_025C_9v99", "has a supply of 9.99 V"),
+    ("ss_n40C_1v76", "is of process ss"),
+])
+def test_loads_refuses_a_bad_corner_before_any_run(monkeypatch, capsys, no_build_run, corner, words):
+    print(f"opvert loads --corner {corner} is refused by name before any simulation")
+    def measured(*arguments):
+        raise AssertionError("a load was measured")
+    monkeypatch.setattr(cli.ranges, "largest_load", measured)
+    assert cli.main(["loads", "configs/tt.toml", "--corner", corner]) == 2
+    assert words in capsys.readouterr().err
