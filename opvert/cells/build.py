@@ -185,12 +185,8 @@ def make_tasks(inputs, netlists, root):
     for vdd, names in corner_groups(inputs.corners).items():
         options = characterize.cell_options(inputs.config.options, vdd)
         for cell in inputs.cells:
-            # read each netlist whole and build its deck before any simulation
-            netlist = str(netlists[cell])
-            geometries.read_netlist(netlist, cell)
-            ports = characterize.netlist_ports(netlist, cell)
-            deck = characterize.build_deck(inputs.kit_cells[cell], netlist, ports, inputs.config.models_line(),
-                                           options, vdd)
+            deck = characterize.cell_deck(inputs.kit_cells[cell], str(netlists[cell]), inputs.config.models_line(),
+                                          options, vdd)
             run_dir = root / RUN_ROOT / "runs" / f"{inputs.config.section}_{vdd:.2f}V" / cell
             tasks.append(Task(cell, vdd, tuple(names), deck, str(run_dir), inputs.kit_cells[cell],
                               inputs.ranges[cell], inputs.conventions, options))

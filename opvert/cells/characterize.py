@@ -12,6 +12,7 @@ from opvert.config import read_toml
 from opvert.cells import arcs, grid, measure
 from opvert.cells.model import Leakage, Table, TimingArc
 from opvert.cells.session import NgspiceSession
+from opvert.devices import geometries
 
 PACKAGE = Path(__file__).resolve().parent.parent
 RANGES_FILE = PACKAGE / "cell_ranges.toml"
@@ -123,6 +124,13 @@ def netlist_ports(netlist, cell):
         if name == cell:
             return ports.split()
     raise NetlistPortError(f"{netlist} does not define {cell}")
+
+
+def cell_deck(kit_cell, netlist, models_line, options, vdd):
+    # read the netlist whole, so that one cut short is refused before any simulation
+    geometries.read_netlist(netlist, kit_cell.name)
+    ports = netlist_ports(netlist, kit_cell.name)
+    return build_deck(kit_cell, netlist, ports, models_line, options, vdd)
 
 
 def cell_options(config_options, vdd):

@@ -4,7 +4,6 @@ import numpy as np
 
 from opvert.cells import characterize
 from opvert.cells.session import NgspiceSession
-from opvert.devices import geometries
 
 TRANSITION_LIMIT_NS = 1.5
 SWEEP_LOADS_PF = np.geomspace(0.02, 3.0, 30)
@@ -33,12 +32,9 @@ def transition_load(loads, transitions, limit=TRANSITION_LIMIT_NS):
 
 
 def largest_load(config, corner, kit_cell, cell_range, conventions, run_dir):
-    cell = kit_cell.name
-    netlist = f"build/extracted/{cell}.spice"
-    geometries.read_netlist(netlist, cell)
-    ports = characterize.netlist_ports(netlist, cell)
     options = characterize.cell_options(config.options, corner.vdd)
-    deck = characterize.build_deck(kit_cell, netlist, ports, config.models_line(), options, corner.vdd)
+    deck = characterize.cell_deck(kit_cell, f"build/extracted/{kit_cell.name}.spice", config.models_line(), options,
+                                  corner.vdd)
 
     # sweep the load at the sharpest input edge for every arc edge
     with NgspiceSession(deck, run_dir, "range") as session:
