@@ -83,6 +83,8 @@ class CornerResult:
     leakage: list
     grids: dict = field(default_factory=dict)
     transients: int = 0
+    input_power: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
 
 
 def read_ranges(path=RANGES_FILE):
@@ -191,26 +193,38 @@ class CellCharacteriser:
         self.measured = {}
         self.count = 0
         self.function = kit_cell.outputs[0].function
-        self.edges = arcs.arc_edges(self.function, self.inputs, self.output)
+        self.edges = self.arc_edges()
         self.session.run(["set wr_singlescale", "set wr_vecnames"])
 
+    def arc_edges(self):
+        return arcs.arc_edges(self.function, self.inputs, self.output)
+
+    def arc_type(self, related_pin):
+        return arcs.timing_sense(self.function, self.inputs, related_pin), "combinational"
+
     # ramp and timing of one transient
+    def ramp_start(self, transient):
+        return RAMP_START_NS
+
     def ramp_ns(self, slew, input_edge):
         thresholds = self.conventions.thresholds
         span = (thresholds[f"slew_upper_threshold_pct_{input_edge}"]
                 - thresholds[f"slew_lower_threshold_pct_{input_edge}"]) / 100
         return slew * self.conventions.slew_derate_from_library / span
 
-    def commands(self, transient, name, settle, with_current=False):
-        ramp = self.ramp_ns(transient.slew, transient.input_edge)
-        start, end = RAMP_START_NS, RAMP_START_NS + ramp
-        stop = end + settle * (SETTLE_BASE_NS + SETTLE_NS_PER_PF * transient.load)
+    def stimulus(self, transient):
+        # ramp the related pin and hold every side pin at its level
+        start = self.ramp_start(transient)
+        end = start + self.ramp_ns(transient.slew, transient.input_edge)
         low, high = (0.0, self.vdd) if transient.input_edge == "rise" else (self.vdd, 0.0)
-        lines = [f"alter @vin_{transient.pin.lower()}[pwl] = [ 0 {low:g} {start * 1e-9:.6e} {low:g} "
-                 f"{end * 1e-9:.6e} {high:g} 1 {high:g} ]"]
+        lines = [pwl_line(transient.pin, [(0.0, low), (start, low), (end, high)])]
         for pin, level in transient.side_state:
-            volts = self.vdd if level else 0.0
-            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 {volts:g} 1 {volts:g} ]")
+            lines.append(pwl_line(pin, [(0.0, self.vdd if level else 0.0)]))
+        return lines, end
+
+    def commands(self, transient, name, settle, with_current=False):
+        lines, end = self.stimulus(transient)
+        stop = end + settle * (SETTLE_BASE_NS + SETTLE_NS_PER_PF * transient.load)
         lines.append(f"alter cload = {transient.load * 1e-12:.6e}")
         lines.append(f"tran {stop * 1e-12:.6e} {stop * 1e-9:.6e} 0 {stop * 1e-9 / STEPS_PER_TRANSIENT:.6e}")
         lines.append(f"wrdata {name} {' '.join(self.vectors(transient, with_current))}")
@@ -281,7 +295,7 @@ class CellCharacteriser:
                 delay, slew = measure.delay_and_slew(
                     data["time"], data["input"], data["output"], self.vdd, transient.input_edge,
                     transient.output_edge, self.conventions.thresholds,
-                    self.conventions.slew_derate_from_library, RAMP_START_NS)
+                    self.conventions.slew_derate_from_library, self.ramp_start(transient))
             except measure.MeasurementError as error:
                 raise MeasurementFailed(
                     f"{self.cell.name} {transient.pin} {transient.input_edge} to {self.output} "
@@ -399,8 +413,7 @@ class CellCharacteriser:
             delay_name, slew_name = TABLE_NAMES[output_edge]
             arc = next((arc for arc in result.arcs if arc.related_pin == related_pin), None)
             if arc is None:
-                arc = TimingArc(related_pin, self.output,
-                                arcs.timing_sense(self.function, self.inputs, related_pin), "combinational", {})
+                arc = TimingArc(related_pin, self.output, *self.arc_type(related_pin), {})
                 result.arcs.append(arc)
             arc.tables[delay_name] = Table(slew_index, load_index, slowest.delay)
             arc.tables[slew_name] = Table(slew_index, load_index, slowest.slew)
@@ -411,6 +424,12 @@ class CellCharacteriser:
         self.session.run([f"option gmin = {configured_gmin(self.options)}"])
         result.transients = self.count - first
         return result
+
+
+def pwl_line(pin, points):
+    # hold the last level to one second, far past any transient
+    values = " ".join(f"{time * 1e-9:.6e} {volts:g}" if time else f"0 {volts:g}" for time, volts in points)
+    return f"alter @vin_{pin.lower()}[pwl] = [ {values} 1 {points[-1][1]:g} ]"
 
 
 def configured_gmin(options):

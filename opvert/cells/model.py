@@ -26,6 +26,13 @@ class KitPin:
 
 
 @dataclass(frozen=True)
+class LatchGroup:
+    names: tuple[str, str]
+    data_in: str
+    enable: str
+
+
+@dataclass(frozen=True)
 class KitCell:
     name: str
     area: float
@@ -36,6 +43,7 @@ class KitCell:
     is_isolation_cell: bool | None = None
     driver_waveform_rise: str | None = None
     driver_waveform_fall: str | None = None
+    latch: LatchGroup | None = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -92,6 +100,12 @@ class Table:
 
 
 @dataclass
+class Curve:
+    index_1: list[float]
+    values: list[float]
+
+
+@dataclass
 class TimingArc:
     related_pin: str
     pin: str
@@ -99,6 +113,15 @@ class TimingArc:
     timing_type: str
     tables: dict[str, Table]
     side_states: dict[str, dict[str, int]] = field(default_factory=dict)
+    power: dict[str, Table] = field(default_factory=dict)
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+    tables: dict[str, Table | Curve]
 
 
 @dataclass
@@ -116,3 +139,5 @@ class CellModel:
     leakage: list[Leakage]
     max_capacitance: dict[str, float]
     max_transition: float
+    input_power: dict[str, dict[str, Curve]] = field(default_factory=dict)
+    constraints: list[Constraint] = field(default_factory=list)
