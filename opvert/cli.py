@@ -16,7 +16,7 @@ from opvert import compare as comparison
 from opvert import config as configuration
 from opvert import spice
 from opvert.cells import build as cell_build
-from opvert.cells import characterize, kit, ranges
+from opvert.cells import characterize, kit, mapping, ranges
 from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
@@ -280,6 +280,35 @@ def command_loads(arguments):
     return 0
 
 
+def command_map(arguments):
+    repeated = sorted({name for name in arguments.corner if arguments.corner.count(name) > 1})
+    if repeated:
+        raise mapping.MappingError(f"corner {', '.join(repeated)} is named more than once")
+
+    # remove the old results, then read every corner's written cells before Yosys starts
+    for name in arguments.corner:
+        mapping.clear_results(name)
+    sets = [mapping.read_written_set(name) for name in arguments.corner]
+    mapping.require_yosys()
+
+    # map and prove each corner, and go on past a corner that fails
+    failed = []
+    for written in sets:
+        try:
+            result = mapping.map_corner(written, generator=f"opvert map --corner {written.corner}")
+        except mapping.MappingError as error:
+            print(f"{written.corner}: not mapped, {type(error).__name__}: {error}", flush=True)
+            failed.append(written.corner)
+            continue
+        print("\n".join(mapping.summary_lines(result)), flush=True)
+        print(f"  wrote {result.folder / mapping.REPORT}", flush=True)
+    if failed:
+        print(f"opvert: {len(failed)} of {len(sets)} corners not mapped and proved: {', '.join(failed)}",
+              file=sys.stderr)
+        return EXIT_ERROR
+    return EXIT_SAME
+
+
 def command_geometries(arguments):
     geometries.update()
     return 0
@@ -331,6 +360,12 @@ def parser():
     loads.add_argument("--corner", required=True, metavar="NAME", help="corner named as the kit names it")
     loads.set_defaults(handler=command_loads)
 
+    map_corners = commands.add_parser(
+        "map", help="map the isolation wrapper onto each corner's written cells with Yosys and prove it")
+    map_corners.add_argument("--corner", action="append", required=True, metavar="NAME",
+                             help="corner whose build/lib/NAME holds the written cells; repeat for more")
+    map_corners.set_defaults(handler=command_map)
+
     cell_geometries = commands.add_parser(
         "geometries", help="collect the watched cells' devices from their extracted netlists")
     cell_geometries.set_defaults(handler=command_geometries)
@@ -343,7 +378,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
             report.ReportError, cell_build.BuildError, characterize.CharacterisationError, kit.KitError,
-            ValueError) as error:
+            mapping.MappingError, ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return EXIT_ERROR
 

@@ -11,7 +11,7 @@ from liberty.types import EscapedString
 
 from opvert.cells.corners import KIT_CORNERS
 from opvert.cells.model import (
-    KitCell, KitConventions, KitCornerHeader, KitPin, OperatingConditions, PgPin,
+    KitCell, KitConventions, KitCornerHeader, KitPin, LatchGroup, OperatingConditions, PgPin,
 )
 
 CONVENTIONS_CORNER = "tt_025C_1v80"
@@ -213,7 +213,36 @@ def read_cell(cell_name, path=None, lef=None):
         is_isolation_cell=_flag(cell, "is_isolation_cell", place),
         driver_waveform_rise=_string(cell, "driver_waveform_rise", place, required=False),
         driver_waveform_fall=_string(cell, "driver_waveform_fall", place, required=False),
+        latch=_latch(cell, place),
+        violation_delay_degrade_pct=_degrade_pct(cell, place),
     )
+
+
+def _latch(cell, place):
+    groups = cell.get_groups("latch")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise RepeatedKitAttribute(f"{place} holds {len(groups)} latch groups")
+    group = groups[0]
+    if len(group.args) != 2:
+        raise GarbledKitText(f"the latch group of {place} names {len(group.args)} states, not two")
+    names = tuple(_text(name, "latch state", place) for name in group.args)
+    latch_place = f"the latch group of {place}"
+    return LatchGroup(names, _string(group, "data_in", latch_place), _string(group, "enable", latch_place))
+
+
+def _degrade_pct(cell, place):
+    # gather the criterion from every constraint group, which must agree
+    values = set()
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            value = _attribute(timing, "violation_delay_degrade_pct", f"a timing group of {place}", False)
+            if value is not None:
+                values.add(_float(value, "violation_delay_degrade_pct", place))
+    if len(values) > 1:
+        raise GarbledKitText(f"{place} gives violation_delay_degrade_pct as {sorted(values)}")
+    return values.pop() if values else None
 
 
 def read_area(cell_name, lef=None):

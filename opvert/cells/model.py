@@ -44,6 +44,7 @@ class KitCell:
     driver_waveform_rise: str | None = None
     driver_waveform_fall: str | None = None
     latch: LatchGroup | None = None
+    violation_delay_degrade_pct: float | None = None
 
     def pin(self, name):
         for pin in self.pins:
