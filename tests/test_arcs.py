@@ -310,6 +310,97 @@ def test_slowest_refuses_missing_measurement():
         arcs.choose_slowest([({"B": 1}, table(0.2), table(0.1)), ({"B": 0}, delay, table(0.1))])
 
 
+def test_slowest_carries_the_energy_of_the_winner():
+    print("energy follows the slower side state, with the slower one carrying the smaller energy and the larger")
+    for slow_energy, fast_energy in ((0.004, 0.009), (0.009, 0.004)):
+        fast = ({"B": 1}, table(0.100), table(0.050), table(fast_energy))
+        slow = ({"B": 0}, table(0.120), table(0.060), table(slow_energy))
+        for candidates in ([fast, slow], [slow, fast]):
+            chosen = arcs.choose_slowest(candidates)
+            print(f"  energies {slow_energy} pJ slow, {fast_energy} pJ fast: written {chosen.energy[0][0]} pJ")
+            assert chosen.side_state == {"B": 0}
+            assert chosen.energy == table(slow_energy).tolist()
+
+
+def test_slowest_energy_point_by_point():
+    print("each side state is slowest at some points, and the energy follows the delay")
+    first = ({"B": 1}, [[0.30, 0.10], [0.50, 0.70]], [[0.03, 0.01], [0.05, 0.07]], [[3.0, 1.0], [5.0, 7.0]])
+    second = ({"B": 0}, [[0.20, 0.40], [0.60, 0.65]], [[0.02, 0.04], [0.06, 0.065]], [[2.0, 4.0], [6.0, 6.5]])
+    for candidates in ([first, second], [second, first]):
+        chosen = arcs.choose_slowest(candidates)
+        assert chosen.energy == [[3.0, 4.0], [6.0, 7.0]]
+
+
+def test_slowest_without_energy():
+    print("side states measured without energy give no energy table")
+    chosen = arcs.choose_slowest([({"B": 1}, table(0.1), table(0.05)), ({"B": 0}, table(0.2), table(0.06))])
+    assert chosen.energy is None
+
+
+@pytest.mark.parametrize("name, candidates", [
+    ("an energy table of another shape",
+     [({"B": 1}, table(0.1), table(0.1), table(0.01, 3, 3)), ({"B": 0}, table(0.2), table(0.1), table(0.01))]),
+    ("an energy table for one side state of two",
+     [({"B": 1}, table(0.1), table(0.1), table(0.01)), ({"B": 0}, table(0.2), table(0.1))]),
+    ("two energy tables for one side state", [({"B": 1}, table(0.1), table(0.1), table(0.01), table(0.01))]),
+    ("an energy table of words", [({"B": 1}, table(0.1), table(0.1), [["low", "high", "high"]] * 2)]),
+])
+def test_slowest_refuses_garbled_energy(name, candidates):
+    print(f"choose_slowest refuses {name}")
+    with pytest.raises(arcs.UnequalShapes):
+        arcs.choose_slowest(candidates)
+
+
+def test_slowest_refuses_missing_energy():
+    print("an energy that was not measured (NaN) is refused, even where its side state loses")
+    energy = table(0.01)
+    energy[1, 0] = np.nan
+    with pytest.raises(arcs.NotFinite):
+        arcs.choose_slowest([({"B": 1}, table(0.2), table(0.1), table(0.01)),
+                             ({"B": 0}, table(0.1), table(0.1), energy)])
+
+
+# side states under which each input toggles and the output stays
+EXPECTED_QUIET = {
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1": {"A": [{"SLEEP": 1}], "SLEEP": [{"A": 1}]},
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4": {"A": [{"SLEEP": 1}], "SLEEP": [{"A": 0}]},
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8": {"A": []},
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": {"A": []},
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1": {"A": [{"SLEEP_B": 0}], "SLEEP_B": [{"A": 0}]},
+}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_quiet_toggles_of_kit_cell(cell):
+    function, inputs, output = CELLS[cell]
+    edges = arcs.arc_edges(function, inputs, output)
+    for pin, states in EXPECTED_QUIET[cell].items():
+        quiet = arcs.quiet_toggles(edges, inputs, pin)
+        print(f"{cell} {pin}: output stays under {quiet}")
+        assert quiet == {"rise": states, "fall": states}
+
+
+def test_quiet_toggles_of_three_inputs():
+    print("A toggles without moving A&B|C under three of the four states of B and C")
+    edges = arcs.arc_edges("A&B|C", ["A", "B", "C"], "X")
+    quiet = arcs.quiet_toggles(edges, ["A", "B", "C"], "A")
+    assert quiet["rise"] == [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 1}]
+    assert quiet["fall"] == quiet["rise"]
+
+
+def test_quiet_toggles_follow_the_edges_given():
+    print("with one edge of A left out of the list, that toggle counts as one that leaves the output alone")
+    edges = [edge for edge in arcs.arc_edges("(!A)", ["A"], "Y") if edge.input_edge == "rise"]
+    assert arcs.quiet_toggles(edges, ["A"], "A") == {"rise": [], "fall": [{}]}
+
+
+def test_quiet_toggles_of_unknown_pin():
+    print("a related pin that is not an input is refused")
+    edges = arcs.arc_edges("(!A)", ["A"], "Y")
+    with pytest.raises(arcs.UnknownName):
+        arcs.quiet_toggles(edges, ["A"], "Y")
+
+
 def test_leakage_states_of_two_inputs():
     print("inputiso1p_1: four input states and the kit's when strings")
     states = arcs.leakage_states(["A", "SLEEP"])

@@ -1,6 +1,7 @@
 """Characteriser batches on a stand-in session"""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -9,21 +10,38 @@ import pytest
 from opvert.cells import characterize, kit
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+INPUTISO1P = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 OPTIONS = "klu method=gear reltol=1e-3"
 OPTION_BLOCK = (Path(__file__).parent / "cases" / "options_block_tt.txt").read_text().splitlines()
 VDD = 1.8
 TRAN = re.compile(r"^tran \S+ (\S+) ")
 WRDATA = re.compile(r"^wrdata (\S+) (.+)$")
-RAMP = re.compile(r"^alter @vin_a\[pwl\] = \[ 0 (\S+) (\S+) \S+ (\S+) (\S+) 1 \S+ \]$")
+RAMP = re.compile(r"^alter @vin_(\w+)\[pwl\] = \[ 0 (\S+) (\S+) \S+ (\S+) (\S+) 1 \S+ \]$")
+HELD = re.compile(r"^alter @vin_(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]$")
+LOAD = re.compile(r"^alter cload = (\S+)$")
+
+# Each made-up supply current is a leakage delivered throughout and a triangular pulse of PULSE_NS after the
+# input ramp ends, peaking at the supply's own current (in A, and negative in ngspice, which delivers it).
+LEAKAGE_A = 1e-9
+PULSE_NS = 0.2
+PULSE_PEAK_A = {"i(vsup_kapwr)": 1e-4, "i(vsup_vpb)": 2e-5, "i(vsup_vpwr)": 3e-6}
+
+# each pulse holds peak * PULSE_NS / 2 of charge, so the three of clkinvkapwr_2 draw 1.23e-14 C at 1.8 V,
+# and the two of inputiso1p_1 (VPB and VPWR) 2.3e-15 C
+PULSE_ENERGY_PJ = 1.23e-14 * 1.8 * 1e12
+ISO_PULSE_ENERGY_PJ = 2.3e-15 * 1.8 * 1e12
 
 
 class StandInSession:
-    """Writes a made-up output edge for every wrdata, settled once the transient reaches settle_ns."""
+    """Writes a made-up output edge, supply and load currents for every wrdata, settled once the transient
+    reaches settle_ns."""
 
-    def __init__(self, run_dir, settle_ns, temperature=25.0):
+    def __init__(self, run_dir, settle_ns, temperature=25.0, holds=None, scale=None):
         self.run_dir = Path(run_dir)
         self.settle_ns = settle_ns
         self.temperature = temperature
+        self.holds = holds or (lambda side: False)
+        self.scale = scale or (lambda side: 1.0)
         self.batches = []
         self.log = self.run_dir / "stand_in.log"
 
@@ -32,36 +50,65 @@ class StandInSession:
         if commands and commands[0] == "echo opvert options":
             return OPTION_BLOCK
         lines = []
-        ramp, stop = None, None
+        ramp, stop, side, load = None, None, {}, None
         for command in commands:
+            if LOAD.match(command):
+                load = float(LOAD.match(command).group(1))
             if RAMP.match(command):
-                ramp = [float(value) for value in RAMP.match(command).groups()]
+                ramp = [float(value) for value in RAMP.match(command).groups()[1:]]
+            if HELD.match(command):
+                pin, level = HELD.match(command).groups()
+                side[pin] = int(float(level) > VDD / 2)
             if TRAN.match(command):
                 stop = float(TRAN.match(command).group(1)) * 1e9
                 lines.append(f"Doing analysis at TEMP = {self.temperature:f} and TNOM = 27.000000")
             if WRDATA.match(command):
                 name, vectors = WRDATA.match(command).groups()
-                self.write(name, vectors.split(), ramp, stop)
+                self.write(name, vectors.split(), ramp, stop, side, load)
+                side = {}
         return lines
 
-    def write(self, name, vectors, ramp, stop):
-        # the output falls 0.1 ns after the input ramp ends, and reaches its rail only by settle_ns
+    def write(self, name, vectors, ramp, stop, side, load):
+        # sample the ramp and pulse corners exactly, so that the trapezoid rule integrates the pulses exactly
         low, start, end, high = ramp[0], ramp[1] * 1e9, ramp[2] * 1e9, ramp[3]
-        time = np.linspace(0.0, stop, 400)
+        corners = [start, end, end + 0.1, end + 0.2, end + 0.3]
+        time = np.unique(np.concatenate((np.linspace(0.0, stop, 400), [t for t in corners if t < stop])))
         vin = np.interp(time, [0, start, end, stop], [low, low, high, high])
+
+        # the output falls 0.1 ns after the input ramp ends, and reaches its rail only by settle_ns
         final = 0.0 if high > low else VDD
         level = final if stop >= self.settle_ns else VDD / 2
         vout = np.interp(time, [0, end + 0.1, end + 0.3, stop], [VDD - final, VDD - final, level, level])
-        columns = [time * 1e-9, vin, vout] + ([np.zeros_like(time)] if len(vectors) == 3 else [])
+        if self.holds(side):
+            vout = np.full_like(time, VDD)
+
+        # the load takes its charge in a triangle over the output edge
+        swing = vout[-1] - vout[0]
+        load_pulse = np.interp(time, [0, end + 0.1, end + 0.2, end + 0.3, stop + 1], [0, 0, 1, 0, 0])
+        load_current = load_pulse * load * swing / 0.1e-9
+
+        # write each vector by its name
+        pulse = np.interp(time, [0, end, end + PULSE_NS / 2, end + PULSE_NS, stop + 1], [0, 0, 1, 0, 0])
+        columns = [time * 1e-9, vin, vout]
+        for vector in vectors[2:]:
+            if vector.startswith("i(vin_"):
+                columns.append(np.zeros_like(time))
+            elif vector == "@cload[i]":
+                columns.append(load_current)
+            else:
+                columns.append(-LEAKAGE_A - PULSE_PEAK_A[vector] * self.scale(side) * pulse)
         rows = ["time " + " ".join(vectors)]
         rows += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
         (self.run_dir / name).write_text("\n".join(rows) + "\n")
 
 
-def characteriser(session, options=OPTIONS, temperature=25.0):
-    kit_cell = kit.read_cell(CELL)
+def characteriser(session, options=OPTIONS, temperature=25.0, cell=CELL, function=None):
+    kit_cell = kit.read_cell(cell)
+    if function is not None:
+        pins = tuple(replace(pin, function=function) if pin.direction == "output" else pin for pin in kit_cell.pins)
+        kit_cell = replace(kit_cell, pins=pins)
     runner = characterize.CellCharacteriser(session, kit_cell, VDD, kit.read_conventions(),
-                                            characterize.read_ranges()[CELL], options)
+                                            characterize.read_ranges()[cell], options)
     runner.set_temperature(temperature)
     return runner
 
@@ -177,3 +224,150 @@ def test_options_read_back_at_each_temperature(tmp_path):
 def test_gmin_given_back_after_leakage(options, gmin):
     print(f"configured_gmin: after the leakage points, {options!r} runs on at gmin {gmin}")
     assert characterize.configured_gmin(options) == gmin
+
+
+def wrdata_vectors(session):
+    return [command.split()[2:] for batch in session.batches for command in batch if command.startswith("wrdata")]
+
+
+def test_delay_transients_carry_every_power_supply(tmp_path):
+    print("a delay transient of clkinvkapwr_2 writes the currents of KAPWR, VPB, VPWR and the load, and no ground's")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session)
+    runner.measure(transients(1))
+    assert session.batches[0] == ["set wr_singlescale", "set wr_vecnames", "save all @cload[i]"]
+    assert wrdata_vectors(session) == [["v(a)", "v(y)", "i(vsup_kapwr)", "i(vsup_vpb)", "i(vsup_vpwr)", "@cload[i]"]]
+
+
+def test_energy_from_the_supply_columns(tmp_path):
+    print(f"the three supply pulses of the stand-in draw {PULSE_ENERGY_PJ * 1000:.4g} fJ above leakage on a fall")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session)
+    points = runner.measure_points(transients(2))
+    assert [point.energy for point in points] == pytest.approx([PULSE_ENERGY_PJ] * 2, rel=1e-6)
+    assert [(point.delay, point.slew) for point in points] == runner.measure(transients(2))
+    assert runner.count == 2
+
+
+def test_energy_of_a_rise_less_the_load(tmp_path):
+    print("an output rise into 2 fF draws the pulses less 2 fF times 1.8 V squared")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session)
+    point = runner.measure_points([characterize.Transient("A", "fall", "rise", (), 0.1, 0.002)])[0]
+    assert point.energy == pytest.approx(PULSE_ENERGY_PJ - 0.002 * VDD ** 2, rel=1e-6)
+
+
+def test_energy_of_a_subclass_ramp_start(tmp_path):
+    print("a subclass that moves the ramp start to 0.5 ns measures its energy from there")
+
+    class LaterRamp(characterize.CellCharacteriser):
+        def ramp_start(self, transient):
+            return 0.5
+
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = LaterRamp(session, kit.read_cell(CELL), VDD, kit.read_conventions(), characterize.read_ranges()[CELL],
+                       OPTIONS)
+    runner.set_temperature(25.0)
+    point = runner.measure_points(transients(1))[0]
+    assert point.energy == pytest.approx(PULSE_ENERGY_PJ, rel=1e-6)
+    assert any(command.startswith("alter @vin_a[pwl] = [ 0 0 5.000000e-10 0 ") for command in session.batches[2])
+
+
+def test_garbled_supply_column_stops_the_cell(tmp_path):
+    print("a supply column with a NaN stops the cell with MeasurementFailed")
+
+    class NotANumber(StandInSession):
+        def write(self, name, vectors, ramp, stop, side, load):
+            super().write(name, vectors, ramp, stop, side, load)
+            path = self.run_dir / name
+            rows = path.read_text().splitlines()
+            fields = rows[5].split()
+            fields[-2] = "nan"
+            rows[5] = " ".join(fields)
+            path.write_text("\n".join(rows) + "\n")
+
+    runner = characteriser(NotANumber(tmp_path, settle_ns=0.0))
+    with pytest.raises(characterize.MeasurementFailed, match="not finite"):
+        runner.measure(transients(1))
+
+
+def test_supply_columns_out_of_order_are_refused(tmp_path):
+    print("a wave file whose supply columns come in another order than asked is refused")
+
+    class Swapped(StandInSession):
+        def write(self, name, vectors, ramp, stop, side, load):
+            super().write(name, vectors[:2] + vectors[2:][::-1], ramp, stop, side, load)
+
+    runner = characteriser(Swapped(tmp_path, settle_ns=0.0))
+    with pytest.raises(characterize.spice.UnparsedLine, match="not v"):
+        runner.measure(transients(1))
+
+
+def test_no_input_power_where_every_toggle_switches(tmp_path):
+    print("clkinvkapwr_2: A switches Y on every toggle, so it gets no input power and no transient")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session)
+    assert runner.quiet_states("A") == {"rise": [], "fall": []}
+    assert runner.input_power({("A", "rise"): {0.01, 1.5}, ("A", "fall"): {0.01, 1.5}}) == {}
+    assert runner.count == 0
+
+
+SLEW_INDICES = {("A", "rise"): {0.5, 0.01, 0.1}, ("A", "fall"): {0.01, 1.5},
+                ("SLEEP", "rise"): {0.02, 0.2}, ("SLEEP", "fall"): {0.03, 0.3}}
+
+
+def test_input_power_on_each_pin_slew_index(tmp_path):
+    print("inputiso1p_1: A under SLEEP high and SLEEP under A high, each at its own slews into the lightest load")
+    session = StandInSession(tmp_path, settle_ns=0.0, holds=lambda side: 1 in side.values())
+    runner = characteriser(session, cell=INPUTISO1P)
+    power = runner.input_power(SLEW_INDICES)
+    assert sorted(power) == ["A", "SLEEP"]
+    for pin in power:
+        for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+            curve = power[pin][name]
+            print(f"  {pin} {name}: {curve.index_1} ns, {curve.values} pJ")
+            assert curve.index_1 == sorted(SLEW_INDICES[(pin, edge)])
+            assert curve.values == pytest.approx([ISO_PULSE_ENERGY_PJ] * len(curve.index_1), rel=1e-6)
+    assert runner.count == 9
+    loads = {LOAD.match(command).group(1) for batch in session.batches for command in batch if LOAD.match(command)}
+    assert loads == {f"{characterize.read_ranges()[INPUTISO1P].min_load * 1e-12:.6e}"}
+
+
+def test_input_power_mean_over_side_states(tmp_path):
+    print("a cell whose output follows A alone: SLEEP toggles quietly under A low and A high, and the mean is written")
+    session = StandInSession(tmp_path, settle_ns=0.0, holds=lambda side: "a" in side,
+                             scale=lambda side: 1.0 + side.get("a", 0))
+    runner = characteriser(session, cell=INPUTISO1P, function="(A)")
+    power = runner.input_power({("SLEEP", "rise"): {0.02, 0.2}, ("SLEEP", "fall"): {0.03, 0.3},
+                                ("A", "rise"): {0.01}, ("A", "fall"): {0.01}})
+    assert sorted(power) == ["SLEEP"]
+    assert power["SLEEP"]["rise_power"].values == pytest.approx([1.5 * ISO_PULSE_ENERGY_PJ] * 2, rel=1e-6)
+    assert power["SLEEP"]["fall_power"].values == pytest.approx([1.5 * ISO_PULSE_ENERGY_PJ] * 2, rel=1e-6)
+    assert runner.count == 8
+
+
+def test_input_power_of_an_edge_without_its_own_table(tmp_path):
+    print("inputiso1p_1: a SLEEP fall that no delay table starts with takes the slews of every SLEEP table")
+    session = StandInSession(tmp_path, settle_ns=0.0, holds=lambda side: 1 in side.values())
+    runner = characteriser(session, cell=INPUTISO1P)
+    indices = {key: value for key, value in SLEW_INDICES.items() if key != ("SLEEP", "fall")}
+    indices[("SLEEP", "rise")] = {0.02, 0.2}
+    power = runner.input_power(indices)
+    assert power["SLEEP"]["fall_power"].index_1 == [0.02, 0.2]
+
+
+def test_input_power_without_slew_index_stops_the_cell(tmp_path):
+    print("inputiso1p_1: a pin that toggles quietly but has no delay table to take its slews from stops the cell")
+    session = StandInSession(tmp_path, settle_ns=0.0, holds=lambda side: 1 in side.values())
+    runner = characteriser(session, cell=INPUTISO1P)
+    indices = {key: value for key, value in SLEW_INDICES.items() if key[0] != "SLEEP"}
+    with pytest.raises(characterize.MeasurementFailed, match="SLEEP rise"):
+        runner.input_power(indices)
+
+
+def test_quiet_toggle_that_switches_the_output_stops_the_cell(tmp_path):
+    print("inputiso1p_1: a toggle taken as quiet whose output falls and stays low stops the cell")
+    session = StandInSession(tmp_path, settle_ns=0.0)
+    runner = characteriser(session, cell=INPUTISO1P)
+    with pytest.raises(characterize.MeasurementFailed, match="had not settled"):
+        runner.input_power(SLEW_INDICES)

@@ -11,7 +11,7 @@ import pytest
 from opvert.cells import liberty
 from opvert.cells.corners import CornerError, parse_corner
 from opvert.cells.model import (
-    CellModel, KitCell, KitConventions, KitPin, Leakage, OperatingConditions, PgPin, Table, TimingArc,
+    CellModel, Curve, KitCell, KitConventions, KitPin, Leakage, OperatingConditions, PgPin, Table, TimingArc,
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -67,18 +67,36 @@ def table(base, slews=(0.0123456789, 0.31415926, 1.5), loads=(0.0005, 0.00731, 0
     return Table(list(slews), list(loads), values)
 
 
+def power(base, slews=(0.0123456789, 0.31415926, 1.5), loads=(0.0005, 0.00731, 0.0427, 0.21)):
+    # energies in pJ, a thousandth of the delay pattern, with one below zero
+    made = table(base, slews, loads)
+    return Table(made.index_1, made.index_2, [[value / 1000 for value in row] for row in made.values])
+
+
+def curve(values, slews=(0.0123456789, 0.31415926, 1.5)):
+    return Curve(list(slews), list(values))
+
+
+def input_power():
+    return {
+        "A": {"rise_power": curve([-0.000213, 0.000412, 0.00171]), "fall_power": curve([0.00131, 0.00152, 0.00233])},
+        "SLEEP": {"rise_power": curve([0.00091, 0.00101, 0.00189]), "fall_power": curve([0.00073, 0.00085, 0.00172])},
+    }
+
+
 def model(arcs=None, **changes):
     if arcs is None:
         arcs = [
             TimingArc("A", "X", "positive_unate", "combinational", {
                 "cell_rise": table(0.101), "rise_transition": table(0.0202),
                 "cell_fall": table(0.0893), "fall_transition": table(0.0151),
-            }),
+            }, power={"rise_power": power(3.1), "fall_power": power(-0.7)}),
             TimingArc("SLEEP", "X", "negative_unate", "combinational", {
                 "cell_rise": table(0.0712), "rise_transition": table(0.0233),
                 "cell_fall": table(-0.0041), "fall_transition": table(0.0127),
-            }),
+            }, power={"rise_power": power(2.3), "fall_power": power(1.9)}),
         ]
+        changes.setdefault("input_power", input_power())
     values = dict(
         kit=kit_cell(), corner=CORNER,
         capacitance={"A": (0.0016271828, 0.0015314159), "SLEEP": (0.0024142136, 0.0022360679)},
@@ -193,6 +211,251 @@ def test_round_trip():
             assert all(close(g, e) for g, e in pairs)
             compared += len(pairs)
     print(f"{compared} index and table values within {RELATIVE:g} relative")
+
+
+def test_power_round_trip():
+    print("write the internal power of both arcs and both inputs and read it back")
+    source = model()
+    cell = liberty.read_library(write([source]))["cells"][CELL]
+    compared = 0
+
+    # check each arc's group against its own tables and supply
+    assert sorted(cell["power"]) == [("A", "X"), ("SLEEP", "X")]
+    for arc in source.arcs:
+        read = cell["power"][(arc.related_pin, arc.pin)]
+        assert read["related_pg_pin"] == "KAPWR"
+        assert sorted(read["tables"]) == ["fall_power", "rise_power"]
+        for name, expected in arc.power.items():
+            got = read["tables"][name]
+            pairs = list(zip(got.index_1, expected.index_1)) + list(zip(got.index_2, expected.index_2))
+            pairs += [(g, e) for rows in zip(got.values, expected.values) for g, e in zip(*rows)]
+            assert len(pairs) == 3 + 4 + 12
+            assert all(close(g, e) for g, e in pairs)
+            compared += len(pairs)
+
+    # check each input's group
+    assert sorted(cell["input_power"]) == ["A", "SLEEP"]
+    for pin, curves in source.input_power.items():
+        read = cell["input_power"][pin]
+        assert read["related_pg_pin"] == "KAPWR"
+        for name, expected in curves.items():
+            got = read["tables"][name]
+            pairs = list(zip(got.index_1, expected.index_1)) + list(zip(got.values, expected.values))
+            assert len(pairs) == 6 and all(close(g, e) for g, e in pairs)
+            compared += len(pairs)
+    print(f"{compared} index and power values within {RELATIVE:g} relative, one of them below zero")
+
+
+def test_power_groups_as_liberty_writes_them():
+    print("power templates, groups and related supplies in the written text")
+    text = write()
+    for line in (
+        'power_lut_template ("power_outputs_1_3_4") {', 'power_lut_template ("power_inputs_1_3") {',
+        'variable_1 : "input_transition_time";', 'related_pg_pin : "KAPWR";',
+        'rise_power ("power_outputs_1_3_4") {', 'fall_power ("power_inputs_1_3") {',
+        'values("-0.000213, 0.000412, 0.00171");',
+    ):
+        assert line in text, line
+    assert text.count("power_lut_template") == 2
+    assert text.count("internal_power ()") == 4
+
+
+def test_power_related_to_the_output_stage_supply():
+    print("an output stage on VPWR and inputs on KAPWR and VPWR: each group names its own pin's supply")
+    pins = (
+        KitPin("A", "input", "KAPWR", "VGND"), KitPin("SLEEP", "input", "VPWR", "VGND"),
+        KitPin("X", "output", "VPWR", "VGND", function="(A) & (!SLEEP)"),
+    )
+    cell = liberty.read_library(write([model(kit=kit_cell(pins=pins))]))["cells"][CELL]
+    assert {key: read["related_pg_pin"] for key, read in cell["power"].items()} == {
+        ("A", "X"): "VPWR", ("SLEEP", "X"): "VPWR"}
+    assert {pin: read["related_pg_pin"] for pin, read in cell["input_power"].items()} == {
+        "A": "KAPWR", "SLEEP": "VPWR"}
+
+
+def test_input_power_index_follows_the_timing_sense():
+    print("SLEEP is negative unate: its input rise meets cell_fall's slews and its fall meets cell_rise's")
+    rise_slews, fall_slews = (0.01, 0.2, 1.5), (0.01, 0.05, 0.4, 1.5)
+    sleep = TimingArc("SLEEP", "X", "negative_unate", "combinational", {
+        "cell_rise": table(0.0712, slews=rise_slews), "cell_fall": table(0.05, slews=fall_slews),
+    }, power={"rise_power": power(2.3, slews=rise_slews), "fall_power": power(1.9, slews=fall_slews)})
+    arcs = [model().arcs[0], sleep]
+    curves = input_power()
+    curves["SLEEP"] = {"rise_power": curve([0.001] * 4, fall_slews), "fall_power": curve([0.002] * 3, rise_slews)}
+    cell = liberty.read_library(write([model(arcs=arcs, input_power=curves)]))["cells"][CELL]
+    assert cell["input_power"]["SLEEP"]["tables"]["rise_power"].index_1 == list(fall_slews)
+
+    # the same curves the other way round are refused
+    curves["SLEEP"] = {"rise_power": curve([0.001] * 3, rise_slews), "fall_power": curve([0.002] * 4, fall_slews)}
+    with pytest.raises(liberty.BadTable, match="slew index"):
+        write([model(arcs=arcs, input_power=curves)])
+
+
+def test_input_power_index_of_an_edge_without_its_own_table():
+    print("A has only a cell_rise table: its fall power takes the slews of that table, as the characteriser does")
+    slews = (0.01, 0.2, 1.5)
+    arcs = [TimingArc("A", "X", "positive_unate", "combinational", {"cell_rise": table(0.1, slews=slews)},
+                      power={"rise_power": power(0.5, slews=slews)})]
+    curves = {"A": {"rise_power": curve([0.001] * 3, slews), "fall_power": curve([0.002] * 3, slews)}}
+    cell = liberty.read_library(write([model(arcs=arcs, input_power=curves)]))["cells"][CELL]
+    assert cell["input_power"]["A"]["tables"]["fall_power"].index_1 == list(slews)
+
+
+def test_input_power_of_a_pin_without_delay_table_is_refused():
+    print("SLEEP has no arc, so its input power has no slew index to stand on")
+    arcs = [TimingArc("A", "X", "positive_unate", "combinational", {"cell_rise": table(0.1)},
+                      power={"rise_power": power(0.5)})]
+    with pytest.raises(liberty.BadTable, match=r"slew index \[\]"):
+        write([model(arcs=arcs, input_power={"SLEEP": input_power()["SLEEP"]})])
+
+
+def test_model_without_power_writes_no_power_group():
+    print("arcs without power and no input power write no internal_power group and no power template")
+    arcs = [TimingArc("A", "X", "positive_unate", "combinational", {"cell_rise": table(0.1)})]
+    text = write([model(arcs=arcs, input_power={})])
+    assert "internal_power" not in text and "power_lut_template" not in text
+    read = liberty.read_library(text)["cells"][CELL]
+    assert read["power"] == {} and read["input_power"] == {}
+
+
+def arcs_with_power(changes, related="A"):
+    # the default arcs, with the power tables of one arc replaced
+    arcs = model().arcs
+    for arc in arcs:
+        if arc.related_pin == related:
+            arc.power = changes
+    return arcs
+
+
+def input_power_with(pin, curves):
+    power_of = input_power()
+    power_of[pin] = curves
+    return power_of
+
+
+SLEWS = (0.0123456789, 0.31415926, 1.5)
+LOADS = (0.0005, 0.00731, 0.0427, 0.21)
+
+
+@pytest.mark.parametrize("changes, error, words", [
+    ({"arcs": arcs_with_power({"rise_power": power(3.1)})}, liberty.BadTable, "do not match"),
+    ({"arcs": arcs_with_power({"rise_power": power(3.1), "fall_power": power(1.0), "rise_energy": power(1.0)})},
+     liberty.BadTable, "do not match"),
+    ({"arcs": arcs_with_power({"rise_power": power(3.1, slews=SLEWS[:2] + (1.4,)), "fall_power": power(1.0)})},
+     liberty.BadTable, "index differs from that of cell_rise"),
+    ({"arcs": arcs_with_power({"rise_power": power(3.1, loads=LOADS[:3] + (0.22,)), "fall_power": power(1.0)})},
+     liberty.BadTable, "index differs"),
+    ({"arcs": arcs_with_power({"rise_power": power(math.nan), "fall_power": power(1.0)})}, liberty.NotFinite, "nan"),
+    ({"arcs": arcs_with_power({"rise_power": Table(list(SLEWS), list(LOADS), [[0.1] * 4] * 2),
+                               "fall_power": power(1.0)})}, liberty.BadTable, "2 rows"),
+    ({"input_power": input_power_with("X", input_power()["A"])}, liberty.UnknownArcPin, "X is not an input"),
+    ({"input_power": input_power_with("B", input_power()["A"])}, liberty.UnknownArcPin, "B is not an input"),
+    ({"input_power": input_power_with("A", {})}, liberty.BadTable, "not among"),
+    ({"input_power": input_power_with("A", {"rise_energy": curve([0.1, 0.2, 0.3])})}, liberty.BadTable, "not among"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1, 0.2])})}, liberty.BadTable, "2 values"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1, math.inf, 0.3])})}, liberty.NotFinite, "inf"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1, 0.2, 0.3], SLEWS[:2] + (1.4,))})},
+     liberty.BadTable, "slew index"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1, 0.2], (SLEWS[0], SLEWS[0]))})},
+     liberty.UnorderedIndex, "index_1"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1], SLEWS[:1])})}, liberty.BadTable,
+     "at least two"),
+    ({"input_power": input_power_with("A", {"rise_power": curve([0.1, 0.2], (-1e-9, 0.1))})}, liberty.NegativeSlew,
+     "input slew"),
+    ({"kit": kit_cell(pins=(KitPin("A", "input", "VGND", "VGND"),) + kit_cell().pins[1:])}, liberty.UnknownPowerPin,
+     "VGND is not among the power pg_pins"),
+    ({"kit": kit_cell(pins=kit_cell().pins[:2] + (KitPin("X", "output", "VNB", "VGND", function="(A)"),))},
+     liberty.UnknownPowerPin, "VNB"),
+])
+def test_bad_power_is_refused(changes, error, words):
+    print(f"refuse {error.__name__}: {words}")
+    with pytest.raises(error, match=words):
+        write([model(**changes)])
+
+
+def test_power_just_inside_the_limits():
+    print("a zero slew index and power at and below zero are written")
+    slews = (0.0, 0.31415926, 1.5)
+    arcs = [TimingArc("A", "X", "positive_unate", "combinational", {"cell_rise": table(0.1, slews=slews)},
+                      power={"rise_power": power(-0.2, slews=slews)})]
+    text = write([model(arcs=arcs, input_power={"A": {"rise_power": curve([-0.001, 0.0, 0.001], slews)}})])
+    assert 'values("-0.001, 0, 0.001");' in text
+    assert 'values("-0.0002, ' in text
+
+
+def edited(old, new):
+    # the written default model with one edit
+    text = write()
+    assert old in text, old
+    return text.replace(old, new, 1)
+
+
+def output_group(related):
+    text = write()
+    start = text.index(f'internal_power () {{\n                related_pin : "{related}"')
+    end = text.index("\n            }\n", start) + len("\n            }\n")
+    return text[start:end]
+
+
+def without_table(group, name):
+    start = group.index(f"{name} (")
+    end = group.index("\n                }\n", start) + len("\n                }\n")
+    return group[:start] + group[end:].lstrip(" ")
+
+
+INPUT_TABLES = """                rise_power ("power_inputs_1_3") {
+                    index_1("0.0123456789, 0.31415926, 1.5");
+                    values("-0.000213, 0.000412, 0.00171");
+                }
+                fall_power ("power_inputs_1_3") {
+                    index_1("0.0123456789, 0.31415926, 1.5");
+                    values("0.00131, 0.00152, 0.00233");
+                }
+"""
+FIRST_OUTPUT_TABLE = ('rise_power ("power_outputs_1_3_4") {\n'
+                      '                    index_1("0.0123456789, 0.31415926, 1.5");')
+
+
+@pytest.mark.parametrize("label, edit, words", [
+    ("an output group without fall_power",
+     lambda: edited(output_group("A"), without_table(output_group("A"), "fall_power")), "ask for fall_power"),
+    ("an output group without any table",
+     lambda: edited(output_group("A"), without_table(without_table(output_group("A"), "fall_power"), "rise_power")),
+     "no power table"),
+    ("an input group without any table", lambda: edited(INPUT_TABLES, ""), "no power table"),
+    ("an input power one value short",
+     lambda: edited('values("-0.000213, 0.000412, 0.00171");', 'values("-0.000213, 0.000412");'), "2 values"),
+    ("an input power value that is not a number",
+     lambda: edited('values("0.00131, 0.00152, 0.00233");', 'values("0.00131, high, 0.00233");'),
+     "not a list of numbers"),
+    ("an input power index that runs backwards",
+     lambda: edited('index_1("0.0123456789, 0.31415926, 1.5");\n                    values("-0.000213',
+                    'index_1("0.0123456789, 1.5, 0.31415926");\n                    values("-0.000213'),
+     "not strictly"),
+    ("an output power row one value short",
+     lambda: edited('values("0.0031, 0.003517700123, ', 'values("0.003517700123, '), "row of 3 values"),
+    ("an output power value that is not finite",
+     lambda: edited('values("-0.0007, -0.0002822998765, ', 'values("-0.0007, nan, '), "a value is nan"),
+    ("a group without related_pg_pin",
+     lambda: edited('related_pg_pin : "KAPWR";\n                rise_power ("power_o', 'rise_power ("power_o'),
+     "0 related_pg_pin"),
+    ("a group related to ground", lambda: edited('related_pg_pin : "KAPWR";', 'related_pg_pin : "VGND";'),
+     "not a power pg_pin"),
+    ("a group related to a pin with no arc",
+     lambda: edited('internal_power () {\n                related_pin : "A"',
+                    'internal_power () {\n                related_pin : "B"'), "B has no timing arc"),
+    ("an arc with two power groups", lambda: edited(output_group("SLEEP"), output_group("A") + output_group("A")),
+     "appears twice"),
+    ("a power group holding a timing table",
+     lambda: edited('rise_power ("power_outputs_1_3_4")', 'cell_rise ("power_outputs_1_3_4")'), "unknown group"),
+    ("an output power index other than the delay index",
+     lambda: edited(FIRST_OUTPUT_TABLE, FIRST_OUTPUT_TABLE.replace("1.5", "1.6")),
+     "index differs from that of cell_rise"),
+])
+def test_garbled_power_fails(label, edit, words):
+    print(f"read a written library with {label}")
+    with pytest.raises(liberty.UnreadLibrary, match=words):
+        liberty.read_library(edit())
 
 
 def test_written_attributes_follow_the_kit_conventions():

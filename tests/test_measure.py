@@ -235,3 +235,180 @@ def test_charge_bad_waveform(label, time, current):
     print(f"charge: {label} is refused")
     with pytest.raises(measure.BadWaveform):
         measure.charge(time, current)
+
+
+# made-up supply waveform on a 2 V supply, times in ns and currents in A as ngspice gives them
+ENERGY_VDD = 2.0
+ENERGY_TIME = np.array([0.0, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0])
+ENERGY_START = 0.1
+
+# the input ramps from 0.1 ns to 0.3 ns and passes 1 V at 0.2 ns
+ENERGY_VIN = np.array([0.0, 0.0, 1.0, 2.0, 2.0, 2.0, 2.0])
+ENERGY_RISE = np.array([0.0, 0.0, 0.0, 1.0, 2.0, 2.0, 2.0])
+ENERGY_FALL = np.array([2.0, 2.0, 2.0, 1.0, 0.0, 0.0, 0.0])
+
+# the supply delivers 1 uA before the edge, a pulse of 101 uA and 2 uA after it, and the well takes back 10 uA
+ENERGY_SUPPLY = np.array([-1e-6, -1e-6, -1e-6, -101e-6, -2e-6, -2e-6, -2e-6])
+ENERGY_WELL = np.array([0.0, 0.0, 0.0, 10e-6, 0.0, 0.0, 0.0])
+
+# power in uW is 2, 2, 2, 182, 4, 4, 4, so 42.8 fJ are drawn from 0.1 ns to the end;
+# the leakage is 2 uW for 0.1 ns and 4 uW for 1.8 ns, 7.4 fJ, which leaves 35.4 fJ
+INTERNAL_PJ = 0.0354
+
+# a 5 fF load takes 10 fC as it swings 2 V, here in a pulse of 50 uA peak from 0.2 ns to 0.6 ns
+LOAD_PF = 0.005
+LOAD_CURRENT = np.array([0.0, 0.0, 0.0, 50e-6, 0.0, 0.0, 0.0])
+NO_LOAD_CURRENT = np.zeros_like(ENERGY_TIME)
+
+
+def supply_energy(vout=ENERGY_RISE, output_edge="rise", load=0.0, currents=(ENERGY_SUPPLY, ENERGY_WELL),
+                  start=ENERGY_START, time=ENERGY_TIME, vin=ENERGY_VIN, vdd=ENERGY_VDD, input_edge="rise",
+                  load_current=NO_LOAD_CURRENT):
+    return measure.energy(time, vin, vout, currents, vdd, input_edge, output_edge, load, start, load_current)
+
+
+def test_energy_of_a_rise_without_load():
+    print(f"energy: a rising output into no load draws {INTERNAL_PJ * 1000:.4g} fJ above leakage")
+    assert supply_energy() == pytest.approx(INTERNAL_PJ, rel=1e-12)
+
+
+def test_energy_of_a_rise_less_the_load():
+    print("energy: a rising output into 5 fF at 2 V leaves 35.4 fJ less 20 fJ of C V^2")
+    energy = supply_energy(load=LOAD_PF, load_current=LOAD_CURRENT)
+    assert energy == pytest.approx(INTERNAL_PJ - LOAD_PF * 2.0 ** 2, rel=1e-12)
+
+
+def test_energy_of_a_fall_keeps_the_load():
+    print("energy: a falling output into 5 fF subtracts nothing for the load")
+    energy = supply_energy(vout=ENERGY_FALL, output_edge="fall", load=LOAD_PF, load_current=-LOAD_CURRENT)
+    assert energy == pytest.approx(INTERNAL_PJ, rel=1e-12)
+    assert supply_energy(vout=ENERGY_FALL, output_edge="fall", load=LOAD_PF, load_current=None) == energy
+
+
+def test_energy_of_a_toggle_that_leaves_the_output_alone():
+    print("energy: an output held at 2 V subtracts nothing for the load")
+    held = np.full_like(ENERGY_TIME, 2.0)
+    assert supply_energy(vout=held, output_edge=None, load=LOAD_PF) == pytest.approx(INTERNAL_PJ, rel=1e-12)
+
+
+def test_energy_of_leakage_alone_is_zero():
+    print("energy: 1 uA before the input's 50 % point and 2 uA after it draw nothing above leakage")
+    time = np.array([0.0, 0.1, 0.2, 0.2001, 1.0])
+    vin = np.array([0.0, 0.0, 1.0, 1.001, 2.0])
+    current = np.array([-1e-6, -1e-6, -1e-6, -2e-6, -2e-6])
+    fall = np.array([2.0, 2.0, 2.0, 1.0, 0.0])
+
+    # the step takes 0.1 ps, over which the trapezoid counts 1 uW less than the leakage after it, -0.1 aJ in all
+    energy = supply_energy(vout=fall, output_edge="fall", currents=[current], time=time, vin=vin, load_current=None)
+    assert energy == pytest.approx(-0.5 * 1e-6 * 2.0 * 0.0001 * 1e3, abs=1e-15)
+
+
+def test_energy_leakage_taken_at_the_ramp_start():
+    print("energy: a ramp start at 0.15 ns leaves 0.1 fJ out of both the integral and the leakage")
+    assert supply_energy(start=0.15) == pytest.approx(INTERNAL_PJ, rel=1e-12)
+
+
+def test_energy_sign_of_the_supply_current():
+    print("energy: a supply that absorbs the same current gives the negative energy")
+    absorbed = supply_energy(currents=(-ENERGY_SUPPLY, -ENERGY_WELL))
+    assert absorbed == pytest.approx(-INTERNAL_PJ, rel=1e-12)
+    print("energy: without the well's 10 uA taken back, the supply alone draws 39.4 fJ above leakage")
+    assert supply_energy(currents=[ENERGY_SUPPLY]) == pytest.approx(0.0394, rel=1e-12)
+
+
+def test_energy_adds_the_supplies():
+    print("energy: two supply columns give the energy of their sum")
+    assert supply_energy(currents=[ENERGY_SUPPLY + ENERGY_WELL]) == pytest.approx(supply_energy(), rel=1e-12)
+
+
+def test_energy_of_a_falling_input():
+    print("energy: a falling input that passes 1 V at 0.2 ns splits the leakage at the same point")
+    vin = 2.0 - ENERGY_VIN
+    assert supply_energy(vin=vin, input_edge="fall") == pytest.approx(INTERNAL_PJ, rel=1e-12)
+
+
+@pytest.mark.parametrize("share, accepted", [(1.0195, True), (0.9805, True), (1.0205, False), (0.9795, False),
+                                             (-1.0, False)])
+def test_energy_load_charge_limits(share, accepted):
+    print(f"energy: a load current that carries {share:.2%} of C times the output swing is "
+          f"{'accepted, and its own charge is subtracted' if accepted else 'refused'}")
+    if accepted:
+        energy = supply_energy(load=LOAD_PF, load_current=share * LOAD_CURRENT)
+        assert energy == pytest.approx(INTERNAL_PJ - share * LOAD_PF * 2.0 ** 2, rel=1e-12)
+    else:
+        with pytest.raises(measure.LoadChargeMismatch):
+            supply_energy(load=LOAD_PF, load_current=share * LOAD_CURRENT)
+
+
+@pytest.mark.parametrize("start, accepted", [(0.0, True), (-1e-9, False), (2.0, False), (2.0 + 1e-9, False)])
+def test_energy_ramp_start_limits(start, accepted):
+    print(f"energy: a ramp start at {start} ns in a transient from 0 ns to 2 ns is "
+          f"{'accepted' if accepted else 'refused'}")
+    if accepted:
+        assert np.isfinite(supply_energy(start=start))
+    else:
+        with pytest.raises(measure.StartOutside):
+            supply_energy(start=start)
+
+
+@pytest.mark.parametrize("output_edge, away, error", [
+    ("rise", 0.0195, None), ("rise", 0.0205, measure.NotSettled),
+    ("fall", 0.0195, None), ("fall", 0.0205, measure.NotSettled),
+    (None, 0.0195, None), (None, 0.0205, measure.OutputSwitched),
+])
+def test_energy_settled_limits(output_edge, away, error):
+    print(f"energy: a {output_edge or 'held'} output that ends {away:.2%} of vdd away is "
+          f"{'refused' if error else 'accepted'}")
+    if output_edge == "rise":
+        vout = ENERGY_RISE.copy()
+        vout[-1] = ENERGY_VDD * (1 - away)
+    elif output_edge == "fall":
+        vout = ENERGY_FALL.copy()
+        vout[-1] = ENERGY_VDD * away
+    else:
+        vout = np.full_like(ENERGY_TIME, 2.0)
+        vout[-1] = ENERGY_VDD * (1 - away)
+    if error is None:
+        assert np.isfinite(supply_energy(vout=vout, output_edge=output_edge))
+    else:
+        with pytest.raises(error):
+            supply_energy(vout=vout, output_edge=output_edge)
+
+
+@pytest.mark.parametrize("load, accepted", [(0.0, True), (-1e-9, False), (np.nan, False), (np.inf, False)])
+def test_energy_load_limits(load, accepted):
+    print(f"energy: a load of {load} pF is {'accepted' if accepted else 'refused'}")
+    if accepted:
+        assert supply_energy(load=load) == pytest.approx(INTERNAL_PJ, rel=1e-12)
+    else:
+        with pytest.raises(measure.BadLoad):
+            supply_energy(load=load)
+
+
+@pytest.mark.parametrize("label, changes, error", [
+    ("no supply current", {"currents": []}, measure.NoSupplyCurrent),
+    ("an output rise without its load current", {"load_current": None}, measure.NoSupplyCurrent),
+    ("a supply current one point short", {"currents": [ENERGY_SUPPLY[:-1]]}, measure.BadWaveform),
+    ("a NaN supply current", {"currents": [np.where(ENERGY_TIME == 0.4, np.nan, ENERGY_SUPPLY)]},
+     measure.BadWaveform),
+    ("a load current one point short", {"load_current": NO_LOAD_CURRENT[:-1]}, measure.BadWaveform),
+    ("a NaN load current", {"load_current": np.where(ENERGY_TIME == 0.4, np.nan, 0.0)}, measure.BadWaveform),
+    ("an infinite output", {"vout": np.where(ENERGY_TIME == 2.0, np.inf, ENERGY_RISE)}, measure.BadWaveform),
+    ("unsorted time", {"time": ENERGY_TIME[[0, 2, 1, 3, 4, 5, 6]]}, measure.BadWaveform),
+    ("a load given as text", {"load": "small"}, measure.BadWaveform),
+    ("no load", {"load": None}, measure.BadWaveform),
+    ("a supply of 0 V", {"vdd": 0.0}, measure.BadWaveform),
+    ("an input that never passes 50 %", {"vin": np.minimum(ENERGY_VIN, 0.9)}, measure.NoCrossing),
+    ("an input that falls where a rise was asked", {"vin": 2.0 - ENERGY_VIN}, measure.NoCrossing),
+])
+def test_energy_garbled_input(label, changes, error):
+    print(f"energy: {label} is refused")
+    with pytest.raises(error):
+        supply_energy(**changes)
+
+
+@pytest.mark.parametrize("output_edge", ["up", "Rise", ""])
+def test_energy_unknown_output_edge(output_edge):
+    print(f"energy: output edge {output_edge!r} is neither rise, fall nor None and is refused")
+    with pytest.raises(ValueError, match="neither rise, fall nor None"):
+        supply_energy(output_edge=output_edge)

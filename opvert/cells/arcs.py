@@ -53,11 +53,11 @@ class NoCandidates(ArcError):
 
 
 class UnequalShapes(ArcError):
-    """The delay and slew tables of the side states differ in shape or are not 2-D."""
+    """The delay, slew and energy tables of the side states differ in shape or are not 2-D."""
 
 
 class NotFinite(ArcError):
-    """A measured delay or slew is not a finite number."""
+    """A measured delay, slew or energy is not a finite number."""
 
 
 @dataclass(frozen=True)
@@ -93,6 +93,7 @@ class Slowest:
     slew: list
     side_state: dict
     points_won: tuple
+    energy: list | None = None
 
 
 class Parser:
@@ -316,6 +317,22 @@ def timing_sense(function_text, inputs, related_pin):
     return "non_unate"
 
 
+def quiet_toggles(edges, inputs, related_pin):
+    inputs = check_inputs(inputs)
+    if related_pin not in inputs:
+        raise UnknownName(f"related pin {related_pin} is not among the inputs {', '.join(inputs)}")
+    others = [name for name in inputs if name != related_pin]
+
+    # every toggle of the pin that no arc edge lists leaves the output alone
+    switching = {(edge.input_edge, frozenset(edge.side_state.items())) for edge in edges
+                 if edge.related_pin == related_pin}
+    quiet = {}
+    for input_edge in EDGES:
+        quiet[input_edge] = [side_state for side_state in counting_states(others)
+                             if (input_edge, frozenset(side_state.items())) not in switching]
+    return quiet
+
+
 def table_of(values, what, side_state):
     label = f"{what} table of side state {when_string(side_state) or 'none'}"
     try:
@@ -334,15 +351,20 @@ def choose_slowest(candidates):
     if not candidates:
         raise NoCandidates("no side state was measured for this arc edge")
 
-    # stack the tables of every side state
-    delays = []
-    slews = []
-    for side_state, delay, slew in candidates:
+    # stack the tables of every side state, with its energy where one was measured
+    delays, slews, energies = [], [], []
+    for side_state, delay, slew, *energy in candidates:
+        if len(energy) > 1:
+            raise UnequalShapes(f"side state {when_string(side_state) or 'none'} carries {len(energy)} energy tables")
         delays.append(table_of(delay, "delay", side_state))
         slews.append(table_of(slew, "slew", side_state))
-    shapes = {table.shape for table in delays + slews}
+        if energy:
+            energies.append(table_of(energy[0], "energy", side_state))
+    if energies and len(energies) != len(candidates):
+        raise UnequalShapes(f"{len(energies)} of {len(candidates)} side states carry an energy table")
+    shapes = {table.shape for table in delays + slews + energies}
     if len(shapes) > 1:
-        raise UnequalShapes(f"delay and slew tables of {len(candidates)} side states have shapes "
+        raise UnequalShapes(f"delay, slew and energy tables of {len(candidates)} side states have shapes "
                             f"{', '.join(str(shape) for shape in sorted(shapes))}")
     delays = np.stack(delays)
     slews = np.stack(slews)
@@ -352,11 +374,13 @@ def choose_slowest(candidates):
     rows, columns = np.indices(winner.shape)
     delay = delays[winner, rows, columns]
     slew = slews[winner, rows, columns]
+    energy = np.stack(energies)[winner, rows, columns].tolist() if energies else None
 
     # name the side state that won the most points
     points_won = np.bincount(winner.ravel(), minlength=len(candidates))
     most = int(np.argmax(points_won))
-    return Slowest(delay.tolist(), slew.tolist(), dict(candidates[most][0]), tuple(int(n) for n in points_won))
+    return Slowest(delay.tolist(), slew.tolist(), dict(candidates[most][0]), tuple(int(n) for n in points_won),
+                   energy)
 
 
 def leakage_states(inputs):

@@ -4,13 +4,14 @@ import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from opvert import spice
 from opvert.config import read_toml
 from opvert.cells import arcs, grid, measure
-from opvert.cells.model import Leakage, Table, TimingArc
+from opvert.cells.model import Curve, Leakage, Table, TimingArc
 from opvert.cells.session import NgspiceSession
 from opvert.devices import geometries
 
@@ -30,6 +31,8 @@ TEMPERATURE_TOLERANCE_K = 0.01
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")
 TABLE_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+POWER_NAMES = {"rise": "rise_power", "fall": "fall_power"}
+LOAD_CURRENT = "@cload[i]"
 SUBCKT_LINE = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 PRINTED_CURRENT = re.compile(r"^\s*(i\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -70,10 +73,16 @@ class CellRange:
 class Transient:
     pin: str
     input_edge: str
-    output_edge: str
+    output_edge: str | None
     side_state: tuple
     slew: float
     load: float
+
+
+class Point(NamedTuple):
+    delay: float | None
+    slew: float | None
+    energy: float
 
 
 @dataclass
@@ -189,12 +198,13 @@ class CellCharacteriser:
         self.inputs = [pin.name for pin in kit_cell.inputs]
         self.output = kit_cell.outputs[0].name
         self.supplies = [(pin.name, pin.pg_type) for pin in kit_cell.pg_pins]
+        self.supply_vectors = [f"i(vsup_{name.lower()})" for name, pg_type in self.supplies if pg_type in POWER_TYPES]
         self.temperature = None
         self.measured = {}
         self.count = 0
         self.function = kit_cell.outputs[0].function
         self.edges = self.arc_edges()
-        self.session.run(["set wr_singlescale", "set wr_vecnames"])
+        self.session.run(["set wr_singlescale", "set wr_vecnames", f"save all {LOAD_CURRENT}"])
 
     def arc_edges(self):
         return arcs.arc_edges(self.function, self.inputs, self.output)
@@ -222,12 +232,12 @@ class CellCharacteriser:
             lines.append(pwl_line(pin, [(0.0, self.vdd if level else 0.0)]))
         return lines, end
 
-    def commands(self, transient, name, settle, with_current=False):
+    def commands(self, transient, name, settle, with_current=False, with_supplies=False):
         lines, end = self.stimulus(transient)
         stop = end + settle * (SETTLE_BASE_NS + SETTLE_NS_PER_PF * transient.load)
         lines.append(f"alter cload = {transient.load * 1e-12:.6e}")
         lines.append(f"tran {stop * 1e-12:.6e} {stop * 1e-9:.6e} 0 {stop * 1e-9 / STEPS_PER_TRANSIENT:.6e}")
-        lines.append(f"wrdata {name} {' '.join(self.vectors(transient, with_current))}")
+        lines.append(f"wrdata {name} {' '.join(self.vectors(transient, with_current, with_supplies))}")
         lines.append("destroy all")
         return lines
 
@@ -239,23 +249,37 @@ class CellCharacteriser:
         spice.verify_options(self.options, "\n".join(lines), self.session.log)
         self.options_checked = True
 
-    def vectors(self, transient, with_current=False):
+    def vectors(self, transient, with_current=False, with_supplies=False):
         vectors = [f"v({transient.pin.lower()})", f"v({self.output.lower()})"]
         if with_current:
             vectors.append(f"i(vin_{transient.pin.lower()})")
+        if with_supplies:
+            vectors += self.supply_vectors + [LOAD_CURRENT]
         return vectors
+
+    def columns(self, with_current=False, with_supplies=False):
+        columns = ["time", "input", "output"] + (["current"] if with_current else [])
+        return columns + (self.supply_vectors + ["load"] if with_supplies else [])
+
+    def settled(self, transient, data):
+        # a toggle that leaves the output alone must bring it back to its starting level
+        if transient.output_edge is None:
+            final = data["output"][0]
+        else:
+            final = self.vdd if transient.output_edge == "rise" else 0.0
+        return abs(data["output"][-1] - final) <= measure.SETTLED_FRACTION * self.vdd
 
     def check_temperatures(self, lines, count):
         check_temperatures(lines, count, self.temperature)
 
-    def simulate(self, transients, with_current=False):
+    def simulate(self, transients, with_current=False, with_supplies=False):
         waves = [None] * len(transients)
         settle = [1.0] * len(transients)
         pending = list(range(len(transients)))
         for attempt in range(SETTLE_TRIES):
             commands = []
             for k in pending:
-                commands += self.commands(transients[k], f"wave{k}.txt", settle[k], with_current)
+                commands += self.commands(transients[k], f"wave{k}.txt", settle[k], with_current, with_supplies)
             lines = self.session.run(commands)
             self.check_temperatures(lines, len(pending))
             self.count += len(pending)
@@ -265,11 +289,10 @@ class CellCharacteriser:
             unsettled = []
             for k in pending:
                 path = self.session.run_dir / f"wave{k}.txt"
-                columns = ["time", "input", "output"] + (["current"] if with_current else [])
-                data = read_wave(path, columns, self.vectors(transients[k], with_current))
+                data = read_wave(path, self.columns(with_current, with_supplies),
+                                 self.vectors(transients[k], with_current, with_supplies))
                 path.unlink()
-                final = self.vdd if transients[k].output_edge == "rise" else 0.0
-                if abs(data["output"][-1] - final) > measure.SETTLED_FRACTION * self.vdd:
+                if not self.settled(transients[k], data):
                     unsettled.append(k)
                     settle[k] *= 4
                 waves[k] = data
@@ -282,6 +305,9 @@ class CellCharacteriser:
             f"load {transient.load:.4g} pF: the output had not settled after {SETTLE_TRIES} transients")
 
     def measure(self, transients):
+        return [(point.delay, point.slew) for point in self.measure_points(transients)]
+
+    def measure_points(self, transients):
         # simulate only the points that no earlier sweep at this temperature has measured
         missing = list(dict.fromkeys(transient for transient in transients if transient not in self.measured))
         for transient, value in zip(missing, self.measure_new(missing) if missing else []):
@@ -289,20 +315,30 @@ class CellCharacteriser:
         return [self.measured[transient] for transient in transients]
 
     def measure_new(self, transients):
-        results = []
-        for transient, data in zip(transients, self.simulate(transients)):
-            try:
+        waves = self.simulate(transients, with_supplies=True)
+        return [self.measure_wave(transient, data) for transient, data in zip(transients, waves)]
+
+    def measure_wave(self, transient, data):
+        start = self.ramp_start(transient)
+        delay = slew = None
+        try:
+            # measure delay and slew where the output switches
+            if transient.output_edge is not None:
                 delay, slew = measure.delay_and_slew(
                     data["time"], data["input"], data["output"], self.vdd, transient.input_edge,
                     transient.output_edge, self.conventions.thresholds,
-                    self.conventions.slew_derate_from_library, self.ramp_start(transient))
-            except measure.MeasurementError as error:
-                raise MeasurementFailed(
-                    f"{self.cell.name} {transient.pin} {transient.input_edge} to {self.output} "
-                    f"{transient.output_edge} at slew {transient.slew:.4g} ns, load {transient.load:.4g} pF: "
-                    f"{error}") from error
-            results.append((delay, slew))
-        return results
+                    self.conventions.slew_derate_from_library, start)
+
+            # take the energy of every power supply together
+            energy = measure.energy(
+                data["time"], data["input"], data["output"], [data[name] for name in self.supply_vectors],
+                self.vdd, transient.input_edge, transient.output_edge, transient.load, start, data["load"])
+        except measure.MeasurementError as error:
+            raise MeasurementFailed(
+                f"{self.cell.name} {transient.pin} {transient.input_edge} to {self.output} "
+                f"{transient.output_edge or 'held'} at slew {transient.slew:.4g} ns, load {transient.load:.4g} pF: "
+                f"{error}") from error
+        return Point(delay, slew, energy)
 
     # one temperature
     def set_temperature(self, temperature):
@@ -349,9 +385,40 @@ class CellCharacteriser:
             side = tuple(sorted(edge.side_state.items()))
             jobs = [Transient(edge.related_pin, edge.input_edge, edge.output_edge, side, s, c)
                     for s, c in itertools.product(slew_index, load_index)]
-            values = np.array(self.measure(jobs)).reshape(len(slew_index), len(load_index), 2)
-            candidates.append((edge.side_state, values[:, :, 0], values[:, :, 1]))
+            values = np.array(self.measure_points(jobs), dtype=float).reshape(len(slew_index), len(load_index), 3)
+            candidates.append((edge.side_state, values[:, :, 0], values[:, :, 1], values[:, :, 2]))
         return arcs.choose_slowest(candidates)
+
+    def quiet_states(self, pin):
+        return arcs.quiet_toggles(self.edges, self.inputs, pin)
+
+    def input_power(self, slew_indices):
+        power = {}
+        for pin in self.inputs:
+            curves = {}
+            for input_edge, states in self.quiet_states(pin).items():
+                if not states:
+                    continue
+
+                # take the slews of the pin's delay tables of this input edge, or of all of them where none has it
+                every = [slews for (related_pin, _), slews in slew_indices.items() if related_pin == pin]
+                index = sorted(slew_indices.get((pin, input_edge)) or set().union(*every))
+                if not index:
+                    raise MeasurementFailed(f"{self.cell.name} {pin} {input_edge} leaves the output alone under "
+                                            f"{len(states)} side states, but no delay table gives it a slew index")
+
+                # toggle the pin at each slew of its delay tables into the lightest load
+                jobs = [Transient(pin, input_edge, None, tuple(sorted(side.items())), slew, self.range.min_load)
+                        for side in states for slew in index]
+                energies = np.array([point.energy for point in self.measure_points(jobs)])
+                energies = energies.reshape(len(states), len(index))
+
+                # Write the mean over the side states that leave the output alone, because Liberty holds one
+                # input power curve for them all.
+                curves[POWER_NAMES[input_edge]] = Curve(index, energies.mean(axis=0).tolist())
+            if curves:
+                power[pin] = curves
+        return power
 
     def capacitance(self):
         capacitance = {}
@@ -405,10 +472,13 @@ class CellCharacteriser:
         self.set_temperature(temperature)
         first = self.count
         result = CornerResult([], {}, [])
+        slew_indices = {}
         for (related_pin, output_edge), edges in self.arc_groups().items():
             self.progress(f"{self.cell.name} {temperature:g} C: placing {related_pin} to {self.output} {output_edge}")
             slew_index, load_index, record = self.placement(edges)
             slowest = self.tables(edges, slew_index, load_index)
+            for edge in edges:
+                slew_indices.setdefault((related_pin, edge.input_edge), set()).update(slew_index)
             result.grids[f"{related_pin}-{self.output}-{output_edge}"] = record
             delay_name, slew_name = TABLE_NAMES[output_edge]
             arc = next((arc for arc in result.arcs if arc.related_pin == related_pin), None)
@@ -417,7 +487,10 @@ class CellCharacteriser:
                 result.arcs.append(arc)
             arc.tables[delay_name] = Table(slew_index, load_index, slowest.delay)
             arc.tables[slew_name] = Table(slew_index, load_index, slowest.slew)
+            arc.power[POWER_NAMES[output_edge]] = Table(slew_index, load_index, slowest.energy)
             arc.side_states[output_edge] = slowest.side_state
+        self.progress(f"{self.cell.name} {temperature:g} C: input power")
+        result.input_power = self.input_power(slew_indices)
         self.progress(f"{self.cell.name} {temperature:g} C: capacitance and leakage")
         result.capacitance = self.capacitance()
         result.leakage = self.leakage()

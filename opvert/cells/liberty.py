@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from opvert.cells.corners import Corner, parse_corner
-from opvert.cells.model import KitCornerHeader, Leakage, OperatingConditions, Table
+from opvert.cells.model import Curve, KitCornerHeader, Leakage, OperatingConditions, Table
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
@@ -16,6 +16,9 @@ GROUND_TYPES = ("primary_ground", "pwell")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+POWER_TABLES = ("rise_power", "fall_power")
+DELAY_OF_POWER = {"rise_power": "cell_rise", "fall_power": "cell_fall"}
+OPPOSITE_POWER = {"rise_power": "fall_power", "fall_power": "rise_power"}
 THRESHOLDS = tuple(
     f"{kind}_threshold_pct_{edge}"
     for kind in ("input", "output", "slew_lower", "slew_upper")
@@ -89,6 +92,10 @@ class WrongConvention(LibertyError):
 
 class UnknownWaveform(LibertyError):
     """A cell names a driver waveform that the library does not define."""
+
+
+class UnknownPowerPin(LibertyError):
+    """An internal power group is related to a pin that is not a power pg_pin of the cell."""
 
 
 class UnreadLibrary(LibertyError):
@@ -288,6 +295,7 @@ def pin_lines(model, pin, depth):
         lines.append(f"{inner}max_transition : {number(model.max_transition)};")
         lines.append(f"{inner}related_power_pin : {quoted(pin.related_power_pin)};")
         lines.append(f"{inner}related_ground_pin : {quoted(pin.related_ground_pin)};")
+        lines += power_lines(model, pin, depth + 1)
         lines.append(f"{pad}}}")
         return lines
 
@@ -313,6 +321,7 @@ def pin_lines(model, pin, depth):
             if name in arc.tables:
                 lines += table_lines(name, arc.tables[name], depth + 2)
         lines.append(f"{inner}}}")
+    lines += power_lines(model, pin, depth + 1)
     lines.append(f"{pad}}}")
     return lines
 
@@ -338,6 +347,163 @@ def check_arcs(model):
             raise BadTable(f"{where}: tables {sorted(arc.tables)} are not among {', '.join(TABLE_NAMES)}")
         for name, table in arc.tables.items():
             check_table(table, name, where)
+
+
+def power_template_name(table):
+    if isinstance(table, Curve):
+        return f"power_inputs_1_{len(table.index_1)}"
+    return f"power_outputs_1_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def power_template_lines(models):
+    # gather the sizes of the output and input power tables
+    outputs, inputs = set(), set()
+    for model in models:
+        for arc in model.arcs:
+            outputs.update((len(table.index_1), len(table.index_2)) for table in arc.power.values())
+        for curves in model.input_power.values():
+            inputs.update(len(curve.index_1) for curve in curves.values())
+
+    lines = []
+    for size in sorted(outputs):
+        lines += [
+            f"{INDENT}power_lut_template ({quoted(f'power_outputs_1_{size[0]}_{size[1]}')}) {{",
+            f'{INDENT * 2}variable_1 : "input_transition_time";',
+            f'{INDENT * 2}variable_2 : "total_output_net_capacitance";',
+            f"{INDENT * 2}index_1({number_list(range(1, size[0] + 1))});",
+            f"{INDENT * 2}index_2({number_list(range(1, size[1] + 1))});",
+            f"{INDENT}}}",
+        ]
+    for size in sorted(inputs):
+        lines += [
+            f"{INDENT}power_lut_template ({quoted(f'power_inputs_1_{size}')}) {{",
+            f'{INDENT * 2}variable_1 : "input_transition_time";',
+            f"{INDENT * 2}index_1({number_list(range(1, size + 1))});",
+            f"{INDENT}}}",
+        ]
+    return lines
+
+
+def check_curve(curve, name, where):
+    where = f"{where} {name}"
+    check_index(curve.index_1, "index_1", where)
+    if len(curve.values) != len(curve.index_1):
+        raise BadTable(f"{where}: {len(curve.values)} values for {len(curve.index_1)} points of index_1")
+    for value in curve.values:
+        if not math.isfinite(float(value)):
+            raise NotFinite(f"{where}: a value is {value}")
+    if float(curve.index_1[0]) < 0:
+        raise NegativeSlew(f"{where}: input slew {curve.index_1[0]} ns is negative")
+
+
+def same_index(first, second):
+    return [float(value) for value in first] == [float(value) for value in second]
+
+
+def power_pin(model, name, where):
+    power_pins = {pg_pin.name for pg_pin in model.kit.pg_pins if pg_pin.pg_type in POWER_TYPES}
+    if name not in power_pins:
+        raise UnknownPowerPin(f"{where}: related power pin {name} is not among the power pg_pins "
+                              f"{', '.join(sorted(power_pins))}")
+    return name
+
+
+def input_slews(model, pin_name, power_name):
+    # an input edge meets the delay tables of the output edges that the timing sense gives it
+    index, every = set(), set()
+    same, opposite = DELAY_OF_POWER[power_name], DELAY_OF_POWER[OPPOSITE_POWER[power_name]]
+    for arc in model.arcs:
+        if arc.related_pin != pin_name:
+            continue
+        names = {"positive_unate": [same], "negative_unate": [opposite]}.get(arc.timing_sense, [same, opposite])
+        for name in (same, opposite):
+            if name in arc.tables:
+                slews = {float(value) for value in arc.tables[name].index_1}
+                every |= slews
+                if name in names:
+                    index |= slews
+
+    # take every delay table of the pin where none starts with this input edge
+    return sorted(index or every)
+
+
+def check_power(model):
+    cell = model.kit.name
+
+    # output power on exactly the index of each delay table
+    for arc in model.arcs:
+        if not arc.power:
+            continue
+        where = f"{cell} arc {arc.related_pin} to {arc.pin} internal_power"
+        expected = sorted(name for name, delay in DELAY_OF_POWER.items() if delay in arc.tables)
+        if sorted(arc.power) != expected:
+            raise BadTable(f"{where}: tables {sorted(arc.power)} do not match the delay tables, which ask for "
+                           f"{', '.join(expected) or 'none'}")
+        for name, table in arc.power.items():
+            check_table(table, name, where)
+            delay = arc.tables[DELAY_OF_POWER[name]]
+            if not (same_index(table.index_1, delay.index_1) and same_index(table.index_2, delay.index_2)):
+                raise BadTable(f"{where} {name}: the index differs from that of {DELAY_OF_POWER[name]}")
+
+    # input power on the slew index of the pin's delay tables
+    inputs = {pin.name for pin in model.kit.inputs}
+    for pin_name, curves in model.input_power.items():
+        where = f"{cell} input {pin_name} internal_power"
+        if pin_name not in inputs:
+            raise UnknownArcPin(f"{where}: {pin_name} is not an input of the cell")
+        unknown = [name for name in curves if name not in POWER_TABLES]
+        if unknown or not curves:
+            raise BadTable(f"{where}: tables {sorted(curves)} are not among {', '.join(POWER_TABLES)}")
+        for name, curve in curves.items():
+            check_curve(curve, name, where)
+            index = input_slews(model, pin_name, name)
+            if not same_index(curve.index_1, index):
+                raise BadTable(f"{where} {name}: the index is not the slew index {index} of the pin's delay tables")
+
+
+def curve_lines(name, curve, depth):
+    pad = INDENT * depth
+    return [
+        f"{pad}{name} ({quoted(power_template_name(curve))}) {{",
+        f"{pad}{INDENT}index_1({number_list(curve.index_1)});",
+        f"{pad}{INDENT}values({number_list(curve.values)});",
+        f"{pad}}}",
+    ]
+
+
+def power_lines(model, pin, depth):
+    pad = INDENT * depth
+    inner = pad + INDENT
+    lines = []
+
+    # one group for each arc to an output, related to the supply of the output stage
+    if pin.direction == "output":
+        for arc in model.arcs:
+            if arc.pin != pin.name or not arc.power:
+                continue
+            where = f"{model.kit.name} arc {arc.related_pin} to {arc.pin} internal_power"
+            lines.append(f"{pad}internal_power () {{")
+            lines.append(f"{inner}related_pin : {quoted(arc.related_pin)};")
+            lines.append(f"{inner}related_pg_pin : {quoted(power_pin(model, pin.related_power_pin, where))};")
+            for name in POWER_TABLES:
+                if name in arc.power:
+                    table = table_lines(name, arc.power[name], depth + 1)
+                    table[0] = f"{inner}{name} ({quoted(power_template_name(arc.power[name]))}) {{"
+                    lines += table
+            lines.append(f"{pad}}}")
+        return lines
+
+    # one group for the toggles of an input that leave the output alone
+    curves = model.input_power.get(pin.name)
+    if curves:
+        where = f"{model.kit.name} input {pin.name} internal_power"
+        lines.append(f"{pad}internal_power () {{")
+        lines.append(f"{inner}related_pg_pin : {quoted(power_pin(model, pin.related_power_pin, where))};")
+        for name in POWER_TABLES:
+            if name in curves:
+                lines += curve_lines(name, curves[name], depth + 1)
+        lines.append(f"{pad}}}")
+    return lines
 
 
 def cell_lines(model, header, conventions):
@@ -402,6 +568,7 @@ def write_library(models, conventions, header, generator):
         if model.corner != header.name:
             raise LibertyError(f"{model.kit.name} was measured at {model.corner}, the library is for {header.name}")
         check_arcs(model)
+        check_power(model)
 
     # gather the table sizes and the range of input slews
     tables = [table for model in models for arc in model.arcs for table in arc.tables.values()]
@@ -444,6 +611,7 @@ def write_library(models, conventions, header, generator):
     # write the templates, the driver waveform and the cells
     for size in sizes:
         lines += template_lines(size)
+    lines += power_template_lines(models)
     lines += waveform_lines(slews, conventions)
     for model in models:
         lines += cell_lines(model, header, conventions)
@@ -507,6 +675,71 @@ def read_table(group, where):
     return table
 
 
+def read_curve(group, where):
+    index_1 = number_rows(group, "index_1", where)
+    values = number_rows(group, "values", where)
+    if len(index_1) != 1 or len(values) != 1:
+        raise UnreadLibrary(f"{where} index_1 or values spans more than one quoted row")
+    curve = Curve(index_1[0], values[0])
+    try:
+        check_curve(curve, group.group_name, where)
+    except LibertyError as error:
+        raise UnreadLibrary(str(error)) from None
+    return curve
+
+
+def power_pg_pins(cell_group, where):
+    names = set()
+    for pg_pin in cell_group.get_groups("pg_pin"):
+        if plain(attribute(pg_pin, "pg_type", f"{where} pg_pin")) in POWER_TYPES:
+            names.add(plain(pg_pin.args[0]))
+    return names
+
+
+def read_power(pin, name, direction, place, cell, cell_group):
+    for group in pin.get_groups("internal_power"):
+        where = f"{place} internal_power"
+        related_pg_pin = plain(attribute(group, "related_pg_pin", where))
+        if related_pg_pin not in power_pg_pins(cell_group, place):
+            raise UnreadLibrary(f"{where} is related to {related_pg_pin}, which is not a power pg_pin of the cell")
+
+        # an output's group belongs to one arc, an input's stands alone
+        if direction == "input":
+            key, found, reader = name, cell["input_power"], read_curve
+        else:
+            related = plain(attribute(group, "related_pin", where))
+            where = f"{where} of {related}"
+            if (related, name) not in cell["arcs"]:
+                raise UnreadLibrary(f"{where} has no timing arc")
+            key, found, reader = (related, name), cell["power"], read_table
+        if key in found:
+            raise UnreadLibrary(f"{where} appears twice")
+
+        # read the power tables
+        tables = {}
+        for table in group.groups:
+            if table.group_name not in POWER_TABLES:
+                raise UnreadLibrary(f"{where} holds an unknown group {table.group_name}")
+            if table.group_name in tables:
+                raise UnreadLibrary(f"{where} holds {table.group_name} twice")
+            tables[table.group_name] = reader(table, f"{where} {table.group_name}")
+        if not tables:
+            raise UnreadLibrary(f"{where} holds no power table")
+
+        # check an output's tables against the arc's delay tables
+        if direction == "output":
+            delays = cell["arcs"][key]
+            expected = sorted(power for power, delay in DELAY_OF_POWER.items() if delay in delays)
+            if sorted(tables) != expected:
+                raise UnreadLibrary(f"{where} holds {', '.join(sorted(tables))}, where the delay tables ask for "
+                                    f"{', '.join(expected) or 'none'}")
+            for power, table in tables.items():
+                delay = delays[DELAY_OF_POWER[power]]
+                if not (same_index(table.index_1, delay.index_1) and same_index(table.index_2, delay.index_2)):
+                    raise UnreadLibrary(f"{where} {power}: the index differs from that of {DELAY_OF_POWER[power]}")
+        found[key] = {"related_pg_pin": related_pg_pin, "tables": tables}
+
+
 def read_cell(group, where):
     cell = {
         "area": float_attribute(group, "area", where),
@@ -516,6 +749,8 @@ def read_cell(group, where):
         "max_transition": {},
         "arcs": {},
         "leakage": [],
+        "power": {},
+        "input_power": {},
     }
 
     # read the leakage states
@@ -534,6 +769,7 @@ def read_cell(group, where):
             rise = float_attribute(pin, "rise_capacitance", place)
             cell["capacitance"][name] = (rise, float_attribute(pin, "fall_capacitance", place))
             cell["max_transition"][name] = float_attribute(pin, "max_transition", place)
+            read_power(pin, name, direction, place, cell, group)
             continue
         if direction != "output":
             raise UnreadLibrary(f"{place} has direction {direction}")
@@ -551,6 +787,7 @@ def read_cell(group, where):
             if not tables:
                 raise UnreadLibrary(f"{arc} holds no table")
             cell["arcs"][(related, name)] = tables
+        read_power(pin, name, direction, place, cell, group)
     if not cell["capacitance"] or not cell["arcs"]:
         raise UnreadLibrary(f"{where} holds no input pin or no arc")
     return cell

@@ -3,6 +3,7 @@
 import numpy as np
 
 SETTLED_FRACTION = 0.02
+LOAD_CHARGE_FRACTION = 0.02
 
 
 class MeasurementError(RuntimeError):
@@ -87,3 +88,89 @@ def delay_and_slew(time, vin, vout, vdd, input_edge, output_edge, thresholds, de
 def charge(time, current):
     check_waveform(time, current)
     return float(np.trapezoid(current, time))
+
+
+class NoSupplyCurrent(MeasurementError):
+    """An energy was asked of a transient without a supply current, or of an output rise without its load current."""
+
+
+class StartOutside(MeasurementError):
+    """The ramp start does not lie inside the transient."""
+
+
+class BadLoad(MeasurementError):
+    """The load is negative or not a finite number."""
+
+
+class OutputSwitched(MeasurementError):
+    """The output of a toggle that should leave it alone ends away from its starting level."""
+
+
+class LoadChargeMismatch(MeasurementError):
+    """The load current carries another charge than the load capacitance times the output's swing."""
+
+
+def integral_from(time, wave, start):
+    # integrate by the trapezoid rule from start, which may lie between two samples
+    later = time > start
+    times = np.concatenate(([start], time[later]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[later]))
+    return float(np.trapezoid(values, times))
+
+
+def energy(time, vin, vout, currents, vdd, input_edge, output_edge, load, start, load_current=None):
+    currents = list(currents)
+    if not currents:
+        raise NoSupplyCurrent("an energy needs the current of at least one supply")
+    if output_edge == "rise" and load_current is None:
+        raise NoSupplyCurrent("the energy of an output rise needs the current of its load")
+    check_waveform(time, vin, vout, *currents, *([] if load_current is None else [load_current]))
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    try:
+        load, vdd, start = float(load), float(vdd), float(start)
+    except (TypeError, ValueError):
+        raise BadWaveform(f"load {load!r}, supply {vdd!r} or ramp start {start!r} is not a number") from None
+    if not (np.isfinite(load) and load >= 0):
+        raise BadLoad(f"load {load} pF is not a finite number at or above zero")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise BadWaveform(f"supply {vdd} V is not a finite positive number")
+    if not time[0] <= start < time[-1]:
+        raise StartOutside(f"ramp start {start:.4g} ns lies outside the transient, "
+                           f"{time[0]:.4g} ns to {time[-1]:.4g} ns")
+
+    # check where the output ends
+    initial = float(np.interp(start, time, vout))
+    if output_edge is None:
+        if abs(vout[-1] - initial) > SETTLED_FRACTION * vdd:
+            raise OutputSwitched(f"the output moves from {initial:.4g} V to {vout[-1]:.4g} V "
+                                 "on a toggle that should leave it alone")
+    elif output_edge in ("rise", "fall"):
+        final = vdd if output_edge == "rise" else 0.0
+        if abs(vout[-1] - final) > SETTLED_FRACTION * vdd:
+            raise NotSettled(f"the output ends at {vout[-1]:.4g} V, not within "
+                             f"{SETTLED_FRACTION:.0%} of the {final:g} V rail")
+    else:
+        raise ValueError(f"output edge {output_edge!r} is neither rise, fall nor None")
+
+    # ngspice gives the current into a source's + node, so a supply that delivers reads negative
+    power = -vdd * np.sum(currents, axis=0)
+    drawn = integral_from(time, power, start)
+
+    # take the power at the ramp start as leakage up to the input's 50 % point, and the final power after it
+    middle = crossing(time, vin, vdd / 2, input_edge, start)
+    leakage = float(np.interp(start, time, power)) * (middle - start) + power[-1] * (time[-1] - middle)
+
+    # The load's C V^2 is taken as vdd times the charge of the load's own current, integrated on the same
+    # time points as the supplies, so that the error of the coarse steps of a heavy load cancels.
+    charged = 0.0
+    if output_edge == "rise":
+        load_charge = integral_from(time, np.asarray(load_current, dtype=float), start) * 1e3
+        swing = load * (vout[-1] - initial)
+        if abs(load_charge - swing) > LOAD_CHARGE_FRACTION * load * vdd:
+            raise LoadChargeMismatch(f"the load current carries {load_charge:.4g} pC where {load:.4g} pF "
+                                     f"swung by {vout[-1] - initial:.4g} V holds {swing:.4g} pC")
+        charged = vdd * load_charge
+
+    # ns times W is nJ, and pC times V is pJ
+    return (drawn - leakage) * 1e3 - charged
