@@ -16,8 +16,11 @@ EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
 SAMPLE = ROOT / "liberty" / "tt_025C_1v80"
 CASES = ROOT / "tests" / "cases"
 TT = ROOT / "configs" / "tt.toml"
-CELLS = build.liberty_cells()
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+NO_RANGE = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+
+# The stand-ins return the committed sample's combinational cells, so the builds here write those five.
+CELLS = tuple(cell for cell in build.liberty_cells() if cell != LATCH)
 
 
 def earlier_build(root, corners):
@@ -88,7 +91,7 @@ def stand_ins(monkeypatch):
         monkeypatch.setattr(build.geometries, "extract",
                             lambda cells, **keywords: {cell: EXTRACTED / f"{cell}.spice" for cell in cells})
         monkeypatch.setattr(build, "NgspiceSession", chosen.session)
-        monkeypatch.setattr(build.characterize, "CellCharacteriser", chosen.characteriser)
+        monkeypatch.setattr(build.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
         return chosen
     return use
 
@@ -101,7 +104,7 @@ def test_complete_corner_is_put_in_place(tmp_path, stand_ins):
     print("a build whose five cells are all written puts the corner folder in place, with no staging left")
     stand_ins()
     printed = []
-    written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append)
+    written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append, cells=CELLS)
     assert failures == []
     assert libraries(tmp_path) == sorted(f"build/lib/tt_025C_1v80/{cell}.lib" for cell in CELLS)
     assert sorted(path.name for path in written) == sorted(f"{cell}.lib" for cell in CELLS)
@@ -118,7 +121,7 @@ def test_failed_third_cell_leaves_no_mixed_folder(tmp_path, stand_ins):
     earlier_build(tmp_path, ["tt_025C_1v80"])
     stand_ins(failing_session=3)
     printed = []
-    written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append)
+    written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append, cells=CELLS)
     assert written == []
     assert len(failures) == 1 and failures[0].startswith(f"{CELLS[2]} tt_025C_1v80: SessionError")
     assert "corner tt_025C_1v80 is not written: 1 of 5 cells failed" in printed
@@ -132,7 +135,7 @@ def test_unforeseen_stop_leaves_no_mixed_folder(tmp_path, stand_ins):
     earlier_build(tmp_path, ["tt_025C_1v80"])
     stand_ins(failing_session=3, failure=RuntimeError)
     with pytest.raises(RuntimeError, match="stand-in session 3"):
-        build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=lambda text: None)
+        build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=lambda text: None, cells=CELLS)
     assert libraries(tmp_path) == []
     assert not (tmp_path / build.STAGING_ROOT).exists()
 
@@ -143,7 +146,7 @@ def test_only_the_failed_corner_is_left_out(tmp_path, stand_ins):
     stand_ins(failing_corner=100.0)
     printed = []
     written, failures = build.build(TT, ["tt_025C_1v80", "tt_100C_1v80"], jobs=1, root=tmp_path,
-                                    out=printed.append)
+                                    out=printed.append, cells=CELLS)
     assert [line.split(":")[0] for line in failures] == [f"{CELLS[2]} tt_100C_1v80"]
     assert libraries(tmp_path) == sorted(f"build/lib/tt_025C_1v80/{cell}.lib" for cell in CELLS)
     assert "corner tt_100C_1v80 is not written: 1 of 5 cells failed" in printed
@@ -166,7 +169,7 @@ def test_bad_corner_is_refused_before_any_run(tmp_path, no_build_run, corners, e
 
 
 @pytest.mark.parametrize("cells, error, words", [
-    ((CELLS[0], LATCH), characterize.RangeError, f"cell_ranges.toml has no entry for {LATCH}"),
+    ((CELLS[0], NO_RANGE), characterize.RangeError, f"cell_ranges.toml has no entry for {NO_RANGE}"),
     ((CELLS[0], "sky130_fd_sc_hd__nokit_cell"), build.kit.MissingKitCell, "nokit_cell"),
     ((CELLS[0], CELLS[1], CELLS[0]), build.RepeatedName, f"cell {CELLS[0]} is listed more than once"),
 ], ids=["no range entry", "not in the kit", "cell twice"])

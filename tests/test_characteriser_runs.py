@@ -235,7 +235,8 @@ def test_delay_transients_carry_every_power_supply(tmp_path):
     session = StandInSession(tmp_path, settle_ns=0.0)
     runner = characteriser(session)
     runner.measure(transients(1))
-    assert session.batches[0] == ["set wr_singlescale", "set wr_vecnames", "save all @cload[i]"]
+    assert session.batches[0] == ["set wr_singlescale", "set wr_vecnames",
+                                  "save v(a) v(y) i(vin_a) i(vsup_kapwr) i(vsup_vpb) i(vsup_vpwr) @cload[i]"]
     assert wrdata_vectors(session) == [["v(a)", "v(y)", "i(vsup_kapwr)", "i(vsup_vpb)", "i(vsup_vpwr)", "@cload[i]"]]
 
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from opvert import config as configuration
-from opvert.cells import characterize, kit, liberty
+from opvert.cells import characterize, kit, latch, liberty
 from opvert.cells.corners import parse_corner
 from opvert.cells.model import CellModel, KitCell, KitConventions
 from opvert.cells.session import NgspiceSession, SessionError
@@ -25,7 +25,7 @@ EXTRACT_LOGS = Path("build/extract_cells")
 LIBRARY_ROOT = Path("build/lib")
 RUN_ROOT = Path("build/cells")
 STAGING_ROOT = RUN_ROOT / "staging"
-BENCHMARK_CPU_S = 40.0
+BENCHMARK_CPU_S = {"combinational": 40.0, "latch": 120.0}
 
 
 class BuildError(RuntimeError):
@@ -93,7 +93,7 @@ def run_task(task):
         if Path(task.run_dir).exists():
             shutil.rmtree(task.run_dir)
         session = NgspiceSession(task.deck, task.run_dir, "char")
-        runner = characterize.CellCharacteriser(session, task.kit_cell, task.vdd, task.conventions,
+        runner = latch.characteriser_for(task.kit_cell)(session, task.kit_cell, task.vdd, task.conventions,
                                                  task.cell_range, task.options)
 
         # characterise each corner of this supply in one session
@@ -124,7 +124,7 @@ def corner_groups(corners):
 def write_cell(result, task, corner, generator, folder):
     model = CellModel(task.kit_cell, corner.name, result.capacitance, result.arcs, result.leakage,
                       {pin.name: task.cell_range.max_load for pin in task.kit_cell.outputs},
-                      task.cell_range.max_slew)
+                      task.cell_range.max_slew, input_power=result.input_power, constraints=result.constraints)
     header = liberty.corner_header(corner, [task.kit_cell])
     if corner.kit_ships:
         disagreements = kit.check_corner_header(corner, header)
@@ -231,8 +231,9 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
                 task = outcome["task"]
                 total_cpu += outcome["cpu"]
                 per_corner = outcome["cpu"] / len(task.corners)
+                benchmark = BENCHMARK_CPU_S["latch" if task.kit_cell.latch else "combinational"]
                 out(f"{task.cell} {inputs.config.section} {task.vdd:g} V ({', '.join(task.corners)}): "
-                    f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {BENCHMARK_CPU_S:.0f} s), "
+                    f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {benchmark:.0f} s), "
                     f"wall {outcome['wall']:.1f} s")
                 for name in task.corners:
                     if name in outcome["errors"]:

@@ -204,7 +204,10 @@ class CellCharacteriser:
         self.count = 0
         self.function = kit_cell.outputs[0].function
         self.edges = self.arc_edges()
-        self.session.run(["set wr_singlescale", "set wr_vecnames", f"save all {LOAD_CURRENT}"])
+        # save only the vectors that are written, because saving every node costs a tenth of the time
+        saved = [f"v({pin.lower()})" for pin in self.inputs] + [f"v({self.output.lower()})"]
+        saved += [f"i(vin_{pin.lower()})" for pin in self.inputs] + self.supply_vectors + [LOAD_CURRENT]
+        self.session.run(["set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}"])
 
     def arc_edges(self):
         return arcs.arc_edges(self.function, self.inputs, self.output)

@@ -17,7 +17,7 @@ CONSTRAINT_POINTS = 3
 LEVEL_FRACTION = 0.10
 GAP_FACTOR = 4.0
 GAP_MIN_NS = 0.5
-TAIL_FACTOR = 4.0
+TAIL_FACTOR = 2.0
 LEAKAGE_HOLD_NS = 1000.0
 LEAKAGE_STEPS = 200
 EDGES = ("rise", "fall")
@@ -78,9 +78,19 @@ class LatchCharacteriser(characterize.CellCharacteriser):
         self.gap = None
         self.searches = []
 
-    # stimulus of the opening edge
-    def opens(self, transient):
-        return transient.pin == self.enable and transient.output_edge in EDGES
+    # stimulus of the opening edge and of D while closed
+    def preamble(self, transient):
+        # store Q before an opening edge, or close the latch before D toggles, so no state is left to the DC solution
+        side = dict(transient.side_state)
+        if transient.output_edge == "any":
+            return None
+        if transient.pin == self.enable and transient.input_edge == "rise":
+            data = side[self.data]
+            return self.store(data, data if transient.output_edge is None else 1 - data)
+        if transient.pin == self.data and side.get(self.enable) == 0:
+            start = LEVELS[transient.input_edge][0]
+            return self.store(start, start)
+        return None
 
     def preamble_gap(self):
         # wait several D to Q delays after each preamble edge, so the latch has settled before the next
@@ -91,30 +101,49 @@ class LatchCharacteriser(characterize.CellCharacteriser):
             self.gap = max(GAP_MIN_NS, GAP_FACTOR * max(delays))
         return self.gap
 
-    def store(self, level):
-        # close the latch on the opposite level, then move D to the level asked
+    def store(self, level, stored=None):
+        # close the latch on the stored level, the opposite one unless given, then move D to the level asked
+        stored = 1 - level if stored is None else stored
         close = RAMP_START_NS + self.ramp_ns(self.preamble_slew, "fall")
-        data_start = close + self.preamble_gap()
-        data_end = data_start + self.ramp_ns(self.preamble_slew, "rise" if level else "fall")
         enable_points = [(0.0, self.vdd), (RAMP_START_NS, self.vdd), (close, 0.0)]
-        data_points = [(0.0, self.level(1 - level)), (data_start, self.level(1 - level)), (data_end, self.level(level))]
+        data_start = close + self.preamble_gap()
+        if stored == level:
+            return enable_points, [(0.0, self.level(level))], data_start
+        data_end = data_start + self.ramp_ns(self.preamble_slew, "rise" if level else "fall")
+        data_points = [(0.0, self.level(stored)), (data_start, self.level(stored)), (data_end, self.level(level))]
         return enable_points, data_points, data_end + self.preamble_gap()
 
     def ramp_start(self, transient):
-        if not self.opens(transient):
-            return super().ramp_start(transient)
-        return self.store(dict(transient.side_state)[self.data])[2]
+        preamble = self.preamble(transient)
+        return super().ramp_start(transient) if preamble is None else preamble[2]
 
     def stimulus(self, transient):
-        if not self.opens(transient):
+        preamble = self.preamble(transient)
+        if preamble is None:
             return super().stimulus(transient)
-        enable_points, data_points, start = self.store(dict(transient.side_state)[self.data])
-        end = start + self.ramp_ns(transient.slew, "rise")
-        enable_points += [(start, 0.0), (end, self.vdd)]
-        return [pwl_line(self.enable, enable_points), pwl_line(self.data, data_points)], end
+        enable_points, data_points, start = preamble
+
+        # ramp the related pin after the preamble
+        low, high = LEVELS[transient.input_edge]
+        end = start + self.ramp_ns(transient.slew, transient.input_edge)
+        points = enable_points if transient.pin == self.enable else data_points
+        points += [(start, self.level(low)), (end, self.level(high))]
+        return [pwl_line(self.enable, merged(enable_points)), pwl_line(self.data, merged(data_points))], end
 
     def level(self, logic):
         return self.vdd if logic else 0.0
+
+    # input power where Q stays
+    def quiet_states(self, pin):
+        if pin == self.data:
+            return {edge: [{self.enable: 0}] for edge in EDGES}
+        return {edge: [{self.data: 0}, {self.data: 1}] for edge in EDGES}
+
+    def input_power(self, slew_indices):
+        # the closing edge has no arc of its own, so it takes the opening edge's slews
+        slew_indices = dict(slew_indices)
+        slew_indices[(self.enable, "fall")] = slew_indices.get((self.enable, "rise"), set())
+        return super().input_power(slew_indices)
 
     # probes
     def probe(self, enable_points, data_points, stop):
@@ -205,8 +234,8 @@ class LatchCharacteriser(characterize.CellCharacteriser):
                     opening = [self.reference(self.enable, e, enable_slew) for e in EDGES]
 
                     # size the window from the delays and both ramps
-                    width = ((self.ramp_ns(data_slew, edge) + self.ramp_ns(enable_slew, "fall")) / 2
-                             + max(data_delays) + max(opening))
+                    width = (max(self.ramp_ns(data_slew, edge), self.ramp_ns(enable_slew, "fall")) / 2
+                             + max(data_delays + opening))
                     label = f"D {edge} at {data_slew:.4g} ns, SLEEP_B fall at {enable_slew:.4g} ns"
                     setup[i, j] = self.search(
                         f"setup {label}",
@@ -245,12 +274,8 @@ class LatchCharacteriser(characterize.CellCharacteriser):
             # store the level while transparent, close if asked, then move D
             if enable:
                 enable_points, data_points = [(0.0, self.vdd)], [(0.0, self.level(data))]
-            elif data != stored:
-                enable_points, data_points, _ = self.store(data)
             else:
-                enable_points = [(0.0, self.vdd), (RAMP_START_NS, self.vdd),
-                                 (RAMP_START_NS + self.ramp_ns(self.preamble_slew, "fall"), 0.0)]
-                data_points = [(0.0, self.level(data))]
+                enable_points, data_points, _ = self.store(data, stored)
             names = [f"leak_{name.lower()}" for name in sources]
             commands = [pwl_line(self.enable, enable_points), pwl_line(self.data, data_points),
                         f"tran {LEAKAGE_HOLD_NS * 1e-12:.6e} {LEAKAGE_HOLD_NS * 1e-9:.6e} 0 "
@@ -275,6 +300,10 @@ class LatchCharacteriser(characterize.CellCharacteriser):
         result.grids["constraint_searches"] = list(self.searches)
         result.transients += self.count - first
         return result
+
+
+def characteriser_for(kit_cell):
+    return LatchCharacteriser if kit_cell.latch is not None else characterize.CellCharacteriser
 
 
 def merged(points):

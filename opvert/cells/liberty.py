@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from opvert.cells.corners import Corner, parse_corner
-from opvert.cells.model import Curve, KitCornerHeader, Leakage, OperatingConditions, Table
+from opvert.cells.model import Constraint, Curve, KitCornerHeader, Leakage, OperatingConditions, Table
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
@@ -16,6 +16,9 @@ GROUND_TYPES = ("primary_ground", "pwell")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")
 DELAY_OF_POWER = {"rise_power": "cell_rise", "fall_power": "cell_fall"}
 OPPOSITE_POWER = {"rise_power": "fall_power", "fall_power": "rise_power"}
@@ -96,6 +99,14 @@ class UnknownWaveform(LibertyError):
 
 class UnknownPowerPin(LibertyError):
     """An internal power group is related to a pin that is not a power pg_pin of the cell."""
+
+
+class BadConstraint(LibertyError):
+    """A setup, hold or pulse-width group names an unknown pin, type or table, or holds an impossible value."""
+
+
+class BadLatch(LibertyError):
+    """A latch group names pins that are not the cell's inputs, or its output function is not the latch state."""
 
 
 class UnreadLibrary(LibertyError):
@@ -226,9 +237,9 @@ def driver_waveform_times(slew, conventions):
     return [voltage * full_ramp for voltage in WAVEFORM_VOLTAGES]
 
 
-def table_lines(name, table, depth):
+def table_lines(name, table, depth, template=None):
     pad = INDENT * depth
-    lines = [f"{pad}{name} ({quoted(template_name(table))}) {{"]
+    lines = [f"{pad}{name} ({quoted(template or template_name(table))}) {{"]
     lines.append(f"{pad}{INDENT}index_1({number_list(table.index_1)});")
     lines.append(f"{pad}{INDENT}index_2({number_list(table.index_2)});")
     rows = [number_list(row) for row in table.values]
@@ -295,6 +306,7 @@ def pin_lines(model, pin, depth):
         lines.append(f"{inner}max_transition : {number(model.max_transition)};")
         lines.append(f"{inner}related_power_pin : {quoted(pin.related_power_pin)};")
         lines.append(f"{inner}related_ground_pin : {quoted(pin.related_ground_pin)};")
+        lines += constraint_lines(model, pin, depth + 1)
         lines += power_lines(model, pin, depth + 1)
         lines.append(f"{pad}}}")
         return lines
@@ -342,6 +354,8 @@ def check_arcs(model):
         pairs.add((arc.related_pin, arc.pin))
         if arc.timing_sense not in TIMING_SENSES:
             raise LibertyError(f"{where}: timing_sense {arc.timing_sense!r} is not a Liberty timing sense")
+        if arc.timing_type not in TIMING_TYPES:
+            raise LibertyError(f"{where}: timing_type {arc.timing_type!r} is not a delay arc's timing type")
         unknown = [name for name in arc.tables if name not in TABLE_NAMES]
         if unknown or not arc.tables:
             raise BadTable(f"{where}: tables {sorted(arc.tables)} are not among {', '.join(TABLE_NAMES)}")
@@ -461,10 +475,10 @@ def check_power(model):
                 raise BadTable(f"{where} {name}: the index is not the slew index {index} of the pin's delay tables")
 
 
-def curve_lines(name, curve, depth):
+def curve_lines(name, curve, depth, template=None):
     pad = INDENT * depth
     return [
-        f"{pad}{name} ({quoted(power_template_name(curve))}) {{",
+        f"{pad}{name} ({quoted(template or power_template_name(curve))}) {{",
         f"{pad}{INDENT}index_1({number_list(curve.index_1)});",
         f"{pad}{INDENT}values({number_list(curve.values)});",
         f"{pad}}}",
@@ -506,6 +520,123 @@ def power_lines(model, pin, depth):
     return lines
 
 
+def constraint_template_name(table):
+    if isinstance(table, Curve):
+        return f"pulse_1_{len(table.index_1)}"
+    return f"constraint_1_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def constraint_template_lines(models):
+    # gather the sizes of the setup, hold and pulse-width tables
+    tables, curves = set(), set()
+    for model in models:
+        for constraint in model.constraints:
+            for table in constraint.tables.values():
+                if isinstance(table, Curve):
+                    curves.add(len(table.index_1))
+                else:
+                    tables.add((len(table.index_1), len(table.index_2)))
+
+    lines = []
+    for size in sorted(tables):
+        lines += [
+            f"{INDENT}lu_table_template ({quoted(f'constraint_1_{size[0]}_{size[1]}')}) {{",
+            f'{INDENT * 2}variable_1 : "constrained_pin_transition";',
+            f'{INDENT * 2}variable_2 : "related_pin_transition";',
+            f"{INDENT * 2}index_1({number_list(range(1, size[0] + 1))});",
+            f"{INDENT * 2}index_2({number_list(range(1, size[1] + 1))});",
+            f"{INDENT}}}",
+        ]
+    for size in sorted(curves):
+        lines += [
+            f"{INDENT}lu_table_template ({quoted(f'pulse_1_{size}')}) {{",
+            f'{INDENT * 2}variable_1 : "related_pin_transition";',
+            f"{INDENT * 2}index_1({number_list(range(1, size + 1))});",
+            f"{INDENT}}}",
+        ]
+    return lines
+
+
+def check_constraints(model):
+    cell = model.kit.name
+    inputs = {pin.name for pin in model.kit.inputs}
+    seen = set()
+    for constraint in model.constraints:
+        where = f"{cell} {constraint.timing_type} of {constraint.pin} against {constraint.related_pin}"
+        if not isinstance(constraint, Constraint):
+            raise BadConstraint(f"{cell}: {constraint!r} is not a constraint")
+        if constraint.pin not in inputs or constraint.related_pin not in inputs:
+            raise BadConstraint(f"{where}: both pins must be inputs of the cell")
+        if constraint.timing_type not in CONSTRAINT_TYPES:
+            raise BadConstraint(f"{where}: {constraint.timing_type!r} is not a constraint's timing type")
+        key = (constraint.pin, constraint.related_pin, constraint.timing_type)
+        if key in seen:
+            raise BadConstraint(f"{where}: the cell holds this constraint twice")
+        seen.add(key)
+        unknown = [name for name in constraint.tables if name not in CONSTRAINT_TABLES]
+        if unknown or not constraint.tables:
+            raise BadConstraint(f"{where}: tables {sorted(constraint.tables)} are not among "
+                                f"{', '.join(CONSTRAINT_TABLES)}")
+
+        # a pulse width has one index and a positive width, setup and hold two indexes and any sign
+        pulse = constraint.timing_type == "min_pulse_width"
+        for name, table in constraint.tables.items():
+            if pulse != isinstance(table, Curve):
+                raise BadConstraint(f"{where} {name}: a {'pulse width' if pulse else 'setup or hold'} table "
+                                    f"needs {'one index' if pulse else 'two indexes'}")
+            if pulse:
+                check_curve(table, name, where)
+                if min(float(value) for value in table.values) <= 0:
+                    raise BadConstraint(f"{where} {name}: a pulse width must be positive")
+            else:
+                check_table(table, name, where)
+
+
+def constraint_lines(model, pin, depth):
+    pad = INDENT * depth
+    inner = pad + INDENT
+    lines = []
+    for constraint in model.constraints:
+        if constraint.pin != pin.name:
+            continue
+        lines.append(f"{pad}timing () {{")
+        lines.append(f"{inner}related_pin : {quoted(constraint.related_pin)};")
+        lines.append(f"{inner}timing_type : {quoted(constraint.timing_type)};")
+        for name in CONSTRAINT_TABLES:
+            table = constraint.tables.get(name)
+            if isinstance(table, Curve):
+                lines += curve_lines(name, table, depth + 1, constraint_template_name(table))
+            elif table is not None:
+                lines += table_lines(name, table, depth + 1, constraint_template_name(table))
+        lines.append(f"{pad}}}")
+    return lines
+
+
+def latch_lines(model, depth):
+    latch = model.kit.latch
+    if latch is None:
+        return []
+
+    # check the latch against the cell's pins and the output function
+    cell = model.kit.name
+    inputs = {pin.name for pin in model.kit.inputs}
+    if latch.data_in not in inputs or latch.enable not in inputs:
+        raise BadLatch(f"{cell} latch names data_in {latch.data_in} and enable {latch.enable}, "
+                       f"not both among the inputs {', '.join(sorted(inputs))}")
+    functions = {pin.function for pin in model.kit.outputs}
+    if not functions <= set(latch.names):
+        raise BadLatch(f"{cell} output function {', '.join(sorted(map(str, functions)))} is not a state of "
+                       f"latch ({', '.join(latch.names)})")
+
+    pad = INDENT * depth
+    return [
+        f"{pad}latch ({', '.join(quoted(name) for name in latch.names)}) {{",
+        f"{pad}{INDENT}data_in : {quoted(latch.data_in)};",
+        f"{pad}{INDENT}enable : {quoted(latch.enable)};",
+        f"{pad}}}",
+    ]
+
+
 def cell_lines(model, header, conventions):
     kit = model.kit
     pad = INDENT * 2
@@ -524,6 +655,8 @@ def cell_lines(model, header, conventions):
         if waveform != conventions.driver_waveform:
             raise UnknownWaveform(f"{kit.name} {attribute} {waveform!r} is not {conventions.driver_waveform!r}")
         lines.append(f"{pad}{attribute} : {quoted(waveform)};")
+
+    lines += latch_lines(model, 2)
 
     # write the leakage states and their mean
     if not model.leakage:
@@ -569,6 +702,7 @@ def write_library(models, conventions, header, generator):
             raise LibertyError(f"{model.kit.name} was measured at {model.corner}, the library is for {header.name}")
         check_arcs(model)
         check_power(model)
+        check_constraints(model)
 
     # gather the table sizes and the range of input slews
     tables = [table for model in models for arc in model.arcs for table in arc.tables.values()]
@@ -612,6 +746,7 @@ def write_library(models, conventions, header, generator):
     for size in sizes:
         lines += template_lines(size)
     lines += power_template_lines(models)
+    lines += constraint_template_lines(models)
     lines += waveform_lines(slews, conventions)
     for model in models:
         lines += cell_lines(model, header, conventions)
@@ -740,6 +875,42 @@ def read_power(pin, name, direction, place, cell, cell_group):
         found[key] = {"related_pg_pin": related_pg_pin, "tables": tables}
 
 
+def read_latch(group, where):
+    groups = group.get_groups("latch")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise UnreadLibrary(f"{where} holds {len(groups)} latch groups")
+    latch = groups[0]
+    place = f"{where} latch"
+    if len(latch.args) != 2:
+        raise UnreadLibrary(f"{place} names {len(latch.args)} states, not two")
+    return {"names": tuple(plain(name) for name in latch.args),
+            "data_in": plain(attribute(latch, "data_in", place)), "enable": plain(attribute(latch, "enable", place))}
+
+
+def read_constraints(pin, name, place, cell):
+    for timing in pin.get_groups("timing"):
+        related = plain(attribute(timing, "related_pin", f"{place} timing"))
+        kind = plain(attribute(timing, "timing_type", f"{place} timing"))
+        where = f"{place} {kind} against {related}"
+        if kind not in CONSTRAINT_TYPES:
+            raise UnreadLibrary(f"{where}: an input's timing group must be a constraint")
+        if (name, related, kind) in cell["constraints"]:
+            raise UnreadLibrary(f"{where} appears twice")
+
+        # read one-index pulse widths and two-index setup and hold tables
+        tables = {}
+        for table in timing.groups:
+            if table.group_name not in CONSTRAINT_TABLES:
+                raise UnreadLibrary(f"{where} holds an unknown group {table.group_name}")
+            reader = read_curve if kind == "min_pulse_width" else read_table
+            tables[table.group_name] = reader(table, f"{where} {table.group_name}")
+        if not tables:
+            raise UnreadLibrary(f"{where} holds no table")
+        cell["constraints"][(name, related, kind)] = tables
+
+
 def read_cell(group, where):
     cell = {
         "area": float_attribute(group, "area", where),
@@ -751,6 +922,9 @@ def read_cell(group, where):
         "leakage": [],
         "power": {},
         "input_power": {},
+        "constraints": {},
+        "timing_types": {},
+        "latch": read_latch(group, where),
     }
 
     # read the leakage states
@@ -769,6 +943,7 @@ def read_cell(group, where):
             rise = float_attribute(pin, "rise_capacitance", place)
             cell["capacitance"][name] = (rise, float_attribute(pin, "fall_capacitance", place))
             cell["max_transition"][name] = float_attribute(pin, "max_transition", place)
+            read_constraints(pin, name, place, cell)
             read_power(pin, name, direction, place, cell, group)
             continue
         if direction != "output":
@@ -779,6 +954,7 @@ def read_cell(group, where):
             arc = f"{where} arc {related} to {name}"
             if (related, name) in cell["arcs"]:
                 raise UnreadLibrary(f"{arc} appears twice")
+            cell["timing_types"][(related, name)] = plain(attribute(timing, "timing_type", arc))
             tables = {}
             for table in timing.groups:
                 if table.group_name not in TABLE_NAMES:

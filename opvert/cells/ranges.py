@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from opvert.cells import characterize
+from opvert.cells import characterize, latch
 from opvert.cells.session import NgspiceSession
 
 TRANSITION_LIMIT_NS = 1.5
@@ -38,7 +38,7 @@ def largest_load(config, corner, kit_cell, cell_range, conventions, run_dir):
 
     # sweep the load at the sharpest input edge for every arc edge
     with NgspiceSession(deck, run_dir, "range") as session:
-        runner = characterize.CellCharacteriser(session, kit_cell, corner.vdd, conventions, cell_range, options)
+        runner = latch.characteriser_for(kit_cell)(session, kit_cell, corner.vdd, conventions, cell_range, options)
         runner.set_temperature(corner.temperature)
         curves = []
         for edge in runner.edges:
