@@ -164,3 +164,39 @@ def test_cell_without_a_latch_group_is_refused(tmp_path):
     with pytest.raises(latch.NoLatchGroup):
         latch.LatchCharacteriser(FailingSession(tmp_path), kit_cell, VDD, kit.read_conventions(),
                                  characterize.CellRange(0.01, 1.5, 0.0005, 0.16), "klu")
+
+
+class LeakageSession:
+    """Prints each supply's current at a tenth of the hold and at its end, the end drawing early * ratio."""
+
+    def __init__(self, run_dir, ratio):
+        self.run_dir = run_dir
+        self.log = run_dir / "stand_in.log"
+        self.ratio = ratio
+
+    def run(self, commands):
+        lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"] if any(
+            command.startswith("tran") for command in commands) else []
+        for command in commands:
+            if command.startswith("print leak_"):
+                name = command.split()[1]
+                current = -1e-12 * (self.ratio if name.startswith("leak_end") else 1.0)
+                lines.append(f"{name} = {current:.9e}")
+        return lines
+
+
+@pytest.mark.parametrize("ratio, settled", [(1.0099, True), (1.0103, False), (0.9902, True), (0.9899, False)])
+def test_leakage_must_settle_within_one_percent(tmp_path, ratio, settled):
+    print(f"a stored state whose current ends at {ratio} times its early value is "
+          f"{'taken' if settled else 'refused'}")
+    runner = latch.LatchCharacteriser(LeakageSession(tmp_path, ratio), kit.read_cell(CELL), VDD,
+                                      kit.read_conventions(), characterize.CellRange(0.01, 1.5, 0.0005, 0.16), "klu")
+    runner.set_temperature(25.0)
+    runner.gap = 0.5
+    if settled:
+        states = runner.leakage()
+        assert len(states) == 6
+        assert all(state.value_nw == pytest.approx(2 * 1e-12 * VDD * 1e9 * ratio) for state in states)
+    else:
+        with pytest.raises(latch.LeakageNotSettled, match="at 10 ms and"):
+            runner.leakage()

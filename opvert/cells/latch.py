@@ -18,8 +18,9 @@ LEVEL_FRACTION = 0.10
 GAP_FACTOR = 4.0
 GAP_MIN_NS = 0.5
 TAIL_FACTOR = 2.0
-LEAKAGE_HOLD_NS = 1000.0
+LEAKAGE_HOLD_NS = 1e8
 LEAKAGE_STEPS = 200
+LEAKAGE_SETTLED_FRACTION = 0.01
 EDGES = ("rise", "fall")
 LEVELS = {"rise": (0, 1), "fall": (1, 0)}
 PRINTED_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -31,6 +32,10 @@ class LatchError(CharacterisationError):
 
 class NoLatchGroup(LatchError):
     """The kit's cell group has no latch group."""
+
+
+class LeakageNotSettled(LatchError):
+    """The supply current of a stored state still moved at the end of its hold."""
 
 
 class NoDegradeCriterion(LatchError):
@@ -276,20 +281,31 @@ class LatchCharacteriser(characterize.CellCharacteriser):
                 enable_points, data_points = [(0.0, self.vdd)], [(0.0, self.level(data))]
             else:
                 enable_points, data_points, _ = self.store(data, stored)
-            names = [f"leak_{name.lower()}" for name in sources]
+            # Hold the state for 0.1 s and read the supplies at a tenth of it and at its end, because the
+            # nodes between off transistors charge through picoamperes for milliseconds.
             commands = [pwl_line(self.enable, enable_points), pwl_line(self.data, data_points),
-                        f"tran {LEAKAGE_HOLD_NS * 1e-12:.6e} {LEAKAGE_HOLD_NS * 1e-9:.6e} 0 "
+                        f"tran {LEAKAGE_HOLD_NS * 1e-12:.6e} {LEAKAGE_HOLD_NS * 1.01e-9:.6e} 0 "
                         f"{LEAKAGE_HOLD_NS * 1e-9 / LEAKAGE_STEPS:.6e}"]
-            commands += [f"meas tran {name} find i(vsup_{source.lower()}) at={LEAKAGE_HOLD_NS * 1e-9:.6e}"
-                         for name, source in zip(names, sources)]
-            commands += [f"print {name}" for name in names]
+            names = {}
+            for moment, label in ((LEAKAGE_HOLD_NS / 10, "early"), (LEAKAGE_HOLD_NS, "end")):
+                names[label] = [f"leak_{label}_{source.lower()}" for source in sources]
+                commands += [f"meas tran {name} find i(vsup_{source.lower()}) at={moment * 1e-9:.6e}"
+                             for name, source in zip(names[label], sources)]
+                commands += [f"print {name}" for name in names[label]]
             commands.append("destroy all")
             lines = self.session.run(commands)
             self.check_temperatures(lines, 1)
             self.count += 1
+
+            # take the power at the end, once it has settled
             when = when_string(state)
-            currents = read_values(lines, names, when)
-            results.append(Leakage(when, -sum(currents.values()) * self.vdd * 1e9))
+            early, end = (-sum(read_values(lines, names[label], when).values()) * self.vdd * 1e9
+                          for label in ("early", "end"))
+            if abs(end - early) > LEAKAGE_SETTLED_FRACTION * abs(end):
+                raise LeakageNotSettled(f"{self.cell.name} state {when}: leakage {early:.4g} nW at "
+                                        f"{LEAKAGE_HOLD_NS / 10 * 1e-6:g} ms and {end:.4g} nW at "
+                                        f"{LEAKAGE_HOLD_NS * 1e-6:g} ms")
+            results.append(Leakage(when, end))
         return results
 
     def run_corner(self, temperature):
