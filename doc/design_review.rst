@@ -31,7 +31,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
      - medium
      - Device geometries are collected from the extracted netlists, and stages are weighted by measured crossings.
-     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). The stage weighting is not built yet (``opvert:inversion:prediction``).
+     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). The latch itself is now characterised on its extracted netlist at every written corner, so its D to Q and SLEEP_B to Q arcs exist to be weighted. The stage weighting is not built yet (``opvert:inversion:prediction``).
    * - O5
      - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
      - medium
@@ -40,8 +40,8 @@ This table follows the findings of the design review of the Opvert plan, by thei
    * - L1
      - The latch's constraint probes on the passing side leave Q unmoved, so a delay measurement returns nothing.
      - high
-     - Probes are classified by outcome, with a fixed search window and step count.
-     - Not built yet (``opvert:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``).
+     - Probes are classified by outcome. A setup or pulse probe passes when Q reaches the new rail within 10 % and its delay is within the kit's ``violation_delay_degrade_pct`` (10 %) of the unconstrained delay, and is lost when Q never crosses. A hold probe passes when Q stays within 10 % of its stored rail for the whole run. Only an ngspice error or a run that does not converge stops the cell. The window is sized as in W1.
+     - tests/test_latch.py (Q that never moves is lost for setup and kept for hold, a delay and a level just past each limit, a probe whose ngspice run fails stops the cell by name), tests/test_bisection.py (one probe on each side of each limit, negative limits), tests/test_latch_ngspice.py (the setup time at tt_025C_1v80 against a fine sweep of the data edge in a separate deck, 0.09 ps apart for D rise and 0.70 ps for D fall), and signoff's arcs check of the setup, hold and pulse width at the four corners of the CI sample.
    * - L2
      - Under the kelvin fault, an empty extraction window raised inside the bench, and signoff counts a crash as no catch.
      - high
@@ -152,3 +152,43 @@ A review of the built device watch and the five combinational cells ran the comm
      - low
      - A session and a batch run refuse a missing ngspice or stdbuf before they start a process.
      - The test ran 50 times in a loop without a failure.
+
+Review of the cell plans
+------------------------
+
+Before the latch, grid and inversion work was planned in detail, a reader with no part in the plan ran OpenSTA and Yosys on a six-cell library and found five faults in the plan. Their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A fixed -2 ns to +2 ns search window cannot hold the latch's constraints. At a 1.5 ns enable slew every pulse inside it leaves Q unchanged, and bisection settles 20 % short with no error.
+     - high
+     - Each setup and hold window is sized per corner and slew pair as the larger input ramp over two plus the largest measured D to Q or SLEEP_B to Q delay, on either side of zero. The pulse-width search starts at the enable ramp's rail-to-rail time (slew / 0.6), a floor that is returned when it passes. Both ends are probed first, the window doubles up to four times before the cell stops with ``LimitOutsideWindow``, and the step count follows from the width at 1 ps.
+     - tests/test_bisection.py (limits outside the first window in both directions, the window doubling, a limit at the last doubling, one beyond it, the floor), and signoff's constraint check at the four corners of the CI sample.
+   * - W2
+     - OpenSTA does not time a path through the transparent latch.
+     - high
+     - Two paths per corner, one ending at D with a clock on SLEEP_B and one starting at SLEEP_B.
+     - Not built yet (``opvert:sta:timed_path``).
+   * - W3
+     - Inversion results at 16 supplies overfill the baseline and CI.
+     - high
+     - The baseline and CI use the four grid supplies.
+     - Not built yet (``opvert:cells:baseline``).
+   * - W4
+     - One process per cell and section leaves the latch alone for minutes on the grid.
+     - medium
+     - One process per cell, section and supply.
+     - The build runs one process per cell, section and supply. The grid is not built yet (``opvert:cells:grid``).
+   * - W5
+     - The Yosys wrapper needs the latch and an inverter, so a left-out cell fails CI through the mapping.
+     - medium
+     - The wrapper is built per corner from the written cells, and a left-out cell is listed against the mapping. ABC also needs the buffer: without clkbufkapwr_8 it stops with "genlib library reader cannot detect the buffer gate", and with fewer than three cell classes it refuses the library. The logic part therefore needs the inverter, the buffer and one two-input cell, and without them the corner maps the latch alone.
+     - tests/test_mapping.py (the full set maps and is proved, a netlist with one cell exchanged and one with the latch's pins swapped fail the proof, a set without the latch, without the inverter and without the buffer map their reduced wrappers and list what was left out), and ``opvert map`` on the four corners of the CI sample in CI.

@@ -45,10 +45,10 @@ def deck_lines(cell, vdd):
 
 
 def test_read_committed_ranges():
-    print("read_ranges: the committed file holds the five Liberty cells, each with increasing positive pairs")
+    print("read_ranges: the committed file holds the six Liberty cells, each with increasing positive pairs")
     found = characterize.read_ranges()
     assert set(found) == set(build.liberty_cells())
-    assert len(found) == 5
+    assert len(found) == 6
     for cell, limits in found.items():
         print(f"  {cell}: slew {limits.min_slew} ns to {limits.max_slew} ns, "
               f"load {limits.min_load} pF to {limits.max_load} pF")

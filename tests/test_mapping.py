@@ -21,20 +21,11 @@ def require_yosys():
         pytest.fail("yosys is not on PATH")
 
 
-def latch_source():
-    # take the committed latch once the sample holds it, and the hand-written case until then
-    committed = SAMPLE / f"{mapping.LATCH}.lib"
-    return committed if committed.is_file() else CASES / f"{mapping.LATCH}.lib"
-
-
 def write_set(root, leave_out=()):
-    # copy the committed sample and the latch into root/CORNER, less the cells left out
+    # copy the committed sample into root/CORNER, less the cells left out
     folder = Path(root) / CORNER
     folder.mkdir(parents=True)
-    sources = sorted(SAMPLE.glob("*.lib"))
-    if latch_source() not in sources:
-        sources.append(latch_source())
-    for path in sources:
+    for path in sorted(SAMPLE.glob("*.lib")):
         if path.stem not in leave_out:
             shutil.copyfile(path, folder / path.name)
     return Path(root)
@@ -55,7 +46,7 @@ def full_run(tmp_path_factory):
     # map the full written set once for the tests that read its results
     require_yosys()
     tmp_path = tmp_path_factory.mktemp("full")
-    print(f"map the full written set at {CORNER}, latch from {latch_source().relative_to(ROOT)}")
+    print(f"map the full written set at {CORNER} from the committed sample")
     return map_set(tmp_path)
 
 
@@ -307,3 +298,15 @@ def test_command_without_yosys(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(empty))
     assert cli.main(["map", "--corner", CORNER]) == cli.EXIT_ERROR
     assert "MissingYosys: yosys is not on PATH" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss opvert:tests:mapping_pin_roles: ABC connects the wrapper's "
+                                       "a to inputiso1p_1's SLEEP and sleep to its A, which the proof accepts")
+def test_isolation_enable_lands_on_the_enable_pin(full_run):
+    print("the wrapper's sleep drives the SLEEP pin of the mapped inputiso1p_1")
+    text = (full_run.folder / mapping.NETLIST).read_text()
+    instance = re.search(r"sky130_fd_sc_hd__lpflow_inputiso1p_1 \S+ \((.*?)\);", text, flags=re.DOTALL)
+    assert instance, "the mapped netlist holds no inputiso1p_1"
+    pins = dict(re.findall(r"\.(\w+)\((\w+)\)", instance.group(1)))
+    print(f"  inputiso1p_1 pins: {pins}")
+    assert pins["SLEEP"] == "sleep" and pins["A"] == "a"

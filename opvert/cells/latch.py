@@ -8,8 +8,7 @@ from opvert.cells import bisection, characterize, measure
 from opvert.cells.arcs import ArcEdge, when_string
 from opvert.cells.characterize import (
     LEAKAGE_GMIN, POWER_TYPES, RAMP_START_NS, SETTLE_BASE_NS, STEPS_PER_TRANSIENT, CharacterisationError,
-    LeakageReadError,
-    Transient, pwl_line, read_wave,
+    LeakageReadError, Transient, pwl_line, read_wave,
 )
 from opvert.cells.model import Constraint, Curve, Leakage, Table
 
@@ -178,34 +177,27 @@ class LatchCharacteriser(characterize.CellCharacteriser):
     def tail(self, *delays):
         return SETTLE_BASE_NS + TAIL_FACTOR * max(delays)
 
-    def setup_probe(self, edge, data_slew, enable_slew, value, reference):
+    def close_and_move(self, edge, data_slew, enable_slew, offset, reference):
         old, new = LEVELS[edge]
         data_ramp, enable_ramp = self.ramp_ns(data_slew, edge), self.ramp_ns(enable_slew, "fall")
 
-        # place the closing edge and the data edge value ns before it
-        shift = RAMP_START_NS - min(-enable_ramp / 2, -value - data_ramp / 2)
-        close, data = shift, shift - value
+        # place the data edge's 50 % point offset ns after the closing edge's, before it when negative
+        shift = RAMP_START_NS - min(-enable_ramp / 2, offset - data_ramp / 2)
+        close, data = shift, shift + offset
         enable_points = [(0.0, self.vdd), (close - enable_ramp / 2, self.vdd), (close + enable_ramp / 2, 0.0)]
         data_points = [(0.0, self.level(old)), (data - data_ramp / 2, self.level(old)),
                        (data + data_ramp / 2, self.level(new))]
         stop = max(close + enable_ramp / 2, data + data_ramp / 2) + self.tail(reference)
-        wave = self.probe(enable_points, data_points, stop)
-        return captured(wave, "data", edge, self.level(new), self.vdd, self.conventions.thresholds,
-                        data - data_ramp / 2, (1 + self.degrade) * reference)
+        return self.probe(enable_points, data_points, stop), data - data_ramp / 2
+
+    def setup_probe(self, edge, data_slew, enable_slew, value, reference):
+        wave, data_start = self.close_and_move(edge, data_slew, enable_slew, -value, reference)
+        return captured(wave, "data", edge, self.level(LEVELS[edge][1]), self.vdd, self.conventions.thresholds,
+                        data_start, (1 + self.degrade) * reference)
 
     def hold_probe(self, edge, data_slew, enable_slew, value, reference):
-        old, new = LEVELS[edge]
-        data_ramp, enable_ramp = self.ramp_ns(data_slew, edge), self.ramp_ns(enable_slew, "fall")
-
-        # place the closing edge and the data edge value ns after it
-        shift = RAMP_START_NS - min(-enable_ramp / 2, value - data_ramp / 2)
-        close, data = shift, shift + value
-        enable_points = [(0.0, self.vdd), (close - enable_ramp / 2, self.vdd), (close + enable_ramp / 2, 0.0)]
-        data_points = [(0.0, self.level(old)), (data - data_ramp / 2, self.level(old)),
-                       (data + data_ramp / 2, self.level(new))]
-        stop = max(close + enable_ramp / 2, data + data_ramp / 2) + self.tail(reference)
-        wave = self.probe(enable_points, data_points, stop)
-        return kept(wave["output"], self.level(old), self.vdd)
+        wave, _ = self.close_and_move(edge, data_slew, enable_slew, value, reference)
+        return kept(wave["output"], self.level(LEVELS[edge][0]), self.vdd)
 
     def pulse_probe(self, edge, slew, width, reference):
         rise, fall = self.ramp_ns(slew, "rise"), self.ramp_ns(slew, "fall")

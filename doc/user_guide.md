@@ -1,6 +1,6 @@
 # Opvert user guide
 
-Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built, and release 0.2, the cell watch, writes Liberty for five of its six cells. The device watch sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature, replays the fit at temperatures that the fit did not use, and compares the fitted coefficients of one configuration with a committed baseline or with a second configuration.
+Opvert watches how the temperature behaviour of the sky130 devices and low-power cells moves when the model library, the corner section or the ngspice options change. Release 0.1, the device watch, is built, and release 0.2, the cell watch, writes Liberty for its six cells. The device watch sweeps the kit's transistors, extracts their parameters at each temperature, fits each parameter over temperature, replays the fit at temperatures that the fit did not use, and compares the fitted coefficients of one configuration with a committed baseline or with a second configuration.
 
 ## Device watch
 
@@ -199,7 +199,7 @@ With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and ma
 
 ## Cell watch
 
-The cell watch writes Liberty for the watched lpflow cells from the project's own ngspice runs. Release 0.2 writes the five combinational cells below. The isolation latch, the temperature grid, the cell baseline and the inversion point are not built yet, and each stands on signoff/pending.
+The cell watch writes Liberty for the six watched lpflow cells from the project's own ngspice runs, with their delays, slews, constraints, pin capacitances, internal power and leakage. The temperature grid, the cell baseline and the inversion point are not built yet, and each stands on signoff/pending.
 
 | cell | function | arcs |
 |---|---|---|
@@ -208,6 +208,7 @@ The cell watch writes Liberty for the watched lpflow cells from the project's ow
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X = A | A to X, positive_unate |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | Y = !A | A to Y, negative_unate |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | X = A & SLEEP_B | A to X and SLEEP_B to X, positive_unate |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | latch, Q = D while SLEEP_B is high | D to Q combinational positive_unate, SLEEP_B to Q rising_edge, setup_falling and hold_falling of D, min_pulse_width of SLEEP_B |
 
 Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`. A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused, and so is a corner whose supply lies outside 1.20 V to 1.95 V. The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study reach down to 1.20 V. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 2 and the named error of every cell and corner that failed.
 
@@ -219,7 +220,8 @@ Before the first ngspice process starts, the command checks every corner (its na
 | conventions | reads the kit's header and cell attributes with liberty-parser, and the area from the kit's LEF | `opvert.cells.kit` |
 | arcs | every input edge that changes the output, with every side state that the function allows | `opvert.cells.arcs` |
 | placement | places the slew and load index of each arc edge | `opvert.cells.grid` |
-| characterisation | delay, slew, pin capacitance and leakage in one ngspice process per cell, section and supply | `opvert.cells.characterize`, deck `opvert/decks/cell_char.sp` |
+| characterisation | delay, slew, internal power, pin capacitance and leakage in one ngspice process per cell, section and supply | `opvert.cells.characterize`, deck `opvert/decks/cell_char.sp` |
+| latch | the latch's arcs from a stored state, setup, hold and pulse width by bisection | `opvert.cells.latch`, `opvert.cells.bisection` |
 | Liberty | one library per cell and corner | `opvert.cells.liberty` |
 
 ### Netlists and conventions
@@ -241,6 +243,7 @@ The input slew runs from 0.01 ns to 1.5 ns for every cell. The load runs from 0.
 | clkbufkapwr_8 | 1.13 |
 | clkinvkapwr_2 | 0.423 |
 | inputiso0n_1 | 0.14 |
+| inputisolatch_1 | 0.141 |
 
 The index of each arc edge is placed at each corner before its tables are measured. A placement sweep runs 40 geometric slews at the smallest, middle and largest load, and 40 geometric loads at the smallest, middle and largest slew, for every side state. Index points are chosen from the sweep points, so that linear interpolation between neighbouring index points is within half of 5 % or 2 ps (whichever is larger) at every sweep point between them, for the delay and the slew. Points are added greedily at the worst error and then pruned while the bound still holds, so no single interior point can be dropped without breaking the bound. The two sweep points around a delay that crosses zero (isobufsrc_4 SLEEP to X fall at slow slews) are always kept. The placed index is then frozen and recorded in the grid file with the worst placement error of each axis.
 
@@ -259,13 +262,67 @@ Each transient sets the input ramp with `alter`, sets the load, runs `tran` and 
 
 An output that has not settled within 2 % of its rail is simulated again with a tail four times longer, at most three times. An output that never crosses a threshold, an ngspice error and a run that does not converge stop that cell at that corner with a named error. No value is defaulted or copied from a neighbour. Each arc edge is measured from every side state that its function allows, and at each table point the side state with the largest delay is written with its slew. A point that the placement sweep already simulated is not simulated again.
 
+### Internal power
+
+Each arc gets an `internal_power` group on the pin it drives, with `rise_power` and `fall_power` on exactly the index of its delay tables (input_transition_time by total_output_net_capacitance). The energy comes from the same transients as the delays, from the side state whose delay was written at each point. Input pins whose toggle can leave the output where it is get their own group, on a one-index table over the slews of the pin's delay tables, measured into the smallest load and averaged over the side states that leave the output alone. Each group is related (`related_pg_pin`) to the supply of the pin's `related_power_pin`, so the kapwr cells' output power is related to KAPWR. Energy is in pJ, the capacitive load unit times the voltage unit squared.
+
+| term | taken as |
+|---|---|
+| supply energy | the integral of every power-type supply's current times the supply (VPWR, KAPWR, VPB), from the ramp start to the end of the transient |
+| leakage | the supply current just before the ramp until the input's 50 % crossing, and the current at the end after it, subtracted |
+| load | on an output rise, the supply times the integral of the load capacitor's current, subtracted (C V^2 on the same time points, so the time-step error cancels) |
+
+An input rise can come out negative (gate charge pushed back into VPWR and VPB) with its fall positive by about as much. The input groups carry no `when`, so a power tool that charges them on every toggle adds about 1 fJ to an arc whose own group already holds the whole cell.
+
+### The isolation latch
+
+The latch is transparent while SLEEP_B is high and stores D when SLEEP_B falls. Its Liberty holds `latch ("IQ", "IQ_N")` with `data_in : "D"` and `enable : "SLEEP_B"`, Q with `function : "IQ"`, and these groups.
+
+| group | measured as |
+|---|---|
+| D to Q, combinational, positive_unate | D ramps while SLEEP_B is held high |
+| SLEEP_B to Q, rising_edge, non_unate | SLEEP_B opens with D at each level and Q stored at the other; cell_rise from D high, cell_fall from D low |
+| setup_falling of D against SLEEP_B | the least time from D's 50 % point to the closing edge's 50 % point at which Q still takes the new level |
+| hold_falling of D against SLEEP_B | the least time from the closing edge's 50 % point to D's 50 % point at which Q keeps the stored level |
+| min_pulse_width of SLEEP_B (rise_constraint) | the least width of a high pulse, between its 50 % points, that moves Q to D, the larger of the two D levels |
+
+Before an opening edge, a D toggle while closed, and each pulse, the latch is first made transparent at 0 s, closed on the level it must store, and D is moved, with a wait of four D to Q delays (at least 0.5 ns) after each of these edges. No state is left to the operating point, which cannot tell a stored 0 from a stored 1.
+
+Setup, hold and pulse width are found by bisection (`opvert.cells.bisection`) on a 3 by 3 index of D and SLEEP_B slews (0.01 ns, 0.1225 ns and 1.5 ns, the geometric middle of the slew range in the middle) into the smallest load. Each probe is one transient, classified by its outcome.
+
+| probe | passes when |
+|---|---|
+| setup | Q ends within 10 % of the new rail, and its delay from D's 50 % point is at most 1.1 times the D to Q delay with SLEEP_B held high |
+| hold | Q stays within 10 % of the stored rail for the whole run |
+| pulse width | Q ends within 10 % of D's rail, and its delay from the pulse's rising 50 % point is at most 1.1 times the SLEEP_B to Q delay |
+
+The factor 1.1 is the kit's `violation_delay_degrade_pct` of 10, read from the latch's constraint groups in the kit's Liberty (the header only defines the attribute). A Q that never moves is an outcome (lost for setup and pulse width, kept for hold), not a failed run. Only an ngspice error or a run that does not converge stops the cell.
+
+The setup and hold window runs from -W to W, where W is half the larger input ramp plus the largest measured D to Q or SLEEP_B to Q delay at those slews. The pulse-width window starts at the enable ramp's rail-to-rail time (slew / 0.6) and is two SLEEP_B to Q delays wide. Both ends are probed first. When they agree, the window doubles away from them, up to four times, and then the cell stops with `LimitOutsideWindow`. The window is then bisected to 1 ps, so its step count follows from its width, and the least passing value is written. A pulse-width floor that already passes is written as it is, because no narrower pulse reaches the rail.
+
+Leakage is given in the six states of the kit's form, with Q in the `when` (for example `D&!SLEEP_B&!Q`). Each state is set by the same preamble, held for 0.1 s at gmin = 1e-15, and read at 10 ms and at 0.1 s, because the nodes between off transistors charge through picoamperes for milliseconds. A state whose power moved by more than 1 % between the two stops the cell with `LeakageNotSettled`.
+
+The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell.
+
+### Yosys mapping
+
+`python3 -m opvert map --corner NAME [--corner NAME...]` maps a small isolation wrapper (yosys/wrapper.v: one output clamped high and one low under `sleep`, a latch transparent while `sleep_b` is high, and an inverted clock) onto the cells written at each corner, with no kit library. The Yosys scripts are yosys/map.ys and yosys/prove.ys.
+
+ABC refuses a Liberty file of one cell class, so the step merges the corner's per-cell files under one header in its run folder, build/map/CORNER/, and never under build/lib. `dfflibmap` maps the latch and `abc -liberty` the logic. Every cell of the mapped netlist must be a written cell. The mapped netlist is then proved equivalent to the wrapper with the written per-cell files read as cell models, with `async2sync`, `equiv_make`, `equiv_simple -seq 2`, `equiv_induct -seq 2` and `equiv_status -assert`. An unproven or undecided proof fails.
+
+The wrapper is built from the cells written at that corner. The logic part needs the inverter (clkinvkapwr_2), the buffer (clkbufkapwr_8, without which ABC stops) and one two-input cell, and the latch part needs inputisolatch_1. A part whose cells are missing is left out and listed, and every cell of the six not written there is listed against the mapping, so a left-out cell does not fail it. The command writes build/map/CORNER/report.txt and exits with 2 when any corner was not mapped and proved. CI maps the four corners of the CI sample.
+
+Note that ABC may connect a symmetric function's inputs to either pin. At every corner of the CI sample it puts the wrapper's `a` on inputiso1p_1's SLEEP and `sleep` on A. The proof holds, but the isolation enable is then not on the enable pin, and no check looks at pin roles.
+
 ### Tests against ngspice
 
 tests/test_cells_ngspice.py characterises clkinvkapwr_2 at tt_025C_1v80, writes its Liberty and reads it back. A fresh ngspice process then runs a hand-written deck (tests/cases/direct_check.sp) with ngspice's own `meas` at four points of each output edge, off the grid in both axes and in the last interval of each axis. Every interpolated delay and slew is within 5 % or 2 ps of it. The same deck integrates the input current of a rising edge with `meas integ` (the rise capacitance agrees within 5 %), and prints the supply currents with the input high, from which the test works out the leakage power by hand (within 1 %). Two more transients at the committed largest load with a 10 ps edge check that the slower output transition is 1.5 ns within 2 %.
 
+tests/test_power.py compares four internal energies of clkbufkapwr_8 at tt_025C_1v80 (rise and fall, at 0.2 ns and 0.01 pF and at 1.5 ns and 1.13 pF) with a hand-written deck (tests/cases/power_check.sp) that integrates the supply and load currents with `meas integ`, within 3 %. The rise and fall energies differ by about 22 %, so a swapped edge fails. tests/test_latch_ngspice.py finds the latch's setup time for D rise and D fall at 0.1225 ns slews at tt_025C_1v80 by the product's search and by a separate deck (tests/cases/latch_setup_sweep.sp) that moves the data edge in 1 ps steps, and holds the two within 2 ps.
+
 ### Sign-off of the Liberty
 
-signoff/cells.toml judges the five cells at the corners of the CI sample with the locked signoff/cells.limits.toml and `parasitics = "c"`. Its [[rebuilt]] entry holds the committed sample liberty/tt_025C_1v80/*.lib equal to a fresh build. signoff/kit_corners.toml judges the other 13 kit corners the same way while you work. It is not run in CI.
+signoff/cells.toml judges the six cells at the corners of the CI sample with the locked signoff/cells.limits.toml and `parasitics = "c"`. Its [[rebuilt]] entry holds the committed sample liberty/tt_025C_1v80/*.lib equal to a fresh build. signoff/kit_corners.toml judges the other 13 kit corners the same way while you work. It is not run in CI.
 
 The medians below come from signoff's reference check on Liberty built at commit f07330f (the CI corners by `signoff run signoff/cells.toml`, the others by the same check with every kit corner's lib in place). "CI" marks the corners that signoff/cells.toml judges on every CI run.
 
