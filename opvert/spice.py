@@ -92,14 +92,17 @@ def require_tools(env, error=SimulationError):
             raise error(f"{tool} is not on PATH")
 
 
-def render(template_name, values):
-    text = (DECKS / template_name).read_text()
+def fill(text, values, name, error=ValueError):
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = PLACEHOLDER_PATTERN.findall(text)
     if left:
-        raise ValueError(f"deck {template_name} has unfilled placeholders: {', '.join(sorted(set(left)))}")
+        raise error(f"{name} has unfilled placeholders: {', '.join(sorted(set(left)))}")
     return text
+
+
+def render(template_name, values):
+    return fill((DECKS / template_name).read_text(), values, f"deck {template_name}")
 
 
 @dataclass

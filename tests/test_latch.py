@@ -126,11 +126,13 @@ def test_leakage_states_hold_q():
 def test_printed_values_are_read_or_refused():
     print("leakage lines are read by name, and a missing or garbled one is refused")
     lines = ["leak_vpwr = -1.25e-12", "noise", "leak_vpb = 2e-15"]
-    assert latch.read_values(lines, ["leak_vpwr", "leak_vpb"], "D") == {"leak_vpwr": -1.25e-12, "leak_vpb": 2e-15}
+    pattern = latch.PRINTED_VALUE
+    assert characterize.read_currents(lines, ["leak_vpwr", "leak_vpb"], "D", pattern) == {
+        "leak_vpwr": -1.25e-12, "leak_vpb": 2e-15}
     with pytest.raises(characterize.LeakageReadError, match="printed no leak_vpb"):
-        latch.read_values(lines[:1], ["leak_vpwr", "leak_vpb"], "D")
+        characterize.read_currents(lines[:1], ["leak_vpwr", "leak_vpb"], "D", pattern)
     with pytest.raises(characterize.LeakageReadError, match="not a finite"):
-        latch.read_values(["leak_vpwr = nan"], ["leak_vpwr"], "D")
+        characterize.read_currents(["leak_vpwr = nan"], ["leak_vpwr"], "D", pattern)
 
 
 class FailingSession:

@@ -557,10 +557,10 @@ def read_wave(path, columns, vectors=None):
     return wave
 
 
-def read_currents(lines, names, when):
+def read_currents(lines, names, when, pattern=PRINTED_CURRENT):
     found = {}
     for line in lines:
-        match = PRINTED_CURRENT.match(line)
+        match = pattern.match(line)
         if match and match.group(1).lower() in names:
             try:
                 value = float(match.group(2))

@@ -8,7 +8,7 @@ from opvert.cells import bisection, characterize, measure
 from opvert.cells.arcs import ArcEdge, when_string
 from opvert.cells.characterize import (
     LEAKAGE_GMIN, POWER_TYPES, RAMP_START_NS, SETTLE_BASE_NS, STEPS_PER_TRANSIENT, CharacterisationError,
-    LeakageReadError, Transient, pwl_line, read_wave,
+    Transient, pwl_line, read_currents, read_wave,
 )
 from opvert.cells.model import Constraint, Curve, Leakage, Table
 
@@ -291,7 +291,7 @@ class LatchCharacteriser(characterize.CellCharacteriser):
 
             # take the power at the end, once it has settled
             when = when_string(state)
-            early, end = (-sum(read_values(lines, names[label], when).values()) * self.vdd * 1e9
+            early, end = (-sum(read_currents(lines, names[label], when, PRINTED_VALUE).values()) * self.vdd * 1e9
                           for label in ("early", "end"))
             if abs(end - early) > LEAKAGE_SETTLED_FRACTION * abs(end):
                 raise LeakageNotSettled(f"{self.cell.name} state {when}: leakage {early:.4g} nW at "
@@ -368,21 +368,3 @@ def latch_states(data, enable, output):
             for stored in stored_levels:
                 states.append({data: data_level, enable: enable_level, output: stored})
     return states
-
-
-def read_values(lines, names, when):
-    found = {}
-    for line in lines:
-        match = PRINTED_VALUE.match(line)
-        if match and match.group(1).lower() in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise LeakageReadError(f"state {when}: '{line.strip()}' holds no number") from None
-            if not np.isfinite(value):
-                raise LeakageReadError(f"state {when}: '{line.strip()}' is not a finite current")
-            found[match.group(1).lower()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LeakageReadError(f"state {when}: ngspice printed no {missing[0]}")
-    return found

@@ -249,16 +249,16 @@ def table_lines(name, table, depth, template=None):
     return lines
 
 
+def lut_template_lines(group, name, variables, size):
+    lines = [f"{INDENT}{group} ({quoted(name)}) {{"]
+    lines += [f"{INDENT * 2}variable_{k} : {quoted(variable)};" for k, variable in enumerate(variables, 1)]
+    lines += [f"{INDENT * 2}index_{k}({number_list(range(1, points + 1))});" for k, points in enumerate(size, 1)]
+    return lines + [f"{INDENT}}}"]
+
+
 def template_lines(size):
-    name = f"del_1_{size[0]}_{size[1]}"
-    return [
-        f"{INDENT}lu_table_template ({quoted(name)}) {{",
-        f'{INDENT * 2}variable_1 : "input_net_transition";',
-        f'{INDENT * 2}variable_2 : "total_output_net_capacitance";',
-        f"{INDENT * 2}index_1({number_list(range(1, size[0] + 1))});",
-        f"{INDENT * 2}index_2({number_list(range(1, size[1] + 1))});",
-        f"{INDENT}}}",
-    ]
+    return lut_template_lines("lu_table_template", f"del_1_{size[0]}_{size[1]}",
+                              ("input_net_transition", "total_output_net_capacitance"), size)
 
 
 def waveform_lines(slews, conventions):
@@ -380,21 +380,11 @@ def power_template_lines(models):
 
     lines = []
     for size in sorted(outputs):
-        lines += [
-            f"{INDENT}power_lut_template ({quoted(f'power_outputs_1_{size[0]}_{size[1]}')}) {{",
-            f'{INDENT * 2}variable_1 : "input_transition_time";',
-            f'{INDENT * 2}variable_2 : "total_output_net_capacitance";',
-            f"{INDENT * 2}index_1({number_list(range(1, size[0] + 1))});",
-            f"{INDENT * 2}index_2({number_list(range(1, size[1] + 1))});",
-            f"{INDENT}}}",
-        ]
+        lines += lut_template_lines("power_lut_template", f"power_outputs_1_{size[0]}_{size[1]}",
+                                    ("input_transition_time", "total_output_net_capacitance"), size)
     for size in sorted(inputs):
-        lines += [
-            f"{INDENT}power_lut_template ({quoted(f'power_inputs_1_{size}')}) {{",
-            f'{INDENT * 2}variable_1 : "input_transition_time";',
-            f"{INDENT * 2}index_1({number_list(range(1, size + 1))});",
-            f"{INDENT}}}",
-        ]
+        lines += lut_template_lines("power_lut_template", f"power_inputs_1_{size}", ("input_transition_time",),
+                                    (size,))
     return lines
 
 
@@ -539,21 +529,10 @@ def constraint_template_lines(models):
 
     lines = []
     for size in sorted(tables):
-        lines += [
-            f"{INDENT}lu_table_template ({quoted(f'constraint_1_{size[0]}_{size[1]}')}) {{",
-            f'{INDENT * 2}variable_1 : "constrained_pin_transition";',
-            f'{INDENT * 2}variable_2 : "related_pin_transition";',
-            f"{INDENT * 2}index_1({number_list(range(1, size[0] + 1))});",
-            f"{INDENT * 2}index_2({number_list(range(1, size[1] + 1))});",
-            f"{INDENT}}}",
-        ]
+        lines += lut_template_lines("lu_table_template", f"constraint_1_{size[0]}_{size[1]}",
+                                    ("constrained_pin_transition", "related_pin_transition"), size)
     for size in sorted(curves):
-        lines += [
-            f"{INDENT}lu_table_template ({quoted(f'pulse_1_{size}')}) {{",
-            f'{INDENT * 2}variable_1 : "related_pin_transition";',
-            f"{INDENT * 2}index_1({number_list(range(1, size + 1))});",
-            f"{INDENT}}}",
-        ]
+        lines += lut_template_lines("lu_table_template", f"pulse_1_{size}", ("related_pin_transition",), (size,))
     return lines
 
 

@@ -14,9 +14,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from opvert import config as configuration
+from opvert import config as configuration, spice
 from opvert.cells.corners import parse_corner
-from opvert.spice import exit_status
 
 PACKAGE = Path(__file__).resolve().parent.parent
 CELLS_FILE = PACKAGE / "cells.toml"
@@ -47,7 +46,6 @@ SCRATCH = "tmp"
 # (a run takes well under a second here), and reaching it fails the mapping.
 YOSYS_TIMEOUT_S = 120
 
-PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 DIRECTIVE = re.compile(r"^\s*`(\w+)\b\s*(\w*)\s*$")
 PORT_LINE = re.compile(r"^\s*(input|output)\s+(?:reg\s+)?([\w\s,]+);\s*$")
 LIBRARY_LINE = re.compile(r'^\s*library\s*\(\s*"?([^")]*)"?\s*\)\s*\{', re.MULTILINE)
@@ -284,12 +282,7 @@ def template(name):
 
 
 def fill(text, values, name):
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = PLACEHOLDER.findall(text)
-    if left:
-        raise MissingTemplate(f"{name} has unfilled placeholders: {', '.join(sorted(set(left)))}")
-    return text
+    return spice.fill(text, values, name, MissingTemplate)
 
 
 def render(name, values):
@@ -397,7 +390,7 @@ def first_error(folder, log, output):
 
 def check_run(folder, script, log, returncode, output):
     if returncode != 0:
-        raise YosysFailed(f"yosys -s {script} {exit_status(returncode)}: {first_error(folder, log, output)}; "
+        raise YosysFailed(f"yosys -s {script} {spice.exit_status(returncode)}: {first_error(folder, log, output)}; "
                           f"see {log}")
 
 
