@@ -192,3 +192,45 @@ def test_command_line_refuses_a_supply_with_error_status(capsys, no_build_run):
     print("opvert cells --corner tt_025C_9v99 exits with 2 and names the supply range")
     assert cli.main(["cells", str(TT), "--corner", "tt_025C_9v99"]) == 2
     assert "CornerError: corner tt_025C_9v99 has a supply of 9.99 V" in capsys.readouterr().err
+
+
+def test_left_out_cell_is_written_beside_the_grid(tmp_path, stand_ins, monkeypatch):
+    print("a cell left out at a corner is characterised and written under build/cells/CORNER/left_out only")
+    stand_ins()
+    monkeypatch.setattr(build, "left_out_cells", lambda: {"tt_025C_1v80": {CELLS[1]: "a made-up reason"}})
+    printed = []
+    written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append, cells=CELLS)
+    assert failures == []
+    expected = [f"build/lib/tt_025C_1v80/{cell}.lib" for cell in CELLS if cell != CELLS[1]]
+    assert libraries(tmp_path) == sorted(expected + [f"build/cells/tt_025C_1v80/left_out/{CELLS[1]}.lib"])
+    assert sorted(path.name for path in written) == sorted(f"{cell}.lib" for cell in CELLS if cell != CELLS[1])
+    assert any(f"{CELLS[1]} is left out of the written library at tt_025C_1v80 (a made-up reason)" in line
+               for line in printed)
+
+
+def cells_file(tmp_path, entry):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[liberty]\ncells = ["{CELLS[0]}", "{LATCH}"]\n\n[[liberty.left_out]]\n{entry}\n')
+    return path
+
+
+def test_left_out_entries_are_read_by_corner(tmp_path):
+    print("a left-out entry maps each of its corners to the cell and its reason")
+    path = cells_file(tmp_path, f'cell = "{LATCH}"\ncorners = ["ff_n40C_1v76", "ff_n40C_1v56"]\nreason = "median"')
+    assert build.left_out_cells(path) == {"ff_n40C_1v76": {LATCH: "median"}, "ff_n40C_1v56": {LATCH: "median"}}
+
+
+@pytest.mark.parametrize("entry, error, words", [
+    ('cell = "sky130_fd_sc_hd__nokit_cell"\ncorners = ["ff_n40C_1v76"]\nreason = "median"', build.BadLeftOut,
+     "not among the"),
+    (f'cell = "{LATCH}"\ncorners = ["ff_n40C_1v76"]\nreason = " "', build.BadLeftOut, "gives no reason"),
+    (f'cell = "{LATCH}"\ncorners = []\nreason = "median"', build.BadLeftOut, "names no corner"),
+    (f'cell = "{LATCH}"\ncorners = ["ff_40C_1v76"]\nreason = "median"', CornerError, "ff_40C_1v76"),
+    (f'cell = "{LATCH}"\ncorners = ["ff_n40C_1v76", "ff_n40C_1v76"]\nreason = "median"', build.BadLeftOut,
+     "a second time"),
+    (f'cell = "{LATCH}"\ncorners = ["ff_n40C_1v76"]', build.BadLeftOut, "exactly cell, corners and reason"),
+], ids=["unknown cell", "no reason", "no corner", "bad corner name", "corner twice", "no reason key"])
+def test_bad_left_out_entry_is_refused(tmp_path, entry, error, words):
+    print(f"a left-out entry is refused: {words}")
+    with pytest.raises(error, match=words):
+        build.left_out_cells(cells_file(tmp_path, entry))

@@ -40,6 +40,10 @@ class HeaderMismatch(BuildError):
     """The header written for a kit corner disagrees with the kit's own."""
 
 
+class BadLeftOut(BuildError):
+    """An entry of the cells left out names an unknown cell or corner, or gives no reason."""
+
+
 class RepeatedName(BuildError):
     """A corner or cell is named twice."""
 
@@ -65,6 +69,7 @@ class Inputs:
     kit_cells: dict
     ranges: dict
     conventions: KitConventions
+    left_out: dict
 
 
 def liberty_cells(path=CELLS_FILE):
@@ -121,7 +126,34 @@ def corner_groups(corners):
     return groups
 
 
-def write_cell(result, task, corner, generator, folder):
+def left_out_cells(path=CELLS_FILE):
+    path = Path(path)
+    entries = configuration.read_toml(path, BuildError).get("liberty", {}).get("left_out", [])
+    if not isinstance(entries, list):
+        raise BadLeftOut(f"{path}: [[liberty.left_out]] must be a list of tables")
+    known = liberty_cells(path)
+
+    # map each corner to the cells left out of its written library, with their reasons
+    left_out = {}
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: left_out entry {number}"
+        if not isinstance(entry, dict) or set(entry) != {"cell", "corners", "reason"}:
+            raise BadLeftOut(f"{where} must hold exactly cell, corners and reason")
+        if entry["cell"] not in known:
+            raise BadLeftOut(f"{where} names {entry['cell']}, which is not among the [liberty] cells")
+        if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+            raise BadLeftOut(f"{where} gives no reason")
+        if not isinstance(entry["corners"], list) or not entry["corners"]:
+            raise BadLeftOut(f"{where} names no corner")
+        for name in entry["corners"]:
+            parse_corner(name)
+            if entry["cell"] in left_out.setdefault(name, {}):
+                raise BadLeftOut(f"{where} leaves {entry['cell']} out of {name} a second time")
+            left_out[name][entry["cell"]] = entry["reason"]
+    return left_out
+
+
+def write_cell(result, task, corner, generator, folder, left_out=False):
     model = CellModel(task.kit_cell, corner.name, result.capacitance, result.arcs, result.leakage,
                       {pin.name: task.cell_range.max_load for pin in task.kit_cell.outputs},
                       task.cell_range.max_slew, input_power=result.input_power, constraints=result.constraints)
@@ -131,8 +163,8 @@ def write_cell(result, task, corner, generator, folder):
         if disagreements:
             raise HeaderMismatch(f"{corner.name}: the written header disagrees with the kit's: {disagreements[0]}")
 
-    # write the library and the frozen grid into the corner's staging folder
-    path = folder / "lib" / f"{task.cell}.lib"
+    # write the library and the frozen grid into the corner's staging folder, a left-out library beside the grid
+    path = folder / ("grid/left_out" if left_out else "lib") / f"{task.cell}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write_library([model], task.conventions, header, generator))
     record = folder / "grid" / f"{task.cell}.grid.json"
@@ -167,7 +199,7 @@ def check_inputs(config_path, corner_names, cells=None):
     missing = [cell for cell in cells if cell not in ranges]
     if missing:
         raise characterize.RangeError(f"{characterize.RANGES_FILE} has no entry for {', '.join(missing)}")
-    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions())
+    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions(), left_out_cells())
 
 
 def remove_corner_results(root, corners):
@@ -239,9 +271,11 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
                     if name in outcome["errors"]:
                         failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
                         continue
+                    reason = inputs.left_out.get(name, {}).get(task.cell)
                     try:
                         write_cell(outcome["results"][name], task, parse_corner(name),
-                                   f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name)
+                                   f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name,
+                                   left_out=reason is not None)
                         complete[name] += 1
                     except (liberty.LibertyError, kit.KitError, BuildError) as error:
                         failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
@@ -250,6 +284,10 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
         for name, count in complete.items():
             if count == len(inputs.cells):
                 written += place_corner(root, name)
+                for cell, reason in sorted(inputs.left_out.get(name, {}).items()):
+                    if cell in inputs.cells:
+                        out(f"{cell} is left out of the written library at {name} ({reason}); "
+                            f"its Liberty is {RUN_ROOT / name / 'left_out' / (cell + '.lib')}")
             else:
                 out(f"corner {name} is not written: {len(inputs.cells) - count} of {len(inputs.cells)} cells failed")
     finally:
