@@ -363,10 +363,14 @@ def check_arcs(model):
             check_table(table, name, where)
 
 
-def power_template_name(table):
+def sized_name(table, one_index, two_indexes):
     if isinstance(table, Curve):
-        return f"power_inputs_1_{len(table.index_1)}"
-    return f"power_outputs_1_{len(table.index_1)}_{len(table.index_2)}"
+        return f"{one_index}_{len(table.index_1)}"
+    return f"{two_indexes}_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def power_template_name(table):
+    return sized_name(table, "power_inputs_1", "power_outputs_1")
 
 
 def power_template_lines(models):
@@ -511,9 +515,7 @@ def power_lines(model, pin, depth):
 
 
 def constraint_template_name(table):
-    if isinstance(table, Curve):
-        return f"pulse_1_{len(table.index_1)}"
-    return f"constraint_1_{len(table.index_1)}_{len(table.index_2)}"
+    return sized_name(table, "pulse_1", "constraint_1")
 
 
 def constraint_template_lines(models):

@@ -348,6 +348,10 @@ The medians below come from signoff's reference check on Liberty built at commit
 
 A corner whose median misses 10 % is still characterised, and its arcs agree with ngspice. It is left out of the written library (its `lib` is dropped from signoff/kit_corners.toml) and stands on signoff/pending as `opvert:liberty:CORNER/present` with its median. signoff names inputiso1p_1 as the cell furthest from the kit's tables at every ff corner (21 % to 24 % over its own entries), and isobufsrc_4, clkbufkapwr_8 or inputiso0n_1 at the ss corners. signoff's arcs check passed every table of all 13 corners against fresh ngspice runs on the same build, so the disagreement lies between the kit's tables and the kit's own models.
 
+The latch is written at every corner where the five combinational cells are written, except the three written ff corners. There its delays and slews lie 16.5 % to 18.8 % from the kit's tables at the median, which takes each corner's median over 10 % (11.05 % to 11.25 %, against 9.44 % to 9.96 % without it), by signoff's reference check on Liberty built at commit 6f88f48 with the latch in place. Its 30 items of signoff's arcs check at each of these corners passed on the same build. The entry `[[liberty.left_out]]` in opvert/cells.toml leaves it out of those corners' written libraries with that reason. `opvert cells` still characterises it there and writes its Liberty to build/cells/CORNER/left_out/, and each corner stands on signoff/pending as `kit_corners:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/CORNER/present`. At ss_n40C_1v60 the latch's own median is 6.36 %.
+
+signoff does not judge constraints against the kit's tables, whose definitions vary. Its reference check notes that the written setup, hold and pulse widths lie 21 % to 38 % from the kit's at the median over the written corners. Each setup, hold and pulse width is instead simulated by signoff's arcs check at one grid point, where the cell must work at the written value and be disturbed 30 % short of it. It passed at the five corners where the latch is written and at the three ff corners where it is left out.
+
 ## Sign-off
 
 signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
