@@ -74,10 +74,12 @@ def test_limit_beyond_the_last_doubling_is_a_named_error():
 
 
 def test_limit_at_the_last_doubling_is_found():
-    print("a limit of 30 ns lies inside the fourth doubling of -1 ns to 1 ns (up to 31 ns)")
-    result = bisection.find_limit(passes_from(30.0), -1.0, 1.0)
+    print("a limit of 30.999 ns lies inside the fourth doubling of -1 ns to 1 ns (up to 31 ns), 31.001 ns beyond it")
+    result = bisection.find_limit(passes_from(30.999), -1.0, 1.0)
     assert result.doublings == 4
-    check_bracket(result, 30.0)
+    check_bracket(result, 30.999)
+    with pytest.raises(bisection.LimitOutsideWindow):
+        bisection.find_limit(passes_from(31.001), -1.0, 1.0)
 
 
 def test_floor_that_passes_is_the_limit():
