@@ -302,7 +302,7 @@ The setup and hold window runs from -W to W, where W is half the larger input ra
 
 Leakage is given in the six states of the kit's form, with Q in the `when` (for example `D&!SLEEP_B&!Q`). Each state is set by the same preamble, held for 0.1 s at gmin = 1e-15, and read at 10 ms and at 0.1 s, because the nodes between off transistors charge through picoamperes for milliseconds. A state whose power moved by more than 1 % between the two stops the cell with `LeakageNotSettled`.
 
-The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell.
+The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell. In the CI run of commit dea761e on two cores the latch took 120.4 s to 137.4 s a corner (about 1510 transients, of which about 480 open the latch after its preamble and 500 to 570 are constraint probes), so the benchmark stands on signoff/pending as a measured miss.
 
 ### Yosys mapping
 
