@@ -372,3 +372,18 @@ def test_quiet_toggle_that_switches_the_output_stops_the_cell(tmp_path):
     runner = characteriser(session, cell=INPUTISO1P)
     with pytest.raises(characterize.MeasurementFailed, match="had not settled"):
         runner.input_power(SLEW_INDICES)
+
+
+def test_input_power_is_conditioned_on_the_quiet_states(tmp_path):
+    print("the input groups hold a when: A of inputiso1p_1 under SLEEP, SLEEP under A, none for clkinvkapwr_2")
+    runner = characteriser(StandInSession(tmp_path, settle_ns=0.0), cell=INPUTISO1P)
+    assert runner.input_power_when("A") == "SLEEP"
+    assert runner.input_power_when("SLEEP") == "A"
+    assert characteriser(StandInSession(tmp_path, settle_ns=0.0)).input_power_when("A") is None
+
+
+def test_input_power_when_of_several_states(tmp_path):
+    print("a cell whose output follows A alone: SLEEP is quiet under A low and A high, so its when holds both")
+    runner = characteriser(StandInSession(tmp_path, settle_ns=0.0), cell=INPUTISO1P, function="(A)")
+    assert runner.input_power_when("SLEEP") == "(!A)|(A)"
+    assert runner.input_power_when("A") is None

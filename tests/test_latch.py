@@ -202,3 +202,11 @@ def test_leakage_must_settle_within_one_percent(tmp_path, ratio, settled):
     else:
         with pytest.raises(latch.LeakageNotSettled, match="at 10 ms and"):
             runner.leakage()
+
+
+def test_latch_input_power_conditions(tmp_path):
+    print("the latch's D power holds while closed, SLEEP_B's where Q already holds D")
+    runner = latch.LatchCharacteriser(FailingSession(tmp_path), kit.read_cell(CELL), VDD, kit.read_conventions(),
+                                      characterize.CellRange(0.01, 1.5, 0.0005, 0.16), "klu")
+    assert runner.input_power_when("D") == "!SLEEP_B"
+    assert runner.input_power_when("SLEEP_B") == "(!D&!Q)|(D&Q)"

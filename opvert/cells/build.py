@@ -156,7 +156,8 @@ def left_out_cells(path=CELLS_FILE):
 def write_cell(result, task, corner, generator, folder, left_out=False):
     model = CellModel(task.kit_cell, corner.name, result.capacitance, result.arcs, result.leakage,
                       {pin.name: task.cell_range.max_load for pin in task.kit_cell.outputs},
-                      task.cell_range.max_slew, input_power=result.input_power, constraints=result.constraints)
+                      task.cell_range.max_slew, input_power=result.input_power, constraints=result.constraints,
+                      input_power_when=result.input_power_when)
     header = liberty.corner_header(corner, [task.kit_cell])
     if corner.kit_ships:
         disagreements = kit.check_corner_header(corner, header)

@@ -94,6 +94,7 @@ class CornerResult:
     transients: int = 0
     input_power: dict = field(default_factory=dict)
     constraints: list = field(default_factory=list)
+    input_power_when: dict = field(default_factory=dict)
 
 
 def read_ranges(path=RANGES_FILE):
@@ -395,6 +396,22 @@ class CellCharacteriser:
     def quiet_states(self, pin):
         return arcs.quiet_toggles(self.edges, self.inputs, pin)
 
+    def quiet_when(self, pin, side_state):
+        return arcs.when_string(side_state)
+
+    def input_power_when(self, pin):
+        # Condition the pin's group on the states that leave the output alone, so that a power tool does not
+        # charge it again on a toggle whose arc group already holds the whole cell.
+        whens = []
+        for states in self.quiet_states(pin).values():
+            for side_state in states:
+                when = self.quiet_when(pin, side_state)
+                if when not in whens:
+                    whens.append(when)
+        if not whens:
+            return None
+        return whens[0] if len(whens) == 1 else "|".join(f"({when})" for when in whens)
+
     def input_power(self, slew_indices):
         power = {}
         for pin in self.inputs:
@@ -494,6 +511,7 @@ class CellCharacteriser:
             arc.side_states[output_edge] = slowest.side_state
         self.progress(f"{self.cell.name} {temperature:g} C: input power")
         result.input_power = self.input_power(slew_indices)
+        result.input_power_when = {pin: self.input_power_when(pin) for pin in result.input_power}
         self.progress(f"{self.cell.name} {temperature:g} C: capacitance and leakage")
         result.capacitance = self.capacitance()
         result.leakage = self.leakage()

@@ -143,6 +143,13 @@ class LatchCharacteriser(characterize.CellCharacteriser):
             return {edge: [{self.enable: 0}] for edge in EDGES}
         return {edge: [{self.data: 0}, {self.data: 1}] for edge in EDGES}
 
+    def quiet_when(self, pin, side_state):
+        # the opening edge leaves Q alone where it already holds D, and the closing edge always does
+        if pin == self.enable:
+            level = side_state[self.data]
+            return when_string({self.data: level, self.output: level})
+        return super().quiet_when(pin, side_state)
+
     def input_power(self, slew_indices):
         # the closing edge has no arc of its own, so it takes the opening edge's slews
         slew_indices = dict(slew_indices)

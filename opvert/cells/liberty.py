@@ -7,6 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from opvert.cells import arcs
 from opvert.cells.corners import Corner, parse_corner
 from opvert.cells.model import Constraint, Curve, KitCornerHeader, Leakage, OperatingConditions, Table
 
@@ -468,6 +469,19 @@ def check_power(model):
             if not same_index(curve.index_1, index):
                 raise BadTable(f"{where} {name}: the index is not the slew index {index} of the pin's delay tables")
 
+    # check each condition against the cell's pins
+    names = [pin.name for pin in model.kit.pins]
+    for pin_name, when in model.input_power_when.items():
+        where = f"{cell} input {pin_name} internal_power"
+        if pin_name not in model.input_power:
+            raise BadTable(f"{where}: a when is given for a pin without input power")
+        if when is None:
+            continue
+        try:
+            arcs.parse_function(when, names)
+        except arcs.FunctionError as error:
+            raise BadTable(f"{where}: when {when!r} cannot be read ({error})") from None
+
 
 def curve_lines(name, curve, depth, template=None):
     pad = INDENT * depth
@@ -507,6 +521,9 @@ def power_lines(model, pin, depth):
         where = f"{model.kit.name} input {pin.name} internal_power"
         lines.append(f"{pad}internal_power () {{")
         lines.append(f"{inner}related_pg_pin : {quoted(power_pin(model, pin.related_power_pin, where))};")
+        when = model.input_power_when.get(pin.name)
+        if when is not None:
+            lines.append(f"{inner}when : {quoted(when)};")
         for name in POWER_TABLES:
             if name in curves:
                 lines += curve_lines(name, curves[name], depth + 1)
@@ -854,6 +871,11 @@ def read_power(pin, name, direction, place, cell, cell_group):
                 if not (same_index(table.index_1, delay.index_1) and same_index(table.index_2, delay.index_2)):
                     raise UnreadLibrary(f"{where} {power}: the index differs from that of {DELAY_OF_POWER[power]}")
         found[key] = {"related_pg_pin": related_pg_pin, "tables": tables}
+        whens = group.get_attributes("when")
+        if len(whens) > 1:
+            raise UnreadLibrary(f"{where} holds {len(whens)} when attributes")
+        if whens:
+            found[key]["when"] = plain(whens[0])
 
 
 def read_latch(group, where):

@@ -142,3 +142,4 @@ class CellModel:
     max_transition: float
     input_power: dict[str, dict[str, Curve]] = field(default_factory=dict)
     constraints: list[Constraint] = field(default_factory=list)
+    input_power_when: dict[str, str] = field(default_factory=dict)

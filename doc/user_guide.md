@@ -272,7 +272,7 @@ Each arc gets an `internal_power` group on the pin it drives, with `rise_power` 
 | leakage | the supply current just before the ramp until the input's 50 % crossing, and the current at the end after it, subtracted |
 | load | on an output rise, the supply times the integral of the load capacitor's current, subtracted (C V^2 on the same time points, so the time-step error cancels) |
 
-An input rise can come out negative (gate charge pushed back into VPWR and VPB) with its fall positive by about as much. The input groups carry no `when`, so a power tool that charges them on every toggle adds about 1 fJ to an arc whose own group already holds the whole cell.
+An input rise can come out negative (gate charge pushed back into VPWR and VPB) with its fall positive by about as much. Each input group carries a `when` that names the states in which the toggle leaves the output alone (`SLEEP` for A of inputiso1p_1, `!SLEEP_B` for D of the latch, `(!D&!Q)|(D&Q)` for its SLEEP_B), so a power tool does not charge it again on a toggle whose arc group already holds the whole cell. Where several states leave the output alone, the group holds their mean.
 
 ### The isolation latch
 
