@@ -150,12 +150,6 @@ class LatchCharacteriser(characterize.CellCharacteriser):
             return when_string({self.data: level, self.output: level})
         return super().quiet_when(pin, side_state)
 
-    def input_power(self, slew_indices):
-        # the closing edge has no arc of its own, so it takes the opening edge's slews
-        slew_indices = dict(slew_indices)
-        slew_indices[(self.enable, "fall")] = slew_indices.get((self.enable, "rise"), set())
-        return super().input_power(slew_indices)
-
     # probes
     def probe(self, enable_points, data_points, stop):
         name = "probe.txt"
