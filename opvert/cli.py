@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import subprocess
 import sys
 import traceback
 from pathlib import Path
@@ -16,11 +17,15 @@ from opvert import compare as comparison
 from opvert import config as configuration
 from opvert import spice
 from opvert.cells import build as cell_build
-from opvert.cells import characterize, kit, mapping, ranges
+from opvert.cells import characterize, corners, kit, mapping, ranges
+from opvert.cells import report as cell_report
+from opvert.cells import watch as cell_watch
 from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
+CELL_BASELINE_BUDGET_S = 300.0
+CELL_BASELINE_CONFIGS = ("tt", "ff")
 EXIT_SAME = 0
 EXIT_MOVED = 1
 EXIT_ERROR = 2
@@ -142,6 +147,8 @@ def bench_configuration(use_header=True):
 def command_bench(arguments):
     if arguments.name == "baseline":
         return bench_baseline()
+    if arguments.name == "cell-baseline":
+        return bench_cell_baseline()
     config = bench_configuration()
     run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
     result = watch.run_watch(config, run_dir, strict=False)
@@ -180,6 +187,33 @@ def bench_baseline():
     return 0
 
 
+def bench_cell_baseline():
+    # run once for every committed configuration, since no corner bears on it
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    if not signoff_dir:
+        raise configuration.ConfigError("SIGNOFF_DIR is not set; the bench runs under signoff")
+    cpu_start = cpu_seconds()
+    bound = comparison.load_cell_bounds()
+    stored = {name: baseline.read_cells(baseline.cell_path_for(name)) for name in CELL_BASELINE_CONFIGS}
+    configs = {name: configuration.load(Path("configs") / f"{name}.toml") for name in CELL_BASELINE_CONFIGS}
+
+    # measure each configuration at the stored points and count the moves
+    moved = 0
+    for name in CELL_BASELINE_CONFIGS:
+        run_dir = fresh_folder(Path(signoff_dir) / "cell_baseline" / name)
+        fresh = cell_watch.measure(configs[name], run_dir, temperatures=stored[name].temperatures,
+                                   out=lambda text: print(f"# {text}", flush=True))
+        moves = comparison.compare_cells(stored[name], fresh, bound)
+        print(f"# configs/{name}.toml against {stored[name].source}: {len(fresh.delays)} arc edges, "
+              f"{len(moves)} moved")
+        for move in moves:
+            print(f"# moved: {comparison.format_move(move)}")
+        moved += len(moves)
+    print(f"# CPU {cpu_seconds() - cpu_start:.1f} s (budget {CELL_BASELINE_BUDGET_S:.0f} s)")
+    print(f"moved = {moved}")
+    return 0
+
+
 def stored_side(argument):
     # read a stored result set, or load and check a configuration without running it
     path = Path(argument)
@@ -187,23 +221,30 @@ def stored_side(argument):
         return configuration.load(path)
     if path.suffix == ".json":
         return baseline.read_coefficients(path)
-    return baseline.read_devices(path)
+    return baseline.read_stored(path)
 
 
 def command_compare(arguments):
-    bounds = comparison.load_bounds()
     sides = [stored_side(argument) for argument in (arguments.a, arguments.b)]
+    cells = arguments.cells or any(isinstance(side, comparison.CellResultSet) for side in sides)
+    if cells and any(isinstance(side, comparison.ResultSet) for side in sides):
+        raise comparison.CompareError("a cell result set cannot be compared with a device result set")
+    bounds = comparison.load_cell_bounds() if cells else comparison.load_bounds()
 
     # run the configurations only once every stored side has been read
     sets = []
     for name, argument, side in zip("ab", (arguments.a, arguments.b), sides):
         if isinstance(side, configuration.Configuration):
             run_dir = fresh_folder(Path(arguments.out) / name / "run")
-            print(f"running the device watch on {argument} in {run_dir}", flush=True)
-            side = comparison.from_watch(watch.run_watch(side, run_dir, strict=False), argument)
+            if cells:
+                print(f"measuring the cells of {argument} at their measurement points in {run_dir}", flush=True)
+                side = cell_watch.measure(side, run_dir, source=argument)
+            else:
+                print(f"running the device watch on {argument} in {run_dir}", flush=True)
+                side = comparison.from_watch(watch.run_watch(side, run_dir, strict=False), argument)
         sets.append(side)
     a, b = sets
-    moves = comparison.compare(a, b, bounds)
+    moves = comparison.compare_cells(a, b, bounds) if cells else comparison.compare(a, b, bounds)
 
     # list every move, worst first
     print(f"A: {a.source} ({a.name}), B: {b.source} ({b.name}), bounds from opvert/bounds.toml")
@@ -246,6 +287,8 @@ def command_report(arguments):
 
 
 def command_baseline(arguments):
+    if arguments.cells:
+        return command_cell_baseline(arguments)
     for argument in arguments.configs:
         config = configuration.load(argument)
         out_dir = Path("build/devices") / config.name
@@ -263,10 +306,44 @@ def command_baseline(arguments):
     return 0
 
 
+def command_cell_baseline(arguments):
+    configs = [(argument, configuration.load(argument)) for argument in arguments.configs]
+    for argument, config in configs:
+        run_dir = fresh_folder(Path("build/cell_baseline") / config.name)
+        print(f"cell baseline of {argument}: run folder {run_dir}", flush=True)
+        fresh = cell_watch.measure(config, run_dir, source=argument)
+        text = baseline.cell_text(fresh, config, f"--cells {argument}")
+        path = baseline.cell_path_for(config.name, arguments.root)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path} ({len(text.encode())} bytes)")
+    return 0
+
+
+def command_grid_report(arguments):
+    config = configuration.load(arguments.config)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise cell_report.GridReportError("git gives no commit for the report")
+    kit_corners = [name for name in corners.grid_corners(config.section) if name in corners.KIT_CORNERS]
+    path = cell_report.write_report(
+        Path("."), cell_build.liberty_cells(), config.section, Path(arguments.signoff), kit_corners,
+        Path(arguments.out), f"opvert grid-report {arguments.config}", arguments.build_run, arguments.signoff_run,
+        commit=commit)
+    print(f"wrote {path}")
+    return 0
+
+
 def command_cells(arguments):
-    if not arguments.corner:
-        raise ValueError("name at least one corner with --corner")
-    _, failures = cell_build.build(arguments.config, arguments.corner, jobs=arguments.jobs)
+    if arguments.grid and arguments.corner:
+        raise ValueError("name corners with --corner or build the grid with --grid, not both")
+    if arguments.grid:
+        names = corners.grid_corners(configuration.load(arguments.config).section)
+    elif arguments.corner:
+        names = arguments.corner
+    else:
+        raise ValueError("name at least one corner with --corner, or build the grid with --grid")
+    _, failures = cell_build.build(arguments.config, names, jobs=arguments.jobs)
     return EXIT_ERROR if failures else EXIT_SAME
 
 
@@ -326,18 +403,22 @@ def parser():
     devices.set_defaults(handler=command_devices)
 
     bench = commands.add_parser("bench", help="a signoff bench; prints its figures")
-    bench.add_argument("name", choices=["replay", "baseline"])
+    bench.add_argument("name", choices=["replay", "baseline", "cell-baseline"])
     bench.set_defaults(handler=command_bench)
 
     write_baseline = commands.add_parser("baseline", help="write the committed baseline of configurations")
     write_baseline.add_argument("configs", nargs="+", metavar="CONFIG", help="configuration files")
     write_baseline.add_argument("--root", default="baseline", help="baseline folder (default baseline)")
+    write_baseline.add_argument("--cells", action="store_true",
+                                help="write the cell part (arc delays at the measurement points), not the device part")
     write_baseline.set_defaults(handler=command_baseline)
 
     compare = commands.add_parser("compare", help="list the quantities that moved beyond their bounds")
     compare.add_argument("a", help="configuration (.toml), coefficients.json or baseline file")
     compare.add_argument("b", help="configuration (.toml), coefficients.json or baseline file")
     compare.add_argument("--out", default="build/compare", help="run folders for configurations")
+    compare.add_argument("--cells", action="store_true",
+                         help="compare the cell results of two configurations in place of their device results")
     compare.set_defaults(handler=command_compare)
 
     device_report = commands.add_parser("report", help="device report with plots of one or two configurations")
@@ -351,7 +432,9 @@ def parser():
     cells.add_argument("config", help="configuration file whose section is the corners' process")
     cells.add_argument("--corner", action="append", metavar="NAME",
                        help="corner named as the kit names it (tt_025C_1v80); repeat for more")
-    cells.add_argument("-j", "--jobs", type=int, help="parallel ngspice processes (default: the core count)")
+    cells.add_argument("--grid", action="store_true",
+                       help="build the 24 corners of the temperature and supply grid of the configuration's section")
+    cells.add_argument("-j", "--jobs", type=int, help="parallel ngspice processes (default and most: the core count)")
     cells.set_defaults(handler=command_cells)
 
     loads = commands.add_parser(
@@ -366,6 +449,15 @@ def parser():
                              help="corner whose build/lib/NAME holds the written cells; repeat for more")
     map_corners.set_defaults(handler=command_map)
 
+    grid_report = commands.add_parser(
+        "grid-report", help="report the grid's delays at the measurement points and the kit corners' median errors")
+    grid_report.add_argument("config", help="configuration whose section names the grid, such as configs/tt.toml")
+    grid_report.add_argument("--signoff", default="build/signoff/grid", help="signoff's report folder of the grid")
+    grid_report.add_argument("--build-run", required=True, help="the grid build that made the records, in words")
+    grid_report.add_argument("--signoff-run", required=True, help="the signoff run of the grid, in words")
+    grid_report.add_argument("--out", default="build/cells/grid_report.md", help="report file")
+    grid_report.set_defaults(handler=command_grid_report)
+
     cell_geometries = commands.add_parser(
         "geometries", help="collect the watched cells' devices from their extracted netlists")
     cell_geometries.set_defaults(handler=command_geometries)
@@ -377,8 +469,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
-            report.ReportError, cell_build.BuildError, characterize.CharacterisationError, kit.KitError,
-            mapping.MappingError, ValueError) as error:
+            report.ReportError, cell_build.BuildError, cell_report.GridReportError,
+            characterize.CharacterisationError, kit.KitError, mapping.MappingError, ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return EXIT_ERROR
 

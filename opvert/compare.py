@@ -12,10 +12,15 @@ TERMS = ("p300", "a1", "a2")
 CURVE_CELSIUS = (-40.0, 27.0, 125.0)
 BOUNDS_FILE = Path(__file__).parent / "bounds.toml"
 BOUND_KINDS = ("p300", "curve", "terms")
+CELL_BOUNDS = ("arc_delay",)
 
 
 class CompareError(ValueError):
     """A result set or bound that cannot be compared."""
+
+
+class MeasurementPointsDiffer(CompareError):
+    """Two cell result sets were measured at different points, supplies or temperatures."""
 
 
 @dataclass(frozen=True)
@@ -26,6 +31,27 @@ class ResultSet:
 
     def quantities(self):
         return {(label, parameter) for label, fits in self.devices.items() for parameter in fits}
+
+
+@dataclass(frozen=True)
+class CellResultSet:
+    name: str
+    source: str
+    vdd: float
+    temperatures: tuple
+    points: dict
+    delays: dict
+
+
+@dataclass(frozen=True)
+class CellBound:
+    relative_pct: float
+    floor_ps: float
+    unit: str
+    reason: str
+
+    def limit(self, a, b):
+        return max(self.relative_pct / 100 * (abs(a) + abs(b)) / 2, self.floor_ps)
 
 
 @dataclass(frozen=True)
@@ -105,7 +131,7 @@ def load_bounds(path=BOUNDS_FILE):
         raise CompareError(f"{path}: not valid TOML ({error})") from None
 
     # one entry for every parameter and kind, and nothing else
-    unknown = sorted(set(data) - set(PARAMETERS))
+    unknown = sorted(set(data) - set(PARAMETERS) - set(CELL_BOUNDS))
     if unknown:
         raise CompareError(f"{path}: unknown parameter {', '.join(unknown)}")
     bounds = {}
@@ -121,6 +147,31 @@ def load_bounds(path=BOUNDS_FILE):
                 raise CompareError(f"{path}: no bound for {parameter}.{kind}")
             bounds[parameter, kind] = read_bound(parameter, kind, kinds[kind], f"{path} {parameter}.{kind}")
     return bounds
+
+
+def load_cell_bounds(path=BOUNDS_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"bounds file {path} does not exist")
+    try:
+        entry = tomllib.loads(path.read_text()).get("arc_delay")
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path}: not valid TOML ({error})") from None
+
+    # a percentage with a floor in ps, and a written reason
+    where = f"{path} arc_delay"
+    if not isinstance(entry, dict):
+        raise CompareError(f"{path}: no bound for arc_delay")
+    unknown = sorted(set(entry) - {"relative_pct", "floor_ps", "unit", "reason"})
+    if unknown:
+        raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
+    reason = entry.get("reason")
+    if not isinstance(reason, str) or len(reason.split()) < 5:
+        raise CompareError(f"{where} has no written reason")
+    if entry.get("unit") != "ps":
+        raise CompareError(f"{where}: unit must be ps")
+    return CellBound(positive_number(entry.get("relative_pct"), f"{where} relative_pct"),
+                     positive_number(entry.get("floor_ps"), f"{where} floor_ps"), "ps", reason)
 
 
 def fixed_limit(bound, a, b):
@@ -185,6 +236,49 @@ def compare(a, b, bounds):
             moves += compare_fits(label, parameter, fits_a[parameter], fits_b[parameter], bounds)
 
     # worst first, then by name
+    return sorted(moves, key=lambda move: (-move.excess(), move.device, move.parameter, move.quantity))
+
+
+def same_point(a, b):
+    return all(math.isclose(x, y, rel_tol=1e-6) for x, y in zip(a, b))
+
+
+def check_points(a, b):
+    # refuse two sets measured at different supplies, temperatures or points
+    where = f"{a.source} and {b.source}"
+    if not math.isclose(a.vdd, b.vdd, rel_tol=1e-6):
+        raise MeasurementPointsDiffer(f"{where} were measured at {a.vdd:g} V and {b.vdd:g} V")
+    if len(a.temperatures) != len(b.temperatures) or not same_point(a.temperatures, b.temperatures):
+        raise MeasurementPointsDiffer(f"{where} were measured at temperatures "
+                                      f"{' '.join(f'{t:g}' for t in a.temperatures)} C and "
+                                      f"{' '.join(f'{t:g}' for t in b.temperatures)} C")
+    for key in sorted(set(a.points) & set(b.points)):
+        if not same_point(a.points[key], b.points[key]):
+            (slew_a, load_a), (slew_b, load_b) = a.points[key], b.points[key]
+            raise MeasurementPointsDiffer(
+                f"{where} measured {key[0]} {key[1]} at different points ({slew_a:g} ns, {load_a:g} pF "
+                f"and {slew_b:g} ns, {load_b:g} pF)")
+
+
+def compare_cells(a, b, bound):
+    check_points(a, b)
+    moves = []
+    for key in sorted(set(a.delays) | set(b.delays)):
+        cell, arc, edge = key
+
+        # an arc edge on one side only moves
+        if key not in a.delays or key not in b.delays:
+            side = "A" if key not in a.delays else "B"
+            moves.append(Move(cell, f"{arc} {edge}", "arc edge", None, None, None, bound.unit,
+                              f"arc edge missing in {side}"))
+            continue
+
+        # each delay against a percentage with a floor
+        for celsius, value_a, value_b in zip(a.temperatures, a.delays[key], b.delays[key]):
+            limit = bound.limit(value_a, value_b)
+            if abs(value_b - value_a) > limit:
+                moves.append(Move(cell, f"{arc} {edge}", f"delay at {celsius:g} C", value_a, value_b, limit,
+                                  bound.unit, "beyond its bound"))
     return sorted(moves, key=lambda move: (-move.excess(), move.device, move.parameter, move.quantity))
 
 

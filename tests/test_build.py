@@ -77,7 +77,7 @@ class StandInCharacteriser:
         self.number = number
         self.stand_ins = stand_ins
 
-    def run_corner(self, temperature):
+    def run_corner(self, temperature, points=None):
         if self.number == 3 and self.stand_ins.failing_corner == temperature:
             raise characterize.MeasurementFailed(f"stand-in: {self.cell} gave no delay at {temperature:g} C")
         return sample_result(self.cell)

@@ -86,7 +86,7 @@ def test_unforeseen_error_exits_with_error_status(monkeypatch, capsys):
 
     def broken(arguments):
         raise KeyError("sky130_fd_sc_hd__nokit_cell")
-    monkeypatch.setattr(cli.comparison, "load_bounds", lambda: broken(None))
+    monkeypatch.setattr(cli.baseline, "read_stored", broken)
     assert cli.main(["compare", "a.txt", "b.txt"]) == 2
     error = capsys.readouterr().err
     assert "Traceback" in error and "KeyError" in error and "unforeseen error" in error

@@ -6,12 +6,12 @@ import os
 import resource
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from opvert import config as configuration
-from opvert.cells import characterize, kit, latch, liberty
+from opvert.cells import characterize, kit, latch, liberty, points
 from opvert.cells.corners import parse_corner
 from opvert.cells.model import CellModel, KitCell, KitConventions
 from opvert.cells.session import NgspiceSession, SessionError
@@ -59,6 +59,11 @@ class Task:
     cell_range: characterize.CellRange
     conventions: KitConventions
     options: str
+    points: dict
+
+    @property
+    def kind(self):
+        return "latch" if self.kit_cell.latch else "combinational"
 
 
 @dataclass(frozen=True)
@@ -70,6 +75,7 @@ class Inputs:
     ranges: dict
     conventions: KitConventions
     left_out: dict
+    points: dict
 
 
 def liberty_cells(path=CELLS_FILE):
@@ -105,7 +111,7 @@ def run_task(task):
         for name in task.corners:
             corner = parse_corner(name)
             try:
-                results[name] = runner.run_corner(corner.temperature)
+                results[name] = runner.run_corner(corner.temperature, task.points)
             except characterize.CharacterisationError as error:
                 errors[name] = f"{type(error).__name__}: {error}"
     except (SessionError, characterize.CharacterisationError) as error:
@@ -171,7 +177,7 @@ def write_cell(result, task, corner, generator, folder, left_out=False):
     record = folder / "grid" / f"{task.cell}.grid.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps({"cell": task.cell, "corner": corner.name, "transients": result.transients,
-                                  "grids": result.grids}, indent=1) + "\n")
+                                  "grids": result.grids, "points": result.points}, indent=1) + "\n")
     return path
 
 
@@ -200,7 +206,8 @@ def check_inputs(config_path, corner_names, cells=None):
     missing = [cell for cell in cells if cell not in ranges]
     if missing:
         raise characterize.RangeError(f"{characterize.RANGES_FILE} has no entry for {', '.join(missing)}")
-    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions(), left_out_cells())
+    chosen = points.cell_points(points.read_points(), kit_cells, ranges)
+    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions(), left_out_cells(), chosen)
 
 
 def remove_corner_results(root, corners):
@@ -222,8 +229,10 @@ def make_tasks(inputs, netlists, root):
                                           options, vdd)
             run_dir = root / RUN_ROOT / "runs" / f"{inputs.config.section}_{vdd:.2f}V" / cell
             tasks.append(Task(cell, vdd, tuple(names), deck, str(run_dir), inputs.kit_cells[cell],
-                              inputs.ranges[cell], inputs.conventions, options))
-    return tasks
+                              inputs.ranges[cell], inputs.conventions, options, inputs.points[cell]))
+
+    # Start the slowest processes first, so that the latch's do not run alone at the end.
+    return sorted(tasks, key=lambda task: -BENCHMARK_CPU_S[task.kind])
 
 
 def place_corner(root, name):
@@ -238,7 +247,8 @@ def place_corner(root, name):
 def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=print):
     root = Path(root)
     inputs = check_inputs(config_path, corner_names, cells)
-    jobs = jobs or len(os.sched_getaffinity(0))
+    cores = len(os.sched_getaffinity(0))
+    jobs = min(jobs or cores, cores)
     remove_corner_results(root, inputs.corners)
 
     # extract the netlists that signoff simulates
@@ -259,13 +269,17 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
     try:
         # Run a single worker in this process, because a pool of one only adds a fork.
         with (ProcessPoolExecutor(max_workers=workers) if workers > 1 else contextlib.nullcontext()) as pool:
-            outcomes = pool.map(run_task, tasks) if pool else map(run_task, tasks)
-            for outcome in outcomes:
+            if pool:
+                outcomes = (future.result() for future in as_completed([pool.submit(run_task, t) for t in tasks]))
+            else:
+                outcomes = map(run_task, tasks)
+            for done, outcome in enumerate(outcomes, 1):
                 task = outcome["task"]
                 total_cpu += outcome["cpu"]
                 per_corner = outcome["cpu"] / len(task.corners)
-                benchmark = BENCHMARK_CPU_S["latch" if task.kit_cell.latch else "combinational"]
-                out(f"{task.cell} {inputs.config.section} {task.vdd:g} V ({', '.join(task.corners)}): "
+                benchmark = BENCHMARK_CPU_S[task.kind]
+                out(f"[{done}/{len(tasks)}] {task.cell} {inputs.config.section} {task.vdd:g} V "
+                    f"({', '.join(task.corners)}): "
                     f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {benchmark:.0f} s), "
                     f"wall {outcome['wall']:.1f} s")
                 for name in task.corners:

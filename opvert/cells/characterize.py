@@ -95,6 +95,7 @@ class CornerResult:
     input_power: dict = field(default_factory=dict)
     constraints: list = field(default_factory=list)
     input_power_when: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
 
 
 def read_ranges(path=RANGES_FILE):
@@ -393,6 +394,17 @@ class CellCharacteriser:
             candidates.append((edge.side_state, values[:, :, 0], values[:, :, 1], values[:, :, 2]))
         return arcs.choose_slowest(candidates)
 
+    def point_delays(self, points):
+        # measure each arc edge at its arc's measurement point, from its slowest side state
+        delays = {}
+        for (related_pin, output_edge), edges in self.arc_groups().items():
+            arc = f"{related_pin}-{self.output}"
+            point = points[arc]
+            jobs = [Transient(edge.related_pin, edge.input_edge, edge.output_edge,
+                              tuple(sorted(edge.side_state.items())), point.slew_ns, point.load_pf) for edge in edges]
+            delays.setdefault(arc, {})[output_edge] = max(delay for delay, _ in self.measure(jobs))
+        return delays
+
     def quiet_states(self, pin):
         return arcs.quiet_toggles(self.edges, self.inputs, pin)
 
@@ -488,7 +500,7 @@ class CellCharacteriser:
             results.append(Leakage(when, power * 1e9))
         return results
 
-    def run_corner(self, temperature):
+    def run_corner(self, temperature, points=None):
         self.set_temperature(temperature)
         first = self.count
         result = CornerResult([], {}, [])
@@ -509,6 +521,11 @@ class CellCharacteriser:
             arc.tables[slew_name] = Table(slew_index, load_index, slowest.slew)
             arc.power[POWER_NAMES[output_edge]] = Table(slew_index, load_index, slowest.energy)
             arc.side_states[output_edge] = slowest.side_state
+        if points:
+            self.progress(f"{self.cell.name} {temperature:g} C: measurement points")
+            delays = self.point_delays(points)
+            result.points = {arc: {"slew_ns": points[arc].slew_ns, "load_pf": points[arc].load_pf,
+                                   "delay_ns": delays[arc]} for arc in delays}
         self.progress(f"{self.cell.name} {temperature:g} C: input power")
         result.input_power = self.input_power(slew_indices)
         result.input_power_when = {pin: self.input_power_when(pin) for pin in result.input_power}

@@ -22,6 +22,8 @@ KIT_CORNERS = (
     "ff_100C_1v95", "ff_100C_1v65",
 )
 CI_SAMPLE = ("tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v76", "tt_n40C_1v40")
+GRID_TEMPERATURES = (-40.0, 0.0, 25.0, 60.0, 100.0, 125.0)
+GRID_SUPPLIES = (1.40, 1.60, 1.80, 1.95)
 
 
 class CornerError(ValueError):
@@ -59,3 +61,7 @@ def corner_name(process, temperature, vdd):
     degrees = f"n{-round(temperature):02d}" if temperature < 0 else f"{round(temperature):03d}"
     hundredths = round(vdd * 100)
     return f"{process}_{degrees}C_{hundredths // 100}v{hundredths % 100:02d}"
+
+
+def grid_corners(process):
+    return tuple(corner_name(process, temperature, vdd) for vdd in GRID_SUPPLIES for temperature in GRID_TEMPERATURES)

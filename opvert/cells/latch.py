@@ -301,8 +301,8 @@ class LatchCharacteriser(characterize.CellCharacteriser):
             results.append(Leakage(when, end))
         return results
 
-    def run_corner(self, temperature):
-        result = super().run_corner(temperature)
+    def run_corner(self, temperature, points=None):
+        result = super().run_corner(temperature, points)
         first = self.count
         self.progress(f"{self.cell.name} {temperature:g} C: setup, hold and pulse width")
         result.constraints = self.setup_and_hold() + [self.pulse_width()]
