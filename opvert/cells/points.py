@@ -57,13 +57,15 @@ def read_points(path=POINTS_FILE, watched=None):
     # read each point with its reason
     points = {}
     for number, entry in enumerate(entries, 1):
-        where = f"{path}: point {number}"
-        if not isinstance(entry, dict) or set(entry) != KEYS:
+        if not isinstance(entry, dict):
+            raise PointError(f"{path}: point {number} is not a table")
+        where = f"{path}: point {number} ({entry.get('cell', 'no cell')} {entry.get('arc', 'no arc')})"
+        if set(entry) != KEYS:
             raise PointError(f"{where} must hold exactly {', '.join(sorted(KEYS))}")
         if not all(isinstance(entry[key], str) and entry[key].strip() for key in ("cell", "arc", "reason")):
             raise PointError(f"{where}: cell, arc and reason must be text")
         if entry["cell"] not in watched:
-            raise PointError(f"{where} names {entry['cell']}, which is not a watched cell")
+            raise PointError(f"{where} names a cell that is not watched")
         key = (entry["cell"], entry["arc"])
         if key in points:
             raise PointError(f"{where} gives {entry['cell']} {entry['arc']} a second point")

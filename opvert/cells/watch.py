@@ -75,12 +75,12 @@ def check_temperatures(temperatures):
 
 
 def measure(config, run_root, temperatures=BASELINE_TEMPERATURES, jobs=None, root=Path("."), source=None,
-            out=print):
+            cells=None, out=print):
     root, run_root = Path(root), Path(run_root)
     check_temperatures(temperatures)
 
     # read the cells, their ranges and points before any simulation
-    cells = build.liberty_cells()
+    cells = tuple(cells or build.liberty_cells())
     kit_cells = {cell: kit.read_cell(cell) for cell in cells}
     ranges = characterize.read_ranges()
     missing = [cell for cell in cells if cell not in ranges]
@@ -124,15 +124,15 @@ def measure(config, run_root, temperatures=BASELINE_TEMPERATURES, jobs=None, roo
             outcomes.append(outcome)
     if failures:
         raise PointRunError("; ".join(failures))
-    return result_set(config, tasks, outcomes, temperatures, source or f"configs/{config.name}.toml")
+    return result_set(config, cells, tasks, outcomes, temperatures, source or f"configs/{config.name}.toml")
 
 
-def result_set(config, tasks, outcomes, temperatures, source):
+def result_set(config, cells, tasks, outcomes, temperatures, source):
     delays_of = {outcome["task"].cell: outcome["delays"] for outcome in outcomes}
     found, delays = {}, {}
 
     # keep the cell list's order, whatever order the processes finished in
-    for task in sorted(tasks, key=lambda task: build.liberty_cells().index(task.cell)):
+    for task in sorted(tasks, key=lambda task: cells.index(task.cell)):
         for arc, point in task.points.items():
             found[task.cell, arc] = (point.slew_ns, point.load_pf)
             for edge in EDGES:

@@ -199,7 +199,7 @@ With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and ma
 
 ## Cell watch
 
-The cell watch writes Liberty for the six watched lpflow cells from the project's own ngspice runs, with their delays, slews, constraints, pin capacitances, internal power and leakage. The temperature grid, the cell baseline and the inversion point are not built yet, and each stands on signoff/pending.
+The cell watch writes Liberty for the six watched lpflow cells from the project's own ngspice runs, with their delays, slews, constraints, pin capacitances, internal power and leakage, at the kit's corners and on a grid of temperatures and supplies. It holds every arc's delay at a committed measurement point against a baseline. The inversion point is not built yet, and it stands on signoff/pending.
 
 | cell | function | arcs |
 |---|---|---|
@@ -210,9 +210,9 @@ The cell watch writes Liberty for the six watched lpflow cells from the project'
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | X = A & SLEEP_B | A to X and SLEEP_B to X, positive_unate |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | latch, Q = D while SLEEP_B is high | D to Q combinational positive_unate, SLEEP_B to Q rising_edge, setup_falling and hold_falling of D, min_pulse_width of SLEEP_B |
 
-Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`. A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused, and so is a corner whose supply lies outside 1.20 V to 1.95 V. The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study reach down to 1.20 V. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 2 and the named error of every cell and corner that failed.
+Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`, or `python3 -m opvert cells CONFIG --grid [-j N]` for the temperature and supply grid (see below). A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused, and so is a corner whose supply lies outside 1.20 V to 1.95 V. The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study reach down to 1.20 V. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 2 and the named error of every cell and corner that failed.
 
-Before the first ngspice process starts, the command checks every corner (its name, temperature, supply and process, and that none is named twice), every cell (that the kit holds it, that opvert/cell_ranges.toml has its entry, and that none is listed twice), and every extracted netlist (read whole, with its `.ends`, and with the kit's pins). A failure is refused by name. The old results of the named corners are then removed. Each corner's files are written into a staging folder under build/cells/staging/ and moved to build/lib/CORNER and build/cells/CORNER only when every cell of the corner is written. A corner with a failed cell is not written at all, and the command prints which corners it left out.
+Before the first ngspice process starts, the command checks every corner (its name, temperature, supply and process, and that none is named twice), every cell (that the kit holds it, that opvert/cell_ranges.toml has its entry, and that none is listed twice), the measurement points (one for every arc, inside the cell's range), and every extracted netlist (read whole, with its `.ends`, and with the kit's pins). A failure is refused by name. The old results of the named corners are then removed. Each corner's files are written into a staging folder under build/cells/staging/ and moved to build/lib/CORNER and build/cells/CORNER only when every cell of the corner is written. A corner with a failed cell is not written at all, and the command prints which corners it left out.
 
 | stage | does | module |
 |---|---|---|
@@ -249,7 +249,7 @@ The index of each arc edge is placed at each corner before its tables are measur
 
 ### Characterisation
 
-One ngspice process serves one cell at one section and supply. It loads the models and the netlist once and takes its commands in batches through ngspice's pipe mode, so the placement result can choose the table points without a second model load. Corners of the same supply (tt_025C_1v80 and tt_100C_1v80) share one process, with `option temp` between them. Processes run in parallel up to the core count, each with one thread.
+One ngspice process serves one cell at one section and supply. It loads the models and the netlist once and takes its commands in batches through ngspice's pipe mode, so the placement result can choose the table points without a second model load. Corners of the same supply (tt_025C_1v80 and tt_100C_1v80) share one process, with `option temp` between them. Processes run in parallel, each with one thread, and never more of them than the machine has cores, whatever `-j` asks for. The latch's processes are started first, because they take about three times as long as the others, and the command prints a numbered line as each process ends.
 
 Each transient sets the input ramp with `alter`, sets the load, runs `tran` and writes the input and output with `wrdata`. The ramp starts at 0.1 ns and runs from rail to rail in slew / 0.6 (the slew thresholds and the derate). The options are the configuration's, with `chgtol=1e-16 trtol=0.15` and `abstol` of 1 nA per volt of supply added, and a maximum step of a twentieth of the simulated time, as signoff simulates its arcs. Every analysis reads back ngspice's simulated temperature, and after the first transient the options in force are read back and checked against the set asked for.
 
@@ -319,6 +319,39 @@ Note that ABC may connect a symmetric function's inputs to either pin. At every 
 tests/test_cells_ngspice.py characterises clkinvkapwr_2 at tt_025C_1v80, writes its Liberty and reads it back. A fresh ngspice process then runs a hand-written deck (tests/cases/direct_check.sp) with ngspice's own `meas` at four points of each output edge, off the grid in both axes and in the last interval of each axis. Every interpolated delay and slew is within 5 % or 2 ps of it. The same deck integrates the input current of a rising edge with `meas integ` (the rise capacitance agrees within 5 %), and prints the supply currents with the input high, from which the test works out the leakage power by hand (within 1 %). Two more transients at the committed largest load with a 10 ps edge check that the slower output transition is 1.5 ns within 2 %.
 
 tests/test_power.py compares four internal energies of clkbufkapwr_8 at tt_025C_1v80 (rise and fall, at 0.2 ns and 0.01 pF and at 1.5 ns and 1.13 pF) with a hand-written deck (tests/cases/power_check.sp) that integrates the supply and load currents with `meas integ`, within 3 %. The rise and fall energies differ by about 22 %, so a swapped edge fails. tests/test_latch_ngspice.py finds the latch's setup time for D rise and D fall at 0.1225 ns slews at tt_025C_1v80 by the product's search and by a separate deck (tests/cases/latch_setup_sweep.sp) that moves the data edge in 1 ps steps, and holds the two within 2 ps.
+
+### Measurement points
+
+Every arc has one committed measurement point, an input slew in ns and an output load in pF, in opvert/measurement_points.toml beside the cell list. Each point has its written reason. The cell baseline reads its delays there, and every inversion sweep will run there. A point never follows the placed index, because the index moves when the models move, and a delay read at "the middle grid point" after a model update could be read at another load, where a real slowdown can cancel against a lighter load.
+
+| cell | arcs | slew (ns) | load (pF) |
+|---|---|---|---|
+| inputiso1p_1 | A to X, SLEEP to X | 0.15 | 0.01 |
+| isobufsrc_4 | A to X, SLEEP to X | 0.15 | 0.04 |
+| clkbufkapwr_8 | A to X | 0.15 | 0.08 |
+| clkinvkapwr_2 | A to Y | 0.15 | 0.02 |
+| inputiso0n_1 | A to X, SLEEP_B to X | 0.15 | 0.01 |
+| inputisolatch_1 | D to Q, SLEEP_B to Q | 0.15 | 0.01 |
+
+The slew lies near the geometric middle of the 0.01 ns to 1.5 ns range, and each load is about four gate inputs per unit of drive strength. At each point, each arc edge is measured from every side state that its function allows, and the largest delay is kept, as in the tables. The file is checked before any simulation: every arc of every cell must have exactly one point inside the cell's slew and load range, and a point that names an unknown cell or arc is refused by name. `opvert cells` also measures every arc edge at its point at each corner, and writes the delays to the corner's grid file (build/cells/CORNER/CELL.grid.json, under `points`).
+
+### Temperature and supply grid
+
+`python3 -m opvert cells configs/tt.toml --grid` builds the 24 corners of the grid of the configuration's section, from -40 C to 125 C (-40, 0, 25, 60, 100 and 125 C) at 1.40, 1.60, 1.80 and 1.95 V, named as the kit names its corners (tt_n40C_1v40 to tt_125C_1v95). The kit ships tables only at tt_025C_1v80 and tt_100C_1v80 of these. Each arc's index is placed per corner as at the kit corners, and one Liberty file is written per cell and corner. The build runs one ngspice process per cell and supply (24 processes), each looping over its supply's six temperatures, and prints a line per process and the total CPU and wall time at the end.
+
+GRID_RUN_FIGURES
+
+signoff/grid.toml judges the whole grid with the locked cells specification. It is too long for CI, so CI keeps the four corners of signoff/cells.toml, and you run `signoff run signoff/grid.toml` while you work, after the grid build. `python3 -m opvert grid-report configs/tt.toml --build-run TEXT --signoff-run TEXT` then writes build/cells/grid_report.md. It holds, per cell, arc and output edge, a table of the delay at the measurement point over the grid's temperatures and supplies, and, at the two kit corners, the median error against the kit's tables per table class from signoff's reference comparison (models/reference.CORNER.csv of signoff's report folder). A missing or garbled grid file or comparison, or two corners that measured one arc at different points, stops the report with a named error and leaves no report behind. The report of the run above is committed as doc/grid_report.md.
+
+### Cell baseline
+
+baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, every arc edge's delay at its measurement point at -40, 25 and 125 C at the configuration's supply (1.8 V), in ps at four significant digits, with the measurement points themselves. `python3 -m opvert baseline --cells configs/tt.toml configs/ff.toml` writes them, in one ngspice process per cell and configuration. A part over 4 KB is refused. Each file is about 1.5 KB, beside its configuration's 3.7 KB device part. Worst-case and inversion temperatures will join this part with the inversion detector.
+
+`opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies or temperatures are refused by name, with exit status 2, and not compared.
+
+The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points and temperatures and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so it runs once with `no_corners` and its reason.
+
+CELL_BASELINE_FIGURES
 
 ### Sign-off of the Liberty
 
