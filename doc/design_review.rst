@@ -101,7 +101,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The baseline delay and the inversion sweep sit at a grid point that moves with the model under test, so a slower model at a smaller load shows no move.
      - medium
      - One slew and load per arc is committed in ns and pF, independent of the placed index, and a comparison of two result sets measured at different points is refused.
-     - Not built yet (``opvert:review:fixed_measurement_point``).
+     - opvert/measurement_points.toml holds one point per arc with its reason, checked before any simulation (tests/test_grid_build.py: a missing, unknown, repeated or unreasoned point, and one just outside the cell's range). The cell baseline and every grid corner measure there. ``opvert compare`` refuses two cell result sets whose points, supplies or temperatures differ (tests/test_cell_watch.py, exit 2 naming the arc). The inversion sweeps are not built yet (``opvert:inversion:prediction``).
    * - R2
      - A small turn near one end of the range makes a steep arc ``flat``, which hides a reversed slope.
      - medium
@@ -111,7 +111,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
      - The cells specification now holds ``baseline_moved`` (arc delays at each arc's committed slew and load, worst-case and inversion temperatures), with rows of their own for the report_dcalc check (``dcalc_unseen``, ``dcalc_coverage``) and the timed path (``timed_path``). The project's stand-in gate is no longer planned.
-     - Not built yet. The cell baseline bench and the min-for-max [[fault]] are to be judged by ``spec:baseline_moved`` of signoff/cells.limits.toml, which stands on signoff/pending as ``cells:spec:baseline_moved``.
+     - The cell baseline bench (``opvert bench cell-baseline``) measures tt and ff at the committed points and prints ``baseline.moved`` for ``spec:baseline_moved`` in signoff/cells.toml, once, with ``no_corners``. It covers arc delays (tests/test_cell_watch.py: a delay just inside and just past its bound, for a large and a small delay, and unequal moves in both orders). Worst-case and inversion temperatures and the min-for-max [[fault]] are not built yet (``opvert:cells:baseline_turns``, ``opvert:faults:inversion_minimum``).
 
 Review of the device watch and the five cells
 ---------------------------------------------
@@ -180,13 +180,13 @@ Before the latch, grid and inversion work was planned in detail, a reader with n
    * - W3
      - Inversion results at 16 supplies overfill the baseline and CI.
      - high
-     - The baseline and CI use the four grid supplies.
-     - Not built yet (``opvert:cells:baseline``).
+     - The baseline and CI use the four grid supplies. Device and cell parts are each at most 4 KB a configuration.
+     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold 20 arc edges at three temperatures in about 1.5 KB each, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The inversion results are not built yet (``opvert:cells:baseline_turns``).
    * - W4
      - One process per cell and section leaves the latch alone for minutes on the grid.
      - medium
-     - One process per cell, section and supply.
-     - The build runs one process per cell, section and supply. The grid is not built yet (``opvert:cells:grid``).
+     - One process per cell, section and supply, at most one per core, the latch's started first.
+     - ``opvert cells configs/tt.toml --grid`` runs 24 processes and prints each one's CPU and wall time and the total. W4_RUN
    * - W5
      - The Yosys wrapper needs the latch and an inverter, so a left-out cell fails CI through the mapping.
      - medium

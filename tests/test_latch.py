@@ -200,7 +200,7 @@ def test_leakage_must_settle_within_one_percent(tmp_path, ratio, settled):
         assert len(states) == 6
         assert all(state.value_nw == pytest.approx(2 * 1e-12 * VDD * 1e9 * ratio) for state in states)
     else:
-        with pytest.raises(latch.LeakageNotSettled, match="at 10 ms and"):
+        with pytest.raises(latch.LeakageNotSettled, match="at 100 ms and .* at 1000 ms"):
             runner.leakage()
 
 

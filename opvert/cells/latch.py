@@ -17,7 +17,7 @@ LEVEL_FRACTION = 0.10
 GAP_FACTOR = 4.0
 GAP_MIN_NS = 0.5
 TAIL_FACTOR = 2.0
-LEAKAGE_HOLD_NS = 1e8
+LEAKAGE_HOLD_NS = 1e9
 LEAKAGE_STEPS = 200
 LEAKAGE_SETTLED_FRACTION = 0.01
 EDGES = ("rise", "fall")
@@ -274,8 +274,9 @@ class LatchCharacteriser(characterize.CellCharacteriser):
                 enable_points, data_points = [(0.0, self.vdd)], [(0.0, self.level(data))]
             else:
                 enable_points, data_points, _ = self.store(data, stored)
-            # Hold the state for 0.1 s and read the supplies at a tenth of it and at its end, because the
-            # nodes between off transistors charge through picoamperes for milliseconds.
+            # Hold the state for 1 s and read the supplies at a tenth of it and at its end, because the
+            # nodes between off transistors charge through picoamperes for tens of milliseconds (at 25 C
+            # and 1.4 V the reading at 10 ms still lies 1.1 % below the settled one).
             commands = [pwl_line(self.enable, enable_points), pwl_line(self.data, data_points),
                         f"tran {LEAKAGE_HOLD_NS * 1e-12:.6e} {LEAKAGE_HOLD_NS * 1.01e-9:.6e} 0 "
                         f"{LEAKAGE_HOLD_NS * 1e-9 / LEAKAGE_STEPS:.6e}"]

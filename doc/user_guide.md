@@ -300,7 +300,7 @@ The factor 1.1 is the kit's `violation_delay_degrade_pct` of 10, read from the l
 
 The setup and hold window runs from -W to W, where W is half the larger input ramp plus the largest measured D to Q or SLEEP_B to Q delay at those slews. The pulse-width window starts at the enable ramp's rail-to-rail time (slew / 0.6) and is two SLEEP_B to Q delays wide. Both ends are probed first. When they agree, the window doubles away from them, up to four times, and then the cell stops with `LimitOutsideWindow`. The window is then bisected to 1 ps, so its step count follows from its width, and the least passing value is written. A pulse-width floor that already passes is written as it is, because no narrower pulse reaches the rail.
 
-Leakage is given in the six states of the kit's form, with Q in the `when` (for example `D&!SLEEP_B&!Q`). Each state is set by the same preamble, held for 0.1 s at gmin = 1e-15, and read at 10 ms and at 0.1 s, because the nodes between off transistors charge through picoamperes for milliseconds. A state whose power moved by more than 1 % between the two stops the cell with `LeakageNotSettled`.
+Leakage is given in the six states of the kit's form, with Q in the `when` (for example `D&!SLEEP_B&!Q`). Each state is set by the same preamble, held for 1 s at gmin = 1e-15, and read at 0.1 s and at 1 s, because the nodes between off transistors charge through picoamperes for tens of milliseconds. A state whose power moved by more than 1 % between the two stops the cell with `LeakageNotSettled`. With a hold of 0.1 s read at 10 ms, the grid build at commit b106f20 stopped the latch at tt_025C_1v40 in state `!D&!SLEEP_B&!Q` (0.3170 pW at 10 ms, 0.3205 pW at 0.1 s), and the longer hold reads 0.3208 pW at 1 s with every state within 1 %.
 
 The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell. In the CI run of commit dea761e on two cores the latch took 120.4 s to 137.4 s a corner (about 1510 transients, of which about 480 open the latch after its preamble and 500 to 570 are constraint probes), so the benchmark stands on signoff/pending as a measured miss.
 
