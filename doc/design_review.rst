@@ -91,7 +91,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The per-cell budget named an impossible unit and gave the latch no margin.
      - medium
      - The unit is one cell, one section and one supply, with a separate latch line.
-     - ``opvert cells`` runs one ngspice process per cell, section and supply, and prints each process's CPU time against the 40 s benchmark of one cell at one corner. In the build of all 16 kit corners and tt_n40C_1v40 at commit f07330f, the largest one-corner process was isobufsrc_4 at ss_n40C_1v28 and at tt_n40C_1v40, 28.7 s each including its model load and grid placement, and the two-corner process of isobufsrc_4 at ff and 1.95 V took 60.8 s. The latch is not built yet (``opvert:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``).
+     - ``opvert cells`` runs one ngspice process per cell, section and supply, and prints each process's CPU time against the 40 s benchmark of one cell at one corner. In the build of all 16 kit corners and tt_n40C_1v40 at commit f07330f, the largest one-corner process was isobufsrc_4 at ss_n40C_1v28 and at tt_n40C_1v40, 28.7 s each including its model load and grid placement, and the two-corner process of isobufsrc_4 at ff and 1.95 V took 60.8 s. In the grid build at commit b106f20, the processes of six temperatures took 65.3 s to 80.2 s of CPU for clkinvkapwr_2, 155.4 s to 197.3 s for inputiso1p_1, inputiso0n_1 and clkbufkapwr_8, and 303.6 s to 373.6 s for isobufsrc_4, against the budget's 90 s, and 776.7 s to 860.9 s for the latch against its 240 s. These misses stand on signoff/pending (``opvert:budget:cell_corner_cpu``, ``opvert:budget:latch_corner_cpu``, ``opvert:budget:grid_wall``).
    * - C1
      - A maximum-only detector reports nothing useful for troughs and monotonic arcs.
      - high
@@ -186,7 +186,7 @@ Before the latch, grid and inversion work was planned in detail, a reader with n
      - One process per cell and section leaves the latch alone for minutes on the grid.
      - medium
      - One process per cell, section and supply, at most one per core, the latch's started first.
-     - ``opvert cells configs/tt.toml --grid`` runs 24 processes and prints each one's CPU and wall time and the total. W4_RUN
+     - ``opvert cells configs/tt.toml --grid`` runs 24 processes, the latch's four first, and prints each one's CPU and wall time and the total (tests/test_grid_build.py: 24 tasks with the latch's first, at most one worker per core). At commit b106f20 on 8 cores it took 1065.4 s of wall time and 6974.3 s of CPU. Each latch process ran alone for 814 s to 902 s, so the 10-minute target is missed (``opvert:budget:grid_wall``).
    * - W5
      - The Yosys wrapper needs the latch and an inverter, so a left-out cell fails CI through the mapping.
      - medium

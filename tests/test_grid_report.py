@@ -83,7 +83,7 @@ def test_whole_report(bench):
 
     # check the medians of the three rows and the verdict
     rows = table_after(text, "### tt_025C_1v80")
-    assert rows[2:] == ["| cell_rise | 3 | 5.00 | 3.00 |", "| all tables | 3 | 5.00 | 3.00 |"]
+    assert rows[2:] == ["| cell_rise | 3 | 5.00 | 3.00 |", "| delays and slews | 3 | 5.00 | 3.00 |"]
     assert f"computed by signoff run signoff/cells.toml at commit abc1234 in {bench / 'signoff'}, " \
         "whose verdict is PASS." in text
     assert sorted(path.name for path in (bench / "reports").iterdir()) == ["grid.md"]
@@ -160,3 +160,13 @@ def test_error_names_its_file_and_leaves_no_report(bench, spoil, error, words):
         write(bench)
     assert issubclass(error, report.GridReportError)
     assert list((bench / "reports").iterdir()) == []
+
+
+def test_constraints_stay_out_of_the_pooled_median():
+    print("a constraint row is listed on its own and left out of the delays and slews median")
+    rows = [("cell_rise", 110.0, 100.0), ("cell_rise", 95.0, 100.0), ("fall_transition", 103.0, 100.0),
+            ("fall_constraint", 200.0, 100.0), ("rise_constraint", 300.0, 100.0)]
+    medians = report.median_errors(rows)
+    assert medians["delays and slews"] == (3, pytest.approx(5.0), pytest.approx(3.0))
+    assert medians["rise_constraint"] == (1, pytest.approx(200.0), pytest.approx(200.0))
+    assert list(medians)[-1] == "delays and slews"

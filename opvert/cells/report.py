@@ -12,7 +12,8 @@ from opvert.cells.corners import GRID_SUPPLIES, GRID_TEMPERATURES, corner_name, 
 
 RUN_ROOT = Path("build/cells")
 REFERENCE_HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
-ALL_TABLES = "all tables"
+DELAYS_AND_SLEWS = "delays and slews"
+DELAY_AND_SLEW_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class GridReportError(RuntimeError):
@@ -191,12 +192,17 @@ def read_reference(path):
 
 
 def median_errors(rows):
-    # group the relative errors in % by table, and all rows together
+    # group the relative errors in % by table
     errors = {}
     for table, own, kit in rows:
         errors.setdefault(table, []).append(100 * (own - kit) / kit)
     errors = {table: errors[table] for table in sorted(errors)}
-    errors[ALL_TABLES] = [100 * (own - kit) / kit for table, own, kit in rows]
+
+    # Pool the delay and slew tables alone, as signoff's reference median does, because constraints are
+    # defined differently in the kit and are not judged against it.
+    pooled = [100 * (own - kit) / kit for table, own, kit in rows if table in DELAY_AND_SLEW_TABLES]
+    if pooled:
+        errors[DELAYS_AND_SLEWS] = pooled
     return {table: (len(values), statistics.median(abs(e) for e in values), statistics.median(values))
             for table, values in errors.items()}
 
@@ -223,7 +229,9 @@ def markdown(delays, errors, process, signoff_dir, verdict, generator, commit, b
     lines += [f"These delays were measured by {build_run}.", "",
               "## Median error against the kit's tables", "",
               "The error of an entry is (own - kit) / kit, taken over every entry that signoff compared "
-              "with the kit's Liberty.", ""]
+              "with the kit's Liberty. The row of delays and slews pools the four delay and slew tables and "
+              "leaves the constraints out, as signoff's own median does, because the kit defines its "
+              "constraints differently.", ""]
     for corner, medians in errors.items():
         lines += [f"### {corner}", "",
                   "| Table | Rows | Median absolute error (%) | Median signed error (%) |", "|---|---|---|---|"]
