@@ -165,7 +165,7 @@ Units are V for VTH, mV/dec for SS, cm2/Vs for mu0 and 1/V for theta.
 
 ## Comparison and baseline
 
-A result set is the fitted coefficients of every device and parameter of one configuration. `opvert compare A B` takes each side as a configuration (a .toml file, which it runs), a stored coefficients.json of `opvert devices`, or a baseline file. It prints every quantity that moved beyond its bound, worst first, with both values, the move and the bound, then `moved = N`. It reads and checks every stored side and loads every configuration before it runs one, so a missing or garbled side is refused before the 9 s sweep. Its exit status follows diff: 0 when nothing moved, 1 when something moved, and 2 for an error, such as a side that is missing or cannot be read. A coefficients.json whose run recorded an extraction failure is refused as a side.
+A device result set is the fitted coefficients of every device and parameter of one configuration. The cell result sets, arc delays at committed measurement points, are compared by the same command and described under "Cell baseline" below. `opvert compare A B` takes each side as a configuration (a .toml file, which it runs), a stored coefficients.json of `opvert devices`, or a baseline file. It prints every quantity that moved beyond its bound, worst first, with both values, the move and the bound, then `moved = N`. It reads and checks every stored side and loads every configuration before it runs one, so a missing or garbled side is refused before the 9 s sweep. Its exit status follows diff: 0 when nothing moved, 1 when something moved, and 2 for an error, such as a side that is missing or cannot be read. A coefficients.json whose run recorded an extraction failure is refused as a side.
 
 For every device and parameter it compares these quantities:
 
@@ -339,7 +339,7 @@ The slew lies near the geometric middle of the 0.01 ns to 1.5 ns range, and each
 
 `python3 -m opvert cells configs/tt.toml --grid` builds the 24 corners of the grid of the configuration's section, from -40 C to 125 C (-40, 0, 25, 60, 100 and 125 C) at 1.40, 1.60, 1.80 and 1.95 V, named as the kit names its corners (tt_n40C_1v40 to tt_125C_1v95). The kit ships tables only at tt_025C_1v80 and tt_100C_1v80 of these. Each arc's index is placed per corner as at the kit corners, and one Liberty file is written per cell and corner. The build runs one ngspice process per cell and supply (24 processes), each looping over its supply's six temperatures, and prints a line per process and the total CPU and wall time at the end.
 
-GRID_RUN_FIGURES
+The grid build at commit b106f20 on 8 cores took 1065.4 s of wall time and 6974.3 s of CPU. Its four latch processes ran for 814 s to 902 s each (about 140 s a corner), so they set the wall time, which misses the 10-minute target and stands on signoff/pending as `opvert:budget:grid_wall`. The combinational processes took 65 s (clkinvkapwr_2) to 374 s (isobufsrc_4). That build stopped the latch at tt_025C_1v40 with `LeakageNotSettled`, which led to the longer leakage hold described under "The isolation latch", and tt_025C_1v40 was built again with `--corner tt_025C_1v40` at the code of commit ccfe288. `signoff run signoff/grid.toml` on the 24 corners then passed liberty (528 of 528 items), logic (144 of 144), arcs (3126 of 3126) and reference (the two kit corners, with medians of 5.24 % and 4.95 % over the delays and slews), and the cell baseline bench. Only the rows of the report_dcalc check and the timed path failed, for want of their benches, and they stand on signoff/pending. No cell or corner of the grid is left out.
 
 signoff/grid.toml judges the whole grid with the locked cells specification. It is too long for CI, so CI keeps the four corners of signoff/cells.toml, and you run `signoff run signoff/grid.toml` while you work, after the grid build. `python3 -m opvert grid-report configs/tt.toml --build-run TEXT --signoff-run TEXT` then writes build/cells/grid_report.md. It holds, per cell, arc and output edge, a table of the delay at the measurement point over the grid's temperatures and supplies, and, at the two kit corners, the median error against the kit's tables per table class from signoff's reference comparison (models/reference.CORNER.csv of signoff's report folder). A missing or garbled grid file or comparison, or two corners that measured one arc at different points, stops the report with a named error and leaves no report behind. The report of the run above is committed as doc/grid_report.md.
 
@@ -351,7 +351,7 @@ baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, ev
 
 The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points and temperatures and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so it runs once with `no_corners` and its reason.
 
-CELL_BASELINE_FIGURES
+On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells.txt` listed no move in 17 s on 8 cores. `opvert compare configs/tt.toml configs/tt_trap.toml --cells` listed none either, because trapezoidal integration and reltol 1e-4 move no delay at these points by 1 %. `opvert compare configs/tt.toml configs/ff.toml --cells` listed all 60 delays, led by isobufsrc_4 A to X fall at 125 C (226.6 ps against 209.7 ps).
 
 ### Sign-off of the Liberty
 
