@@ -121,14 +121,18 @@ def read_bound(parameter, kind, entry, where):
                  None, None, unit, reason)
 
 
-def load_bounds(path=BOUNDS_FILE):
+def read_bounds_file(path):
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"bounds file {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CompareError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_bounds(path=BOUNDS_FILE):
+    path, data = read_bounds_file(path)
 
     # one entry for every parameter and kind, and nothing else
     unknown = sorted(set(data) - set(PARAMETERS) - set(CELL_BOUNDS))
@@ -150,13 +154,8 @@ def load_bounds(path=BOUNDS_FILE):
 
 
 def load_cell_bounds(path=BOUNDS_FILE):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"bounds file {path} does not exist")
-    try:
-        entry = tomllib.loads(path.read_text()).get("arc_delay")
-    except tomllib.TOMLDecodeError as error:
-        raise CompareError(f"{path}: not valid TOML ({error})") from None
+    path, data = read_bounds_file(path)
+    entry = data.get("arc_delay")
 
     # a percentage with a floor in ps, and a written reason
     where = f"{path} arc_delay"

@@ -75,8 +75,8 @@ def refuse(*details, **keywords):
 def no_point_run(monkeypatch):
     # make extraction, ngspice sessions and worker pools fail loudly
     monkeypatch.setattr(watch.geometries, "extract", refuse)
-    monkeypatch.setattr(watch, "NgspiceSession", refuse)
-    monkeypatch.setattr(watch, "ProcessPoolExecutor", refuse)
+    monkeypatch.setattr(watch.build, "NgspiceSession", refuse)
+    monkeypatch.setattr(watch.build, "ProcessPoolExecutor", refuse)
 
 
 @pytest.fixture
@@ -86,8 +86,8 @@ def stand_ins(monkeypatch, no_point_run):
         chosen = StandIns(**settings)
         monkeypatch.setattr(watch.geometries, "extract",
                             lambda cells, **keywords: {cell: EXTRACTED / f"{cell}.spice" for cell in cells})
-        monkeypatch.setattr(watch, "NgspiceSession", chosen.session)
-        monkeypatch.setattr(watch.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
+        monkeypatch.setattr(watch.build, "NgspiceSession", chosen.session)
+        monkeypatch.setattr(watch.build.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
         return chosen
     return use
 

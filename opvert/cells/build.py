@@ -49,10 +49,9 @@ class RepeatedName(BuildError):
 
 
 @dataclass(frozen=True)
-class Task:
+class CellProcess:
     cell: str
     vdd: float
-    corners: tuple
     deck: str
     run_dir: str
     kit_cell: KitCell
@@ -64,6 +63,11 @@ class Task:
     @property
     def kind(self):
         return "latch" if self.kit_cell.latch else "combinational"
+
+
+@dataclass(frozen=True)
+class Task(CellProcess):
+    corners: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -95,34 +99,48 @@ def cpu_now():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+@contextlib.contextmanager
+def characteriser(task, name):
+    # start from an empty run folder, so that no log of an earlier run is left beside this one
+    if Path(task.run_dir).exists():
+        shutil.rmtree(task.run_dir)
+    session = NgspiceSession(task.deck, task.run_dir, name)
+    try:
+        yield latch.characteriser_for(task.kit_cell)(session, task.kit_cell, task.vdd, task.conventions,
+                                                     task.cell_range, task.options)
+    finally:
+        session.close()
+
+
 def run_task(task):
     cpu_start, wall_start = cpu_now(), time.monotonic()
     results, errors = {}, {}
-    session = None
     try:
-        # start from an empty run folder, so that no log of an earlier run is left beside this one
-        if Path(task.run_dir).exists():
-            shutil.rmtree(task.run_dir)
-        session = NgspiceSession(task.deck, task.run_dir, "char")
-        runner = latch.characteriser_for(task.kit_cell)(session, task.kit_cell, task.vdd, task.conventions,
-                                                 task.cell_range, task.options)
+        with characteriser(task, "char") as runner:
 
-        # characterise each corner of this supply in one session
-        for name in task.corners:
-            corner = parse_corner(name)
-            try:
-                results[name] = runner.run_corner(corner.temperature, task.points)
-            except characterize.CharacterisationError as error:
-                errors[name] = f"{type(error).__name__}: {error}"
+            # characterise each corner of this supply in one session
+            for name in task.corners:
+                corner = parse_corner(name)
+                try:
+                    results[name] = runner.run_corner(corner.temperature, task.points)
+                except characterize.CharacterisationError as error:
+                    errors[name] = f"{type(error).__name__}: {error}"
     except (SessionError, characterize.CharacterisationError) as error:
         for name in task.corners:
             if name not in results:
                 errors.setdefault(name, f"{type(error).__name__}: {error}")
-    finally:
-        if session is not None:
-            session.close()
     return {"task": task, "results": results, "errors": errors,
             "cpu": cpu_now() - cpu_start, "wall": time.monotonic() - wall_start}
+
+
+def finished(function, tasks, workers):
+    # Run a single worker in this process, because a pool of one only adds a fork.
+    if workers <= 1:
+        yield from map(function, tasks)
+        return
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for future in as_completed([pool.submit(function, task) for task in tasks]):
+            yield future.result()
 
 
 def corner_groups(corners):
@@ -196,7 +214,12 @@ def check_inputs(config_path, corner_names, cells=None):
             raise CornerProcessMismatch(f"corner {corner.name} is of process {corner.process}, "
                                         f"but {config_path} loads section {config.section}")
 
-    # check every cell against the kit and the cell ranges
+    cells, kit_cells, ranges, chosen = check_cells(cells)
+    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions(), left_out_cells(), chosen)
+
+
+def check_cells(cells=None):
+    # check every cell against the kit, the cell ranges and the measurement points
     cells = tuple(cells or liberty_cells())
     repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
     if repeated:
@@ -206,8 +229,7 @@ def check_inputs(config_path, corner_names, cells=None):
     missing = [cell for cell in cells if cell not in ranges]
     if missing:
         raise characterize.RangeError(f"{characterize.RANGES_FILE} has no entry for {', '.join(missing)}")
-    chosen = points.cell_points(points.read_points(), kit_cells, ranges)
-    return Inputs(config, corners, cells, kit_cells, ranges, kit.read_conventions(), left_out_cells(), chosen)
+    return cells, kit_cells, ranges, points.cell_points(points.read_points(), kit_cells, ranges)
 
 
 def remove_corner_results(root, corners):
@@ -228,8 +250,8 @@ def make_tasks(inputs, netlists, root):
             deck = characterize.cell_deck(inputs.kit_cells[cell], str(netlists[cell]), inputs.config.models_line(),
                                           options, vdd)
             run_dir = root / RUN_ROOT / "runs" / f"{inputs.config.section}_{vdd:.2f}V" / cell
-            tasks.append(Task(cell, vdd, tuple(names), deck, str(run_dir), inputs.kit_cells[cell],
-                              inputs.ranges[cell], inputs.conventions, options, inputs.points[cell]))
+            tasks.append(Task(cell, vdd, deck, str(run_dir), inputs.kit_cells[cell], inputs.ranges[cell],
+                              inputs.conventions, options, inputs.points[cell], tuple(names)))
 
     # Start the slowest processes first, so that the latch's do not run alone at the end.
     return sorted(tasks, key=lambda task: -BENCHMARK_CPU_S[task.kind])
@@ -267,33 +289,27 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
     wall_start = time.monotonic()
     total_cpu = 0.0
     try:
-        # Run a single worker in this process, because a pool of one only adds a fork.
-        with (ProcessPoolExecutor(max_workers=workers) if workers > 1 else contextlib.nullcontext()) as pool:
-            if pool:
-                outcomes = (future.result() for future in as_completed([pool.submit(run_task, t) for t in tasks]))
-            else:
-                outcomes = map(run_task, tasks)
-            for done, outcome in enumerate(outcomes, 1):
-                task = outcome["task"]
-                total_cpu += outcome["cpu"]
-                per_corner = outcome["cpu"] / len(task.corners)
-                benchmark = BENCHMARK_CPU_S[task.kind]
-                out(f"[{done}/{len(tasks)}] {task.cell} {inputs.config.section} {task.vdd:g} V "
-                    f"({', '.join(task.corners)}): "
-                    f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {benchmark:.0f} s), "
-                    f"wall {outcome['wall']:.1f} s")
-                for name in task.corners:
-                    if name in outcome["errors"]:
-                        failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
-                        continue
-                    reason = inputs.left_out.get(name, {}).get(task.cell)
-                    try:
-                        write_cell(outcome["results"][name], task, parse_corner(name),
-                                   f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name,
-                                   left_out=reason is not None)
-                        complete[name] += 1
-                    except (liberty.LibertyError, kit.KitError, BuildError) as error:
-                        failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
+        for done, outcome in enumerate(finished(run_task, tasks, workers), 1):
+            task = outcome["task"]
+            total_cpu += outcome["cpu"]
+            per_corner = outcome["cpu"] / len(task.corners)
+            benchmark = BENCHMARK_CPU_S[task.kind]
+            out(f"[{done}/{len(tasks)}] {task.cell} {inputs.config.section} {task.vdd:g} V "
+                f"({', '.join(task.corners)}): "
+                f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {benchmark:.0f} s), "
+                f"wall {outcome['wall']:.1f} s")
+            for name in task.corners:
+                if name in outcome["errors"]:
+                    failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
+                    continue
+                reason = inputs.left_out.get(name, {}).get(task.cell)
+                try:
+                    write_cell(outcome["results"][name], task, parse_corner(name),
+                               f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name,
+                               left_out=reason is not None)
+                    complete[name] += 1
+                except (liberty.LibertyError, kit.KitError, BuildError) as error:
+                    failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
 
         # put in place only the corners whose every cell was written
         for name, count in complete.items():

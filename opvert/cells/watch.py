@@ -1,18 +1,14 @@
 """Cell watch at the measurement points"""
 
-import contextlib
 import os
-import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from opvert.compare import CellResultSet
-from opvert.cells import build, characterize, kit, latch, points
+from opvert.cells import build, characterize, kit
 from opvert.cells.corners import HIGHEST_TEMPERATURE, LOWEST_TEMPERATURE
-from opvert.cells.model import KitCell, KitConventions
-from opvert.cells.session import NgspiceSession, SessionError
+from opvert.cells.session import SessionError
 from opvert.devices import geometries
 
 BASELINE_TEMPERATURES = (-40.0, 25.0, 125.0)
@@ -24,43 +20,22 @@ class PointRunError(build.BuildError):
 
 
 @dataclass(frozen=True)
-class PointTask:
-    cell: str
-    vdd: float
-    temperatures: tuple
-    deck: str
-    run_dir: str
-    kit_cell: KitCell
-    cell_range: characterize.CellRange
-    conventions: KitConventions
-    options: str
-    points: dict
-
-    @property
-    def kind(self):
-        return "latch" if self.kit_cell.latch else "combinational"
+class PointTask(build.CellProcess):
+    temperatures: tuple = ()
 
 
 def run_point_task(task):
     cpu_start, wall_start = build.cpu_now(), time.monotonic()
     delays, error = {}, None
-    session = None
     try:
-        if Path(task.run_dir).exists():
-            shutil.rmtree(task.run_dir)
-        session = NgspiceSession(task.deck, task.run_dir, "points")
-        runner = latch.characteriser_for(task.kit_cell)(session, task.kit_cell, task.vdd, task.conventions,
-                                                 task.cell_range, task.options)
+        with build.characteriser(task, "points") as runner:
 
-        # measure every arc edge at its point, temperature by temperature in one session
-        for temperature in task.temperatures:
-            runner.set_temperature(temperature)
-            delays[temperature] = runner.point_delays(task.points)
+            # measure every arc edge at its point, temperature by temperature in one session
+            for temperature in task.temperatures:
+                runner.set_temperature(temperature)
+                delays[temperature] = runner.point_delays(task.points)
     except (SessionError, characterize.CharacterisationError) as failure:
         error = f"{type(failure).__name__}: {failure}"
-    finally:
-        if session is not None:
-            session.close()
     return {"task": task, "delays": delays, "error": error,
             "cpu": build.cpu_now() - cpu_start, "wall": time.monotonic() - wall_start}
 
@@ -80,13 +55,7 @@ def measure(config, run_root, temperatures=BASELINE_TEMPERATURES, jobs=None, roo
     check_temperatures(temperatures)
 
     # read the cells, their ranges and points before any simulation
-    cells = tuple(cells or build.liberty_cells())
-    kit_cells = {cell: kit.read_cell(cell) for cell in cells}
-    ranges = characterize.read_ranges()
-    missing = [cell for cell in cells if cell not in ranges]
-    if missing:
-        raise characterize.RangeError(f"{characterize.RANGES_FILE} has no entry for {', '.join(missing)}")
-    chosen = points.cell_points(points.read_points(), kit_cells, ranges)
+    cells, kit_cells, ranges, chosen = build.check_cells(cells)
     conventions = kit.read_conventions()
     cores = len(os.sched_getaffinity(0))
     jobs = min(jobs or cores, cores)
@@ -98,11 +67,11 @@ def measure(config, run_root, temperatures=BASELINE_TEMPERATURES, jobs=None, roo
 
     # one process per cell at the configuration's supply, the latch first
     options = characterize.cell_options(config.options, config.vdd)
-    tasks = sorted((PointTask(cell, config.vdd, tuple(temperatures),
+    tasks = sorted((PointTask(cell, config.vdd,
                               characterize.cell_deck(kit_cells[cell], str(netlists[cell]), config.models_line(),
                                                      options, config.vdd),
                               str(run_root / cell), kit_cells[cell], ranges[cell], conventions, options,
-                              chosen[cell]) for cell in cells),
+                              chosen[cell], tuple(temperatures)) for cell in cells),
                    key=lambda task: -build.BENCHMARK_CPU_S[task.kind])
     workers = min(jobs, len(tasks))
     out(f"measuring {len(cells)} cells of {config.name} at their measurement points, {config.vdd:g} V, "
@@ -110,18 +79,13 @@ def measure(config, run_root, temperatures=BASELINE_TEMPERATURES, jobs=None, roo
 
     # run the processes and keep every failure
     outcomes, failures = [], []
-    with (ProcessPoolExecutor(max_workers=workers) if workers > 1 else contextlib.nullcontext()) as pool:
-        if pool:
-            finished = (future.result() for future in as_completed([pool.submit(run_point_task, t) for t in tasks]))
-        else:
-            finished = map(run_point_task, tasks)
-        for done, outcome in enumerate(finished, 1):
-            task = outcome["task"]
-            out(f"[{done}/{len(tasks)}] {task.cell} {config.section} {task.vdd:g} V: CPU {outcome['cpu']:.1f} s, "
-                f"wall {outcome['wall']:.1f} s")
-            if outcome["error"]:
-                failures.append(f"{task.cell}: {outcome['error']}")
-            outcomes.append(outcome)
+    for done, outcome in enumerate(build.finished(run_point_task, tasks, workers), 1):
+        task = outcome["task"]
+        out(f"[{done}/{len(tasks)}] {task.cell} {config.section} {task.vdd:g} V: CPU {outcome['cpu']:.1f} s, "
+            f"wall {outcome['wall']:.1f} s")
+        if outcome["error"]:
+            failures.append(f"{task.cell}: {outcome['error']}")
+        outcomes.append(outcome)
     if failures:
         raise PointRunError("; ".join(failures))
     return result_set(config, cells, tasks, outcomes, temperatures, source or f"configs/{config.name}.toml")
