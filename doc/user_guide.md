@@ -339,7 +339,7 @@ The slew lies near the geometric middle of the 0.01 ns to 1.5 ns range, and each
 
 `python3 -m opvert cells configs/tt.toml --grid` builds the 24 corners of the grid of the configuration's section, from -40 C to 125 C (-40, 0, 25, 60, 100 and 125 C) at 1.40, 1.60, 1.80 and 1.95 V, named as the kit names its corners (tt_n40C_1v40 to tt_125C_1v95). The kit ships tables only at tt_025C_1v80 and tt_100C_1v80 of these. Each arc's index is placed per corner as at the kit corners, and one Liberty file is written per cell and corner. The build runs one ngspice process per cell and supply (24 processes), each looping over its supply's six temperatures, and prints a line per process and the total CPU and wall time at the end.
 
-The grid build at commit b106f20 on 8 cores took 1065.4 s of wall time and 6974.3 s of CPU. Its four latch processes ran for 814 s to 902 s each (about 140 s a corner), so they set the wall time, which misses the 10-minute target and stands on signoff/pending as `opvert:budget:grid_wall`. The combinational processes took 65 s (clkinvkapwr_2) to 374 s (isobufsrc_4). That build stopped the latch at tt_025C_1v40 with `LeakageNotSettled`, which led to the longer leakage hold described under "The isolation latch", and tt_025C_1v40 was built again with `--corner tt_025C_1v40` at the code of commit ccfe288. `signoff run signoff/grid.toml` on the 24 corners then passed liberty (528 of 528 items), logic (144 of 144), arcs (3126 of 3126) and reference (the two kit corners, with medians of 5.24 % and 4.95 % over the delays and slews), and the cell baseline bench. Only the rows of the report_dcalc check and the timed path failed, for want of their benches, and they stand on signoff/pending. No cell or corner of the grid is left out.
+The grid build at commit b106f20 on 8 cores took 1065.4 s of wall time and 6974.3 s of CPU. Its four latch processes ran for 814 s to 902 s each (about 140 s a corner), so they set the wall time, which misses the 10-minute target and stands on signoff/pending as `opvert:budget:grid_wall`. The combinational processes took 65 s (clkinvkapwr_2) to 374 s (isobufsrc_4). That build stopped the latch at tt_025C_1v40 with `LeakageNotSettled`, which led to the longer leakage hold described under "The isolation latch", and tt_025C_1v40 was built again with `--corner tt_025C_1v40` at the code of commit ccfe288. `signoff run signoff/grid.toml` on the 24 corners, at commit 14d18f0 on 6 cores in 713 s, passed liberty (528 of 528 items), logic (144 of 144), arcs (3126 of 3126), reference (the two kit corners) and the cell baseline bench, and ended SIGNOFF OPEN. Only the rows of the report_dcalc check and the timed path failed, for want of their benches, and they stand on signoff/pending. No cell or corner of the grid is left out. The report's median errors over the delays and slews, 5.10 % at tt_025C_1v80 and 4.83 % at tt_100C_1v80, agree with signoff's own figures of that run (5.095 % and 4.830 %).
 
 signoff/grid.toml judges the whole grid with the locked cells specification. It is too long for CI, so CI keeps the four corners of signoff/cells.toml, and you run `signoff run signoff/grid.toml` while you work, after the grid build. `python3 -m opvert grid-report configs/tt.toml --build-run TEXT --signoff-run TEXT` then writes build/cells/grid_report.md. It holds, per cell, arc and output edge, a table of the delay at the measurement point over the grid's temperatures and supplies, and, at the two kit corners, the median error against the kit's tables per table class from signoff's reference comparison (models/reference.CORNER.csv of signoff's report folder). A missing or garbled grid file or comparison, or two corners that measured one arc at different points, stops the report with a named error and leaves no report behind. The report of the run above is committed as doc/grid_report.md.
 
