@@ -349,7 +349,7 @@ baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, ev
 
 `opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies or temperatures are refused by name, with exit status 2, and not compared.
 
-The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points and temperatures and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so it runs once with `no_corners` and its reason.
+The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points and temperatures and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason. signoff 1.6c still runs it once at every corner of the configuration (four times in CI, each run judging the whole baseline), so its cost is four times its budget line, and this stands on signoff/pending as `opvert:tool:no_corners_reruns`. In the CI run of commit 48e9d1e each run took 148 s to 152 s of CPU on two cores and printed `moved = 0`.
 
 On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells.txt` listed no move in 17 s on 8 cores. `opvert compare configs/tt.toml configs/tt_trap.toml --cells` listed none either, because trapezoidal integration and reltol 1e-4 move no delay at these points by 1 %. `opvert compare configs/tt.toml configs/ff.toml --cells` listed all 60 delays, led by isobufsrc_4 A to X fall at 125 C (226.6 ps against 209.7 ps).
 
