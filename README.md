@@ -12,7 +12,7 @@ Release 0.2, the cell watch, is under way. `opvert cells` characterises the six 
 
 You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), Yosys and OpenSTA (`sta`), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. The tests run Yosys and OpenSTA on the written Liberty. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
 
-Both commands were last run on a clean clone of commit 3914db2 with Python 3.11.7 (the python3 that CI uses here, the test command inside `.ci/run`) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0). The main job printed `moved = 0` and exited with 0 under both, and the tests gave 1056 passed and 4 expected failures, the listed misses. Python 3.12 was not run.
+The main job was last run on a clean clone of commit 3914db2 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0), and printed `moved = 0` with exit 0 under both. The test command was run on the same clone with Python 3.13.5, and with Python 3.11.7 inside `.ci/run` on a clean clone of commit 63aa013, whose code and tests are those of 3914db2. Each gave 1056 passed and 4 expected failures, the listed misses. Python 3.12 was not run.
 
 | purpose | command |
 |---|---|
