@@ -399,7 +399,9 @@ class CellCharacteriser:
         delays = {}
         for (related_pin, output_edge), edges in self.arc_groups().items():
             arc = f"{related_pin}-{self.output}"
-            point = points[arc]
+            point = points.get(arc)
+            if point is None:
+                raise MeasurementFailed(f"{self.cell.name} {arc} has no measurement point")
             jobs = [Transient(edge.related_pin, edge.input_edge, edge.output_edge,
                               tuple(sorted(edge.side_state.items())), point.slew_ns, point.load_pf) for edge in edges]
             delays.setdefault(arc, {})[output_edge] = max(delay for delay, _ in self.measure(jobs))
