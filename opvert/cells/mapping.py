@@ -19,7 +19,7 @@ from opvert.cells.corners import parse_corner
 
 PACKAGE = Path(__file__).resolve().parent.parent
 CELLS_FILE = PACKAGE / "cells.toml"
-YOSYS_FOLDER = PACKAGE.parent / "yosys"
+YOSYS_FOLDER = PACKAGE / "yosys"
 LIBRARY_ROOT = Path("build/lib")
 MAP_ROOT = Path("build/map")
 
