@@ -1,8 +1,10 @@
 """Yosys mapping gate"""
 
 import json
+import os
 import re
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -310,3 +312,37 @@ def test_isolation_enable_lands_on_the_enable_pin(full_run):
     pins = dict(re.findall(r"\.(\w+)\((\w+)\)", instance.group(1)))
     print(f"  inputiso1p_1 pins: {pins}")
     assert pins["SLEEP"] == "sleep" and pins["A"] == "a"
+
+
+def test_failed_yosys_names_its_first_error_and_log(tmp_path, monkeypatch):
+    print("a yosys that writes two ERROR lines to its log and exits 1 fails the mapping, naming the first")
+    first = "ERROR: Can't open input file `wrapper.v' for reading: No such file or directory"
+
+    # put a stand-in yosys first on PATH
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    yosys = tools / "yosys"
+    yosys.write_text("\n".join([
+        f"#!{sys.executable}",
+        "import sys",
+        "log = sys.argv[sys.argv.index('-l') + 1]",
+        "with open(log, 'w') as stream:",
+        f"    stream.write({first!r} + '\\n')",
+        "    stream.write('ERROR: a later error line\\n')",
+        "sys.exit(1)",
+    ]) + "\n")
+    yosys.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    library_root = write_set(tmp_path / "lib")
+    written = mapping.read_written_set(CORNER, library_root)
+    with pytest.raises(mapping.YosysFailed) as caught:
+        mapping.map_corner(written, tmp_path / "map")
+    message = str(caught.value)
+    print(f"  {message}")
+
+    # check the message against the kept log
+    failed = tmp_path / "map" / f"{CORNER}.failed"
+    assert (failed / "map.log").read_text().splitlines()[0] == first
+    assert f": {first[len('ERROR:'):].strip()}; see map.log" in message
+    assert "a later error line" not in message
+    assert message.endswith(f"(the run is kept in {failed})")

@@ -41,6 +41,10 @@ class NoDegradeCriterion(LatchError):
     """The kit's cell group gives no violation_delay_degrade_pct."""
 
 
+class UnorderedConstraintSlews(LatchError):
+    """The slews of the setup, hold and pulse-width tables do not increase strictly."""
+
+
 class LatchCharacteriser(characterize.CellCharacteriser):
     """Characterises the isolation latch: its arcs, setup, hold and least pulse width."""
 
@@ -56,6 +60,9 @@ class LatchCharacteriser(characterize.CellCharacteriser):
         self.searches = []
         super().__init__(session, kit_cell, vdd, conventions, cell_range, options, progress)
         self.slews = [float(s) for s in np.geomspace(cell_range.min_slew, cell_range.max_slew, CONSTRAINT_POINTS)]
+        if not all(low < high for low, high in zip(self.slews, self.slews[1:])):
+            raise UnorderedConstraintSlews(f"{kit_cell.name}: the constraint slews "
+                                           f"{', '.join(f'{s:.4g}' for s in self.slews)} ns do not increase strictly")
         self.probe_load = cell_range.min_load
 
         # Set the stored level with edges of the middle slew, because sharp ones only add time steps.
