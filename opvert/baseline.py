@@ -17,6 +17,9 @@ SIZE_LIMIT = 4096
 UNITS_LINE = "# units: vth V, ss mV/dec, slope_factor 1, mu0 cm2/Vs, theta 1/V"
 COLUMNS_LINE = "# each row: parameter, P300, a1, a2, then their standard errors, at four significant digits"
 TERMS = ("p300", "a1", "a2", "p300_se", "a1_se", "a2_se")
+CONDITIONS = ("vdd", "fit_temperatures", "unseen_temperatures")
+DEVICE_COUNTS = {"devices": ("device",), "rows": PARAMETERS}
+CELL_COUNTS = {"cells": ("cell",), "points": ("point",), "delays": ("delay",)}
 
 
 def path_for(name, root=BASELINE_DIR):
@@ -31,12 +34,25 @@ def significant(value):
     return f"{value:.4g}"
 
 
+def temperatures_line(kind, temperatures):
+    return " ".join([kind] + [f"{t:g}" for t in temperatures])
+
+
+def end_line(lines, counted):
+    # count the lines of each kind the part holds, by their first word
+    counts = {name: sum(1 for line in lines if line.split()[0] in words) for name, words in counted.items()}
+    return " ".join(["end"] + [f"{count} {name}" for name, count in counts.items()])
+
+
 def device_text(result_set, config, config_path):
     lines = [
         f"{GENERATED} {config_path}: device part of configuration {config.name}, do not edit",
-        f"# section {config.section}, options {config.options}, vdd {config.vdd:g} V",
+        f"# section {config.section}, options {config.options}",
         COLUMNS_LINE,
         UNITS_LINE,
+        f"vdd {result_set.vdd:g}",
+        temperatures_line("fit_temperatures", result_set.fit_temperatures),
+        temperatures_line("unseen_temperatures", result_set.unseen_temperatures),
     ]
     for label, fits in result_set.devices.items():
         lines.append(f"device {label}")
@@ -49,6 +65,9 @@ def device_text(result_set, config, config_path):
             if not all(math.isfinite(value) for value in values):
                 raise CompareError(f"{label} {parameter}: a coefficient is not finite")
             lines.append(" ".join([parameter] + [significant(value) for value in values]))
+
+    # the end line counts what the part holds, so that a cut file is refused
+    lines.append(end_line(lines, DEVICE_COUNTS))
     text = "\n".join(lines) + "\n"
     if len(text.encode()) > SIZE_LIMIT:
         raise CompareError(f"the device part of {config.name} is {len(text.encode())} bytes, "
@@ -72,6 +91,48 @@ def parse_fit(fields, where):
     return Fit(*values, points=None)
 
 
+def numbers(fields, where):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise CompareError(f"{where}: not a number in '{' '.join(fields)}'") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CompareError(f"{where}: no value, or a value that is not finite")
+    return values
+
+
+def condition(kind, values, where):
+    # one positive supply in volts, or temperatures in Celsius without a repeat
+    if kind == "vdd":
+        if len(values) != 1 or values[0] <= 0:
+            raise CompareError(f"{where}: vdd takes one positive number of volts")
+        return values[0]
+    if len(set(values)) != len(values):
+        raise CompareError(f"{where}: {kind} repeats a temperature")
+    return tuple(values)
+
+
+def read_end(fields, names, where):
+    # end, then a count before each name
+    names = tuple(names)
+    form = "end " + " ".join(f"N {name}" for name in names)
+    if len(fields) != 1 + 2 * len(names) or tuple(fields[2::2]) != names or \
+            not all(field.isdigit() for field in fields[1::2]):
+        raise CompareError(f"{where}: end line '{' '.join(fields)}' is not of the form '{form}'")
+    return {name: int(count) for name, count in zip(names, fields[1::2])}
+
+
+def check_end(path, end, counted):
+    # a part without its end line, or one that holds other than it counts, may be cut short
+    if end is None:
+        raise CompareError(f"{path}: no end line, so the file may be cut short")
+    number, expected = end
+    if expected != counted:
+        raise CompareError(f"{path} line {number}: the end line counts "
+                           f"{' and '.join(f'{n} {name}' for name, n in expected.items())}, but the file holds "
+                           f"{' and '.join(f'{n} {name}' for name, n in counted.items())}")
+
+
 def read_devices(path):
     path = Path(path)
     if path.is_dir():
@@ -83,11 +144,22 @@ def read_devices(path):
         raise CompareError(f"{path} line 1: not a baseline written by opvert baseline")
     name = lines[0].split("configuration ")[-1].split(",")[0].strip()
 
-    # read device blocks of one row per parameter
-    devices, label = {}, None
+    # read the supply and temperatures, device blocks of one row per parameter, and the end line
+    devices, label, conditions, end = {}, None, {}, None
     for number, line in enumerate(lines[1:], 2):
         where = f"{path} line {number}"
+        if end is not None:
+            raise CompareError(f"{where}: a line after the end line")
         if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if fields[0] == "end":
+            end = (number, read_end(fields, DEVICE_COUNTS, where))
+            continue
+        if fields[0] in CONDITIONS:
+            if fields[0] in conditions:
+                raise CompareError(f"{where}: {fields[0]} repeated")
+            conditions[fields[0]] = condition(fields[0], numbers(fields[1:], where), where)
             continue
         if line.startswith("device "):
             label = line.removeprefix("device ").strip()
@@ -97,22 +169,25 @@ def read_devices(path):
             continue
         if label is None:
             raise CompareError(f"{where}: a row before the first device")
-        fields = line.split()
         parameter = fields[0]
         if parameter not in PARAMETERS:
             raise CompareError(f"{where}: unknown parameter '{parameter}'")
         if parameter in devices[label]:
             raise CompareError(f"{where}: {parameter} repeated for {label}")
         devices[label][parameter] = parse_fit(fields[1:], where)
+    check_end(path, end, {"devices": len(devices), "rows": sum(len(fits) for fits in devices.values())})
 
-    # every device holds every parameter
+    # the conditions are stated, and every device holds every parameter
+    missing = [condition for condition in CONDITIONS if condition not in conditions]
+    if missing:
+        raise CompareError(f"{path}: no {', '.join(missing)} line")
     if not devices:
         raise CompareError(f"{path}: no device")
     for label, fits in devices.items():
         missing = [parameter for parameter in PARAMETERS if parameter not in fits]
         if missing:
             raise CompareError(f"{path}: {label} has no row for {', '.join(missing)}")
-    return ResultSet(name, str(path), devices)
+    return ResultSet(name, str(path), devices, *(conditions[condition] for condition in CONDITIONS))
 
 
 def read_coefficients(path):
@@ -123,6 +198,7 @@ def read_coefficients(path):
         data = json.loads(path.read_text())
         name = data["configuration"]["name"]
         failures = data["extraction_failures"]
+        stated = {kind: data["configuration"][kind] for kind in CONDITIONS}
         devices = {}
         for label, item in data["devices"].items():
             fits = {}
@@ -141,10 +217,20 @@ def read_coefficients(path):
     if not devices:
         raise CompareError(f"{path}: no device")
 
+    # the configuration block states the supply and the fit and unseen temperatures
+    conditions = []
+    for kind, value in stated.items():
+        values = [value] if kind == "vdd" else value
+        if not isinstance(values, list) or not values or \
+                not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
+            raise CompareError(f"{path}: configuration {kind} is not "
+                               f"{'a number' if kind == 'vdd' else 'a list of numbers'}")
+        conditions.append(condition(kind, [float(v) for v in values], f"{path} configuration"))
+
     # a run with failed extractions is not a result set, even where its fits stand
     if not isinstance(failures, int) or isinstance(failures, bool) or failures != 0:
         raise CompareError(f"{path}: its run recorded {failures} extraction failures, so it is not compared")
-    return ResultSet(name, str(path), devices)
+    return ResultSet(name, str(path), devices, *conditions)
 
 
 def cell_text(result_set, config, generator):
@@ -168,20 +254,13 @@ def cell_text(result_set, config, generator):
             if not all(math.isfinite(value) for value in delays):
                 raise CompareError(f"{cell} {arc} {edge}: a delay is not finite")
             lines.append(" ".join(["delay", arc, edge] + [significant(value) for value in delays]))
+
+    # the end line counts what the part holds, so that a cut file is refused
+    lines.append(end_line(lines, CELL_COUNTS))
     text = "\n".join(lines) + "\n"
     if len(text.encode()) > SIZE_LIMIT:
         raise CompareError(f"the cell part of {config.name} is {len(text.encode())} bytes, over its {SIZE_LIMIT} bytes")
     return text
-
-
-def numbers(fields, where):
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise CompareError(f"{where}: not a number in '{' '.join(fields)}'") from None
-    if not values or not all(math.isfinite(value) for value in values):
-        raise CompareError(f"{where}: no value, or a value that is not finite")
-    return values
 
 
 def read_cells(path):
@@ -195,11 +274,13 @@ def read_cells(path):
         raise CompareError(f"{path} line 1: not a cell baseline written by opvert baseline")
     name = lines[0].split("configuration ")[-1].split(",")[0].strip()
 
-    # read the supply and temperatures, then blocks of points and delays per cell
-    vdd, temperatures, cell = None, None, None
-    points, delays = {}, {}
+    # read the supply and temperatures, then blocks of points and delays per cell, then the end line
+    vdd, temperatures, cell, end = None, None, None, None
+    cells, points, delays = [], {}, {}
     for number, line in enumerate(lines[1:], 2):
         where = f"{path} line {number}"
+        if end is not None:
+            raise CompareError(f"{where}: a line after the end line")
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
@@ -208,10 +289,13 @@ def read_cells(path):
             vdd = numbers(rest, where)[0]
         elif kind == "temperatures" and temperatures is None:
             temperatures = tuple(numbers(rest, where))
+        elif kind == "end":
+            end = (number, read_end(fields, CELL_COUNTS, where))
         elif kind == "cell" and len(rest) == 1:
             cell = rest[0]
-            if any(name == cell for name, _ in points):
+            if cell in cells:
                 raise CompareError(f"{where}: cell {cell} repeated")
+            cells.append(cell)
         elif kind == "point" and cell is not None and len(rest) == 3:
             if (cell, rest[0]) in points:
                 raise CompareError(f"{where}: {cell} {rest[0]} has a second point")
@@ -225,6 +309,7 @@ def read_cells(path):
             delays[cell, arc, edge] = tuple(numbers(rest[2:], where))
         else:
             raise CompareError(f"{where}: unparsed line '{line.strip()}'")
+    check_end(path, end, {"cells": len(cells), "points": len(points), "delays": len(delays)})
     if vdd is None or temperatures is None or not delays:
         raise CompareError(f"{path}: no vdd, temperatures or delay rows")
     return CellResultSet(name, str(path), vdd, temperatures, points, delays)

@@ -15,7 +15,7 @@ from pathlib import Path
 from opvert import baseline
 from opvert import compare as comparison
 from opvert import config as configuration
-from opvert import spice
+from opvert import lock, spice
 from opvert.cells import build as cell_build
 from opvert.cells import characterize, corners, kit, mapping, ranges
 from opvert.cells import report as cell_report
@@ -24,11 +24,13 @@ from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
+SHOWN_FAILURES = 5
 CELL_BASELINE_BUDGET_S = 300.0
 CELL_BASELINE_CONFIGS = ("tt", "ff")
 EXIT_SAME = 0
 EXIT_MOVED = 1
 EXIT_ERROR = 2
+BUILD_ROOT = Path("build")
 CORNER_INCLUDE = re.compile(r'^\s*\.include\s+"?\S*/corners/([a-z]+)\.spice"?\s*$', re.IGNORECASE)
 
 
@@ -95,15 +97,25 @@ def command_devices(arguments):
     print(f"  extraction_failures = {result.extraction_failures()}")
     print(f"wrote {out_dir}/coefficients.json and {out_dir}/summary.md")
     print(f"device watch CPU time {cpu_seconds():.1f} s (benchmark {DEVICE_WATCH_BENCHMARK_S:.0f} s)")
+
     failures = failure_lines(result)
     if failures:
-        raise ExtractionFailed("; ".join(failures))
+        raise ExtractionFailed(failure_message(f"{len(failures)} extraction failures", failures,
+                                               f"the full list is in {out_dir / report.SUMMARY}"))
     return 0
 
 
 def failure_lines(result):
-    return [f"{item.device.label} {failure.parameter} at {failure.celsius:g} C: {failure.reason}"
+    return [f"{item.device.label} {report.failure_text(failure)}"
             for item in result.devices for failure in item.failures]
+
+
+def failure_message(heading, failures, full_list):
+    # name the first few failures, each on its own line, and say where the rest are
+    shown = [f"  {line}" for line in failures[:SHOWN_FAILURES]]
+    rest = len(failures) - len(shown)
+    last = f"  and {rest} more; {full_list}" if rest else f"  {full_list}"
+    return "\n".join([heading, *shown, last])
 
 
 def header_sections(path):
@@ -173,6 +185,7 @@ def bench_baseline():
     # rerun the configuration as opvert baseline ran it, with its own library line and options
     config = bench_configuration(use_header=False)
     stored = baseline.read_devices(baseline.path_for(config.name))
+    comparison.check_conditions(stored, comparison.planned(config, f"configs/{config.name}.toml"))
     run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
     result = watch.run_watch(config, run_dir, strict=False)
     fresh = comparison.from_watch(result, f"configs/{config.name}.toml")
@@ -196,6 +209,9 @@ def bench_cell_baseline():
     bound = comparison.load_cell_bounds()
     stored = {name: baseline.read_cells(baseline.cell_path_for(name)) for name in CELL_BASELINE_CONFIGS}
     configs = {name: configuration.load(Path("configs") / f"{name}.toml") for name in CELL_BASELINE_CONFIGS}
+    for name in CELL_BASELINE_CONFIGS:
+        comparison.check_points(stored[name], comparison.planned(configs[name], f"configs/{name}.toml",
+                                                                 stored[name].temperatures))
 
     # measure each configuration at the stored points and count the moves
     moved = 0
@@ -231,6 +247,12 @@ def command_compare(arguments):
         raise comparison.CompareError("a cell result set cannot be compared with a device result set")
     bounds = comparison.load_cell_bounds() if cells else comparison.load_bounds()
 
+    # refuse sides measured at another supply or other temperatures before any run
+    known = [comparison.planned(side, argument, cell_watch.BASELINE_TEMPERATURES if cells else None)
+             if isinstance(side, configuration.Configuration) else side
+             for argument, side in zip((arguments.a, arguments.b), sides)]
+    (comparison.check_points if cells else comparison.check_conditions)(*known)
+
     # run the configurations only once every stored side has been read
     sets = []
     for name, argument, side in zip("ab", (arguments.a, arguments.b), sides):
@@ -265,6 +287,9 @@ def command_report(arguments):
     # check every configuration, then remove the old report
     configs = [with_extrapolated(configuration.load(argument), arguments.extrapolate)
                for argument in arguments.configs]
+    if len(configs) == 2:
+        comparison.check_conditions(*(comparison.planned(config, argument)
+                                      for config, argument in zip(configs, arguments.configs)))
     remove_results(out_dir, report.REPORT_FILES)
 
     # run every configuration in its own folder
@@ -297,7 +322,9 @@ def command_baseline(arguments):
         result = watch.run_watch(config, run_dir)
         failures = failure_lines(result)
         if failures:
-            raise ExtractionFailed("no baseline is written from a failed extraction: " + "; ".join(failures))
+            raise ExtractionFailed(failure_message(
+                f"no baseline is written from a run with {len(failures)} extraction failures", failures,
+                f"opvert devices {argument} lists them all in its summary.md"))
         text = baseline.device_text(comparison.from_watch(result, argument), config, argument)
         path = baseline.path_for(config.name, arguments.root)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -464,13 +491,48 @@ def parser():
     return top
 
 
+def outside_build(path):
+    build = BUILD_ROOT.resolve()
+    path = Path(path).resolve()
+    return path != build and build not in path.parents
+
+
+def written_folders(arguments):
+    # the folders a command writes into; a bench writes only into the folder signoff gives it
+    command = arguments.command
+    if command == "bench":
+        return []
+    if command == "compare":
+        runs = any(Path(side).suffix == ".toml" for side in (arguments.a, arguments.b))
+        return [Path(arguments.out)] if runs else []
+    if command == "devices":
+        return [Path(arguments.out or BUILD_ROOT / "devices" / Path(arguments.config).stem)]
+    if command == "report":
+        return [Path(arguments.out)]
+    if command == "baseline":
+        return [BUILD_ROOT, Path(arguments.root)]
+    if command == "grid-report":
+        return [Path(arguments.out).parent]
+    if command == "cells":
+        return [cell_build.LIBRARY_ROOT, cell_build.RUN_ROOT, cell_build.EXTRACTED, cell_build.EXTRACT_LOGS]
+    if command == "map":
+        return [mapping.MAP_ROOT]
+    return [BUILD_ROOT]
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
+        # lock the build folder, or a folder outside it, before anything there is removed or written
+        folders = written_folders(arguments)
+        for folder in folders:
+            lock.take(folder if outside_build(folder) else BUILD_ROOT)
+            lock.writable(folder)
         return arguments.handler(arguments)
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
             report.ReportError, cell_build.BuildError, cell_report.GridReportError,
-            characterize.CharacterisationError, kit.KitError, mapping.MappingError, ValueError) as error:
+            characterize.CharacterisationError, kit.KitError, mapping.MappingError, lock.FolderLocked,
+            lock.FolderNotWritable, ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return EXIT_ERROR
 
@@ -480,3 +542,5 @@ def main(argv=None):
         traceback.print_exc()
         print("opvert: the command stopped on an unforeseen error", file=sys.stderr)
         return EXIT_ERROR
+    finally:
+        lock.release_all()

@@ -1,5 +1,6 @@
 """Comparison of two result sets"""
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -20,7 +21,7 @@ class CompareError(ValueError):
 
 
 class MeasurementPointsDiffer(CompareError):
-    """Two cell result sets were measured at different points, supplies or temperatures."""
+    """Two result sets were measured at different points, supplies or temperatures."""
 
 
 @dataclass(frozen=True)
@@ -28,6 +29,9 @@ class ResultSet:
     name: str
     source: str
     devices: dict
+    vdd: float
+    fit_temperatures: tuple
+    unseen_temperatures: tuple
 
     def quantities(self):
         return {(label, parameter) for label, fits in self.devices.items() for parameter in fits}
@@ -215,7 +219,30 @@ def compare_fits(label, parameter, a, b, bounds):
     return moves
 
 
+def temperatures_text(temperatures):
+    return " ".join(f"{t:g}" for t in temperatures)
+
+
+def same_temperatures(a, b):
+    # the order of fit or unseen temperatures does not change the fit or the replay
+    a, b = sorted(a), sorted(b)
+    return len(a) == len(b) and same_point(a, b)
+
+
+def check_conditions(a, b):
+    # refuse two device sets measured at different supplies, fit or unseen temperatures
+    where = f"{a.source} and {b.source}"
+    if not math.isclose(a.vdd, b.vdd, rel_tol=1e-6):
+        raise MeasurementPointsDiffer(f"{where} were measured at {a.vdd:g} V and {b.vdd:g} V")
+    for kind in ("fit", "unseen"):
+        first, second = getattr(a, f"{kind}_temperatures"), getattr(b, f"{kind}_temperatures")
+        if not same_temperatures(first, second):
+            raise MeasurementPointsDiffer(f"{where} were measured at {kind} temperatures "
+                                          f"{temperatures_text(first)} C and {temperatures_text(second)} C")
+
+
 def compare(a, b, bounds):
+    check_conditions(a, b)
     moves = []
     for label in sorted(set(a.devices) | set(b.devices)):
         # a device on one side only moves every parameter
@@ -249,8 +276,8 @@ def check_points(a, b):
         raise MeasurementPointsDiffer(f"{where} were measured at {a.vdd:g} V and {b.vdd:g} V")
     if len(a.temperatures) != len(b.temperatures) or not same_point(a.temperatures, b.temperatures):
         raise MeasurementPointsDiffer(f"{where} were measured at temperatures "
-                                      f"{' '.join(f'{t:g}' for t in a.temperatures)} C and "
-                                      f"{' '.join(f'{t:g}' for t in b.temperatures)} C")
+                                      f"{temperatures_text(a.temperatures)} C and "
+                                      f"{temperatures_text(b.temperatures)} C")
     for key in sorted(set(a.points) & set(b.points)):
         if not same_point(a.points[key], b.points[key]):
             (slew_a, load_a), (slew_b, load_b) = a.points[key], b.points[key]
@@ -283,7 +310,15 @@ def compare_cells(a, b, bound):
 
 def from_watch(result, source):
     devices = {item.device.label: {p: item.fits[p] for p in PARAMETERS} for item in result.devices}
-    return ResultSet(result.config.name, source, devices)
+    return dataclasses.replace(planned(result.config, source), devices=devices)
+
+
+def planned(config, source, cell_temperatures=None):
+    # the conditions a configuration will be measured at, known before any run, with no result yet
+    if cell_temperatures is not None:
+        return CellResultSet(config.name, source, config.vdd, tuple(float(t) for t in cell_temperatures), {}, {})
+    return ResultSet(config.name, source, {}, config.vdd, tuple(float(t) for t in config.fit_temperatures),
+                     tuple(float(t) for t in config.unseen_temperatures))
 
 
 def format_value(value):

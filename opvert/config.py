@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from opvert import spice
+from opvert.cells import corners
 from opvert.temperature import in_kit_range, is_finite_number
 
 PROCESS_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
@@ -24,6 +25,13 @@ DEFAULTS = {
     "extrapolated_temperatures": [],
 }
 MINIMUM_FIT_POINTS = 4
+
+# The gate sweep ends at vdd, and below 1.50 V it misses the transconductance peak of the hvt pfet
+# at -40 C (section sf fails at 1.45 V, tt at 1.40 V). The top is the corners' own.
+LOWEST_SUPPLY = 1.50
+HIGHEST_SUPPLY = corners.HIGHEST_SUPPLY
+SUPPLY_REASON = ("below 1.50 V the gate sweep, which ends at vdd, misses the transconductance peak of the hvt "
+                 "pfet at -40 C, and 1.95 V is the top of the kit's corners")
 
 
 class ConfigError(ValueError):
@@ -125,8 +133,11 @@ def check_options(options):
 
 
 def check_vdd(vdd):
-    if not is_finite_number(vdd) or not 0.5 <= vdd <= 2.0:
-        raise ConfigError(f"vdd {vdd} is not a number of volts between 0.5 and 2.0")
+    if not is_finite_number(vdd):
+        raise ConfigError(f"vdd {vdd!r} is not a number of volts")
+    if not LOWEST_SUPPLY <= vdd <= HIGHEST_SUPPLY:
+        raise ConfigError(f"vdd {vdd:g} V is outside the checked supply range {LOWEST_SUPPLY:.2f} V to "
+                          f"{HIGHEST_SUPPLY:.2f} V of the device watch ({SUPPLY_REASON})")
 
 
 def from_mapping(name, data):

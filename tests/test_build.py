@@ -124,7 +124,7 @@ def test_failed_third_cell_leaves_no_mixed_folder(tmp_path, stand_ins):
     written, failures = build.build(TT, ["tt_025C_1v80"], jobs=1, root=tmp_path, out=printed.append, cells=CELLS)
     assert written == []
     assert len(failures) == 1 and failures[0].startswith(f"{CELLS[2]} tt_025C_1v80: SessionError")
-    assert "corner tt_025C_1v80 is not written: 1 of 5 cells failed" in printed
+    assert "corner tt_025C_1v80 is not written: 1 of 5 cells failed, 2 stopped" in printed
     assert libraries(tmp_path) == []
     assert not (tmp_path / build.RUN_ROOT / "tt_025C_1v80").exists()
     assert not (tmp_path / build.STAGING_ROOT).exists()
@@ -149,7 +149,7 @@ def test_only_the_failed_corner_is_left_out(tmp_path, stand_ins):
                                     out=printed.append, cells=CELLS)
     assert [line.split(":")[0] for line in failures] == [f"{CELLS[2]} tt_100C_1v80"]
     assert libraries(tmp_path) == sorted(f"build/lib/tt_025C_1v80/{cell}.lib" for cell in CELLS)
-    assert "corner tt_100C_1v80 is not written: 1 of 5 cells failed" in printed
+    assert "corner tt_100C_1v80 is not written: 1 of 5 cells failed, 2 stopped" in printed
 
 
 @pytest.mark.parametrize("corners, error, words", [

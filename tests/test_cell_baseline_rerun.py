@@ -14,7 +14,7 @@ def cell_rows(text, cell):
     # the rows of one cell's block
     rows, inside = [], False
     for line in text.splitlines():
-        if line.startswith("cell "):
+        if line.startswith(("cell ", "end ")):
             inside = line == f"cell {cell}"
         elif inside:
             rows.append(line)

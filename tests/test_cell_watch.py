@@ -150,10 +150,15 @@ def test_round_trip_keeps_the_points_and_four_digits(tmp_path):
     assert read.points == stored.points
     assert read.delays == {key: tuple(float(f"{value:.4g}") for value in values) for key, values in unrounded.items()}
     assert list(read.delays) == list(stored.delays)
+    assert path_lines(tmp_path / "cells.txt")[-1] == "end 2 cells 2 points 4 delays"
+
+
+def path_lines(path):
+    return path.read_text().splitlines()
 
 
 def without_delays(lines):
-    return [line for line in lines if not line.startswith("delay")]
+    return [line for line in lines[:-1] if not line.startswith("delay")] + ["end 2 cells 2 points 0 delays"]
 
 
 GARBLED = {
@@ -168,6 +173,18 @@ GARBLED = {
     "not a number": (lambda lines: lines[:7] + [lines[7].replace("184.8", "18x.8")] + lines[8:],
                      "line 8: not a number in '18x.8 176.3 167'"),
     "no delay rows": (without_delays, "no vdd, temperatures or delay rows"),
+    "cut at a line end": (lambda lines: lines[:9], "no end line, so the file may be cut short"),
+    "no end line": (lambda lines: lines[:-1], "no end line, so the file may be cut short"),
+    "count differs": (lambda lines: lines[:-1] + ["end 2 cells 2 points 5 delays"],
+                      "line 14: the end line counts 2 cells and 2 points and 5 delays, "
+                      "but the file holds 2 cells and 2 points and 4 delays"),
+    "a cell dropped": (lambda lines: lines[:9] + lines[13:],
+                       "line 10: the end line counts 2 cells and 2 points and 4 delays, "
+                       "but the file holds 1 cells and 1 points and 2 delays"),
+    "line after the end": (lambda lines: lines + [f"cell {SECOND}"], "line 15: a line after the end line"),
+    "blank line after the end": (lambda lines: lines + [""], "line 15: a line after the end line"),
+    "garbled end": (lambda lines: lines[:-1] + ["end 2 cells"],
+                    "line 14: end line 'end 2 cells' is not of the form 'end N cells N points N delays'"),
 }
 
 
@@ -177,6 +194,7 @@ def test_garbled_cell_baseline_is_refused(tmp_path, case):
     print(f"read_cells refuses a cell baseline by name: {case}")
     path = write_set(tmp_path / "cells.txt", cell_set())
     assert path.read_text().splitlines()[7] == "delay A-X rise 184.8 176.3 167"
+    assert path.read_text().splitlines()[13] == "end 2 cells 2 points 4 delays"
     path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
     with pytest.raises(compare.CompareError, match=re.escape(words)):
         baseline.read_cells(path)
@@ -245,6 +263,19 @@ def test_bench_lists_a_delay_moved_by_3_percent(bench, capsys):
         f"moved {delays[0] * 0.03:.4g} ps, bound {(delays[0] * 1.015) / 100:.4g} ps"]
 
 
+def test_bench_refuses_a_stored_set_at_another_supply_before_measuring(bench, monkeypatch, tmp_path, capsys):
+    print("opvert bench cell-baseline with the tt cell baseline stored at 1.6 V: exit 2 before any measurement")
+    stored, use = bench
+    moved = tmp_path / "tt_cells.txt"
+    moved.write_text((ROOT / "baseline" / "tt" / "cells.txt").read_text().replace("\nvdd 1.8\n", "\nvdd 1.6\n"))
+    monkeypatch.setattr(cli.baseline, "cell_path_for",
+                        lambda name: moved if name == "tt" else ROOT / "baseline" / name / "cells.txt")
+    monkeypatch.setattr(cli.cell_watch, "measure", refuse)
+    assert cli.main(["bench", "cell-baseline"]) == 2
+    error = capsys.readouterr().err
+    assert "MeasurementPointsDiffer" in error and "1.6 V and 1.8 V" in error
+
+
 def run_compare(tmp_path, a, b):
     return cli.main(["compare", str(write_set(tmp_path / "a.txt", a)), str(write_set(tmp_path / "b.txt", b))])
 
@@ -261,6 +292,45 @@ def test_compare_lists_a_moved_delay(tmp_path, capsys):
     out = capsys.readouterr().out
     assert f"  {FIRST} A-X rise delay at 25 C: A 176.3, B 181.6, moved 5.3 ps" in out
     assert out.splitlines()[-1] == "moved = 1"
+
+
+@pytest.mark.parametrize("order", ["A first", "B first"])
+def test_compare_refuses_a_cut_cell_baseline(tmp_path, capsys, order):
+    print(f"opvert compare of a whole cell baseline and one cut after its first cell, {order}: exits with 2")
+    whole = write_set(tmp_path / "whole.txt", cell_set())
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(path_lines(whole)[:9]) + "\n")
+    sides = [str(whole), str(cut)] if order == "A first" else [str(cut), str(whole)]
+    assert cli.main(["compare", *sides]) == 2
+    assert f"{cut}: no end line, so the file may be cut short" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", ["configuration first", "configuration second"])
+@pytest.mark.parametrize("change, words", [
+    ({"vdd": 1.6}, ("1.8 V and 1.6 V", "1.6 V and 1.8 V")),
+    ({"temperatures": (-40.0, 25.0, 100.0)}, ("temperatures -40 25 125 C and -40 25 100 C",
+                                              "temperatures -40 25 100 C and -40 25 125 C")),
+])
+def test_compare_refuses_a_configuration_at_other_conditions_before_any_run(tmp_path, monkeypatch, capsys, change,
+                                                                           words, order):
+    print(f"opvert compare --cells of configs/tt.toml and a cell baseline with {change}, {order}: "
+          "refused before any measurement")
+    monkeypatch.setattr(cli.cell_watch, "measure", refuse)
+    stored = write_set(tmp_path / "cells.txt", dataclasses.replace(cell_set(), **change))
+    sides = [str(TT), str(stored)]
+    expected = f"{TT} and {stored} were measured at {words[0]}"
+    if order == "configuration second":
+        sides, expected = sides[::-1], f"{stored} and {TT} were measured at {words[1]}"
+    assert cli.main(["compare", "--cells", *sides, "--out", str(tmp_path / "out")]) == 2
+    assert expected in capsys.readouterr().err
+
+
+def test_compare_runs_a_configuration_at_the_same_conditions(tmp_path, monkeypatch, capsys):
+    print("opvert compare --cells of configs/tt.toml and a cell baseline at its supply and temperatures: measured")
+    monkeypatch.setattr(cli.cell_watch, "measure", lambda config, run_dir, **keywords: cell_set())
+    stored = write_set(tmp_path / "cells.txt", cell_set())
+    assert cli.main(["compare", "--cells", str(TT), str(stored), "--out", str(tmp_path / "out")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "moved = 0"
 
 
 def test_compare_refuses_different_points(tmp_path, capsys):

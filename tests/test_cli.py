@@ -59,6 +59,20 @@ def test_bench_refuses_vdd_outside_range(tmp_path, corner, monkeypatch, capsys, 
     assert "vdd" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("vdd, passes", [("1.5", True), ("1.76", True), ("1.8", True), ("1.95", True),
+                                         ("1.49", False), ("1.96", False), ("1.0", False)])
+def test_bench_supply_limits(tmp_path, corner, monkeypatch, no_run, vdd, passes):
+    print(f"SIGNOFF_VDD={vdd} against the device watch's checked supply range")
+    monkeypatch.chdir(tmp_path)
+    for key, value in dict(corner, SIGNOFF_VDD=vdd).items():
+        monkeypatch.setenv(key, value)
+    if passes:
+        assert cli.bench_configuration().vdd == float(vdd)
+        return
+    with pytest.raises(cli.configuration.ConfigError, match=f"vdd {float(vdd):g} V is outside the checked supply"):
+        cli.bench_configuration()
+
+
 @pytest.mark.parametrize("lines, found", [
     ([".include /kit/combined/corners/ss.spice"], "ss"),
     ([".include /kit/combined/corners/tt.spice", ".include /kit/combined/corners/ss.spice"], "tt, ss"),

@@ -1,5 +1,8 @@
 """Comparison of result sets against their bounds"""
 
+import dataclasses
+import re
+
 import numpy as np
 import pytest
 
@@ -21,12 +24,53 @@ def device(vth=0.6, ss=80.0, slope_factor=1.3, mu0=300.0, theta=0.1):
     return {p: fit_of(v) if isinstance(v, float) else v for p, v in given.items()}
 
 
+FIT_TEMPERATURES = (-40.0, -15.0, 0.0, 25.0, 55.0, 85.0, 100.0, 125.0)
+UNSEEN_TEMPERATURES = (-30.0, 10.0, 40.0, 70.0, 110.0)
+
+
 def result_set(name="a", **devices):
-    return compare.ResultSet(name, f"{name}.txt", devices)
+    return compare.ResultSet(name, f"{name}.txt", devices, 1.8, FIT_TEMPERATURES, UNSEEN_TEMPERATURES)
 
 
 def moved(a, b):
     return [(m.device, m.parameter, m.quantity) for m in compare.compare(a, b, BOUNDS)]
+
+
+@pytest.mark.parametrize("order", ["A first", "B first"])
+@pytest.mark.parametrize("change, first, second", [
+    ({"vdd": 1.6}, "1.8 V and 1.6 V", "1.6 V and 1.8 V"),
+    ({"vdd": 1.8 * (1 + 2e-6)}, "1.8 V and 1.8 V", "1.8 V and 1.8 V"),
+    ({"fit_temperatures": FIT_TEMPERATURES[:-1] + (120.0,)},
+     "fit temperatures -40 -15 0 25 55 85 100 125 C and -40 -15 0 25 55 85 100 120 C",
+     "fit temperatures -40 -15 0 25 55 85 100 120 C and -40 -15 0 25 55 85 100 125 C"),
+    ({"fit_temperatures": FIT_TEMPERATURES[1:]},
+     "fit temperatures -40 -15 0 25 55 85 100 125 C and -15 0 25 55 85 100 125 C",
+     "fit temperatures -15 0 25 55 85 100 125 C and -40 -15 0 25 55 85 100 125 C"),
+    ({"unseen_temperatures": UNSEEN_TEMPERATURES + (120.0,)},
+     "unseen temperatures -30 10 40 70 110 C and -30 10 40 70 110 120 C",
+     "unseen temperatures -30 10 40 70 110 120 C and -30 10 40 70 110 C"),
+], ids=["supply", "supply by 2 ppm", "fit temperature moved", "fit temperature dropped", "unseen temperature added"])
+def test_other_supply_or_temperatures_are_refused(change, first, second, order):
+    print(f"two device result sets measured with {change} apart are refused by name, {order}")
+    a = result_set("a", nfet=device())
+    b = dataclasses.replace(result_set("b", nfet=device()), **change)
+    words = f"a.txt and b.txt were measured at {first}"
+    if order == "B first":
+        a, b, words = b, a, f"b.txt and a.txt were measured at {second}"
+    with pytest.raises(compare.MeasurementPointsDiffer, match=f"^{re.escape(words)}$"):
+        compare.compare(a, b, BOUNDS)
+
+
+@pytest.mark.parametrize("change", [
+    {"vdd": 1.8 * (1 + 5e-7)},
+    {"fit_temperatures": tuple(reversed(FIT_TEMPERATURES)), "unseen_temperatures": tuple(reversed(UNSEEN_TEMPERATURES))},
+], ids=["supply within 1 ppm", "temperatures in another order"])
+def test_equal_conditions_still_compare(change):
+    print(f"two device result sets with {change}: the same conditions, compared in both orders")
+    a = result_set("a", nfet=device())
+    b = dataclasses.replace(result_set("b", nfet=device(vth=0.61)), **change)
+    expected = sorted([("nfet", "vth", "p300")] + [("nfet", "vth", f"curve at {t} C") for t in ("-40", "27", "125")])
+    assert sorted(moved(a, b)) == sorted(moved(b, a)) == expected
 
 
 def test_bounds_file_holds_every_kind_with_a_reason():

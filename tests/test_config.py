@@ -6,6 +6,7 @@ import pytest
 
 from opvert import cli
 from opvert import config as configuration
+from opvert.cells import corners
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 FIT = "[-40, -15, 0, 25, 55, 85, 100, 125]"
@@ -110,15 +111,46 @@ def test_garbled_option_refused(tmp_path, capsys, model_library, no_run, options
     refused(tmp_path, capsys, text, "option")
 
 
-@pytest.mark.parametrize("vdd, passes", [(0.5, True), (0.49, False), (2.0, True), (2.01, False)])
+@pytest.mark.parametrize("vdd, passes", [(1.5, True), (1.49, False), (1.4999, False), (1.95, True),
+                                         (1.96, False), (1.9501, False), (1.0, False)])
 def test_vdd_limits(tmp_path, model_library, vdd, passes):
+    print(f"vdd = {vdd} against the checked supply range 1.50 V to 1.95 V")
     path = tmp_path / "corner.toml"
     path.write_text(toml(model_library("tt")).replace("vdd = 1.8", f"vdd = {vdd}"))
     if passes:
         assert configuration.load(path).vdd == vdd
         return
-    with pytest.raises(configuration.ConfigError, match="vdd"):
+    with pytest.raises(configuration.ConfigError, match=f"vdd {vdd:g} V is outside the checked supply range "
+                       "1.50 V to 1.95 V of the device watch") as refusal:
         configuration.load(path)
+    assert configuration.SUPPLY_REASON in str(refusal.value)
+
+
+@pytest.mark.parametrize("vdd", ["1.0", "1.49", "1.96"])
+def test_vdd_outside_the_range_is_refused_before_any_run(tmp_path, capsys, model_library, no_run, vdd):
+    print(f"opvert devices refuses vdd = {vdd} by name before the sweep")
+    path = tmp_path / "corner.toml"
+    path.write_text(toml(model_library("tt")).replace("vdd = 1.8", f"vdd = {vdd}"))
+    out = tmp_path / "out"
+    assert cli.main(["devices", str(path), "--out", str(out)]) == 2
+    message = capsys.readouterr().err
+    assert f"ConfigError: vdd {float(vdd):g} V is outside the checked supply range 1.50 V to 1.95 V" in message
+    assert not any((out / name).exists() for name in ("run", "coefficients.json", "summary.md"))
+
+
+@pytest.mark.parametrize("text", ['"1.8"', "true", "nan", "inf", "[1.8]"])
+def test_vdd_that_is_not_a_number_is_refused(tmp_path, model_library, text):
+    print(f"vdd = {text} is not a number of volts")
+    path = tmp_path / "corner.toml"
+    path.write_text(toml(model_library("tt")).replace("vdd = 1.8", f"vdd = {text}"))
+    with pytest.raises(configuration.ConfigError, match="is not a number of volts"):
+        configuration.load(path)
+
+
+def test_device_supply_range_lies_inside_the_corner_range():
+    print("every supply the device watch takes is one a cell corner takes")
+    assert corners.LOWEST_SUPPLY <= configuration.LOWEST_SUPPLY < configuration.HIGHEST_SUPPLY
+    assert configuration.HIGHEST_SUPPLY == corners.HIGHEST_SUPPLY
 
 
 @pytest.mark.parametrize("fit, passes", [("[-40, 0, 25, 125]", True), ("[-40, 25, 125]", False)])

@@ -2,7 +2,6 @@
 
 import json
 import re
-from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -74,24 +73,14 @@ class StandInCharacteriser:
         return result
 
 
-class InlinePool:
-    """A worker pool that runs each task at once in this process and records its size."""
+class CountedPool(build.ProcessPoolExecutor):
+    """The worker pool, with its size recorded."""
 
     sizes = []
 
-    def __init__(self, max_workers):
-        InlinePool.sizes.append(max_workers)
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *details):
-        return False
-
-    def submit(self, function, *arguments):
-        future = Future()
-        future.set_result(function(*arguments))
-        return future
+    def __init__(self, max_workers, **keywords):
+        CountedPool.sizes.append(max_workers)
+        super().__init__(max_workers, **keywords)
 
 
 @pytest.fixture
@@ -173,13 +162,13 @@ def test_grid_tasks_are_one_per_cell_and_supply(tmp_path):
 def test_workers_are_capped_at_the_core_count(tmp_path, stand_ins, monkeypatch):
     print("build with jobs=16 on two cores runs 2 processes at a time")
     monkeypatch.setattr(build.os, "sched_getaffinity", lambda pid: {0, 1})
-    monkeypatch.setattr(build, "ProcessPoolExecutor", InlinePool)
-    InlinePool.sizes = []
+    monkeypatch.setattr(build, "ProcessPoolExecutor", CountedPool)
+    CountedPool.sizes = []
     printed = []
     written, failures = build.build(TT, ["tt_025C_1v80"], jobs=16, root=tmp_path, out=printed.append, cells=CELLS)
     assert failures == [] and len(written) == len(CELLS)
     assert any(line.endswith("in 5 processes, 2 at a time") for line in printed)
-    assert InlinePool.sizes == [2]
+    assert CountedPool.sizes == [2]
     assert stand_ins.extracted == [2]
 
 

@@ -132,6 +132,29 @@ def test_failed_extraction_shows_failed(tmp_path, configurations):
     assert "- ss at 150 C, extrapolated: no weak-inversion decade" in text
 
 
+def test_summary_lists_every_failure_in_one_section(tmp_path, configurations):
+    print("summary.md lists the failures of both devices, fit failures too, under one heading")
+    result = synthetic_result(configurations["tt"], failed_fit=("mu0",))
+    result.devices[1].failures.append(watch.Failure("ss", -55.0, "no weak-inversion decade"))
+    report.write(result, tmp_path, "opvert devices configs/tt.toml")
+    text = (tmp_path / "summary.md").read_text()
+    section = text.split("## Extraction failures\n", 1)[1].split("\n## ", 1)[0]
+    assert "The run recorded 3 failures." in section
+    assert [line for line in section.splitlines() if line.startswith("- ")] == [
+        "- nfet_01v8 5/1 mu0: fit: the fit was given a value that is not finite",
+        "- pfet_01v8_hvt 0.42/0.15 mu0: fit: the fit was given a value that is not finite",
+        "- pfet_01v8_hvt 0.42/0.15 ss at -55 C, extrapolated: no weak-inversion decade",
+    ]
+    assert text.count("no weak-inversion decade") == 1
+
+
+def test_summary_without_failures_has_no_failure_section(tmp_path, configurations):
+    print("summary.md of a clean result has no failure section")
+    report.write(synthetic_result(configurations["tt"]), tmp_path, "opvert devices configs/tt.toml")
+    assert "Extraction failures: 0." in (tmp_path / "summary.md").read_text()
+    assert "## Extraction failures" not in (tmp_path / "summary.md").read_text()
+
+
 def test_one_png_per_device(tmp_path, configurations, capsys):
     print("one readable PNG per device, two configurations on each")
     results = [synthetic_result(configurations["tt"]), synthetic_result(configurations["ff"], devices=(HVT,))]

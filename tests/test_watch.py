@@ -92,6 +92,69 @@ def test_command_line_stops_on_extraction_failure(monkeypatch, tmp_path, capsys,
         baseline.read_coefficients(tmp_path / "coefficients.json")
 
 
+def failed_watch(monkeypatch, tmp_path, configuration, failed):
+    # run the command line on a synthetic sweep with the given sweeps failed
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration, failed))
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    return cli.main(["devices", "configs/tt.toml", "--out", str(tmp_path)])
+
+
+def test_many_failures_print_the_first_five(monkeypatch, tmp_path, capsys, configuration):
+    print("every linear sweep failed: the command prints the count, the first five and where the rest are")
+    failed = {(t, "linear") for t in configuration.temperatures}
+    assert failed_watch(monkeypatch, tmp_path, configuration, failed) == 2
+    printed = capsys.readouterr()
+    count = len(configuration.temperatures) * len(watch.PARAMETERS) + len(watch.PARAMETERS)
+    lines = printed.err.splitlines()
+    assert lines[0] == f"opvert: ExtractionFailed: {count} extraction failures"
+    assert lines[1] == "  nfet_01v8 5/1 vth at -40 C: sweep failed: ngspice wrote no output"
+    assert len(lines) == 7
+    assert lines[6] == f"  and {count - 5} more; the full list is in {tmp_path / 'summary.md'}"
+    assert max(len(line) for line in (printed.out + printed.err).splitlines()) < 200
+
+    # summary.md lists every failure, and the coefficients are refused
+    summary = (tmp_path / "summary.md").read_text()
+    listed = [line for line in summary.splitlines() if line.startswith("- nfet_01v8 5/1 ")]
+    assert len(listed) == count
+    assert "- nfet_01v8 5/1 vth: fit: the fit needs at least four temperatures, each with one value" in listed
+    assert "- nfet_01v8 5/1 theta at 150 C, extrapolated: sweep failed: ngspice wrote no output" in listed
+    with pytest.raises(CompareError, match=f"recorded {count} extraction failures"):
+        baseline.read_coefficients(tmp_path / "coefficients.json")
+
+
+def test_baseline_of_a_failed_run_prints_the_first_five(monkeypatch, tmp_path, capsys, configuration):
+    print("opvert baseline of a run whose linear sweeps all failed: the count and first five, and no baseline")
+    failed = {(t, "linear") for t in configuration.temperatures}
+    monkeypatch.setattr(sweep, "run_sweep", lambda *args, **kwargs: synthetic_sweep(configuration, failed))
+    monkeypatch.setattr(config, "load", lambda path: configuration)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["baseline", "configs/tt.toml", "--root", str(tmp_path / "baseline")]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    count = len(configuration.temperatures) * len(watch.PARAMETERS) + len(watch.PARAMETERS)
+    assert lines[0] == (f"opvert: ExtractionFailed: no baseline is written from a run with {count} "
+                        f"extraction failures")
+    assert len(lines) == 7 and max(len(line) for line in lines) < 200
+    assert lines[6] == f"  and {count - 5} more; opvert devices configs/tt.toml lists them all in its summary.md"
+    assert not (tmp_path / "baseline").exists()
+
+
+@pytest.mark.parametrize("failed, count", [
+    ({(40.0, "linear")}, 5),
+    ({(40.0, "linear"), (70.0, "saturation")}, 6),
+], ids=["five", "six"])
+def test_failures_at_the_shown_limit(monkeypatch, tmp_path, capsys, configuration, failed, count):
+    print(f"{count} failures: the command prints the first five and points to summary.md")
+    assert failed_watch(monkeypatch, tmp_path, configuration, failed) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == f"opvert: ExtractionFailed: {count} extraction failures"
+    assert [line.split(" at ")[0] for line in lines[1:6]] == [f"  nfet_01v8 5/1 {p}" for p in watch.PARAMETERS]
+    summary = tmp_path / "summary.md"
+    last = f"  and 1 more; the full list is in {summary}" if count > 5 else f"  the full list is in {summary}"
+    assert lines[6:] == [last]
+    listed = [line for line in summary.read_text().splitlines() if line.startswith("- nfet_01v8 5/1 ")]
+    assert len(listed) == count
+
+
 def test_stopped_run_leaves_no_old_results(monkeypatch, tmp_path, capsys, configuration):
     print("a device watch stopped by a killed ngspice leaves neither the old nor a new coefficients.json")
     for name in ("coefficients.json", "summary.md", "coefficients.json.partial"):

@@ -1,16 +1,20 @@
 """Liberty build of the watched cells"""
 
 import contextlib
+import dataclasses
 import json
+import multiprocessing
 import os
 import resource
 import shutil
+import signal
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from opvert import config as configuration
+from opvert import lock
 from opvert.cells import characterize, kit, latch, liberty, points
 from opvert.cells.corners import parse_corner
 from opvert.cells.model import CellModel, KitCell, KitConventions
@@ -25,6 +29,8 @@ EXTRACT_LOGS = Path("build/extract_cells")
 LIBRARY_ROOT = Path("build/lib")
 RUN_ROOT = Path("build/cells")
 STAGING_ROOT = RUN_ROOT / "staging"
+STOP_MARKER = "FAILED"
+POLL_S = 0.2
 BENCHMARK_CPU_S = {"combinational": 40.0, "latch": 120.0}
 
 
@@ -68,6 +74,8 @@ class CellProcess:
 @dataclass(frozen=True)
 class Task(CellProcess):
     corners: tuple = ()
+    number: int = 0
+    staging: str = ""
 
 
 @dataclass(frozen=True)
@@ -100,37 +108,86 @@ def cpu_now():
 
 
 @contextlib.contextmanager
-def characteriser(task, name):
+def characteriser(task, name, started=None):
     # start from an empty run folder, so that no log of an earlier run is left beside this one
     if Path(task.run_dir).exists():
         shutil.rmtree(task.run_dir)
     session = NgspiceSession(task.deck, task.run_dir, name)
     try:
+        if started is not None:
+            started(getattr(getattr(session, "process", None), "pid", None))
         yield latch.characteriser_for(task.kit_cell)(session, task.kit_cell, task.vdd, task.conventions,
                                                      task.cell_range, task.options)
     finally:
         session.close()
 
 
+class Events:
+    """Where a task reports its session and each corner: the parent's handler, or a queue to the parent."""
+
+    def __init__(self, handler=None):
+        self.handler = handler
+
+    def put(self, event):
+        self.handler(event)
+
+
+events = Events()
+
+
+def start_worker(queue):
+    # report through the pool's queue, and leave the parent's folder lock to the parent
+    global events
+    events = queue
+    lock.forget_in_child()
+
+
+def stopped(staging, name):
+    return (Path(staging) / name / STOP_MARKER).exists()
+
+
+def mark_stopped(staging, name, text):
+    marker = Path(staging) / name / STOP_MARKER
+    marker.parent.mkdir(parents=True, exist_ok=True)
+    marker.write_text(text + "\n")
+
+
+def report_failure(task, name, error):
+    # mark the corner before reporting it, so that this worker's next task already skips it
+    text = f"{type(error).__name__}: {error}"
+    mark_stopped(task.staging, name, f"{task.cell}: {text}")
+    events.put(("corner", task.number, name, None, text))
+
+
 def run_task(task):
     cpu_start, wall_start = cpu_now(), time.monotonic()
-    results, errors = {}, {}
-    try:
-        with characteriser(task, "char") as runner:
+    done = []
 
-            # characterise each corner of this supply in one session
+    # start no session when another cell has already failed every corner of this task
+    if all(stopped(task.staging, name) for name in task.corners):
+        for name in task.corners:
+            events.put(("stopped", task.number, name))
+        return {"number": task.number, "cpu": 0.0, "wall": 0.0, "started": False}
+    try:
+        with characteriser(task, "char", lambda pid: events.put(("session", task.number, pid))) as runner:
+
+            # characterise each corner of this supply in one session, and skip a corner that has failed
             for name in task.corners:
-                corner = parse_corner(name)
-                try:
-                    results[name] = runner.run_corner(corner.temperature, task.points)
-                except characterize.CharacterisationError as error:
-                    errors[name] = f"{type(error).__name__}: {error}"
+                if stopped(task.staging, name):
+                    events.put(("stopped", task.number, name))
+                else:
+                    try:
+                        result = runner.run_corner(parse_corner(name).temperature, task.points)
+                        events.put(("corner", task.number, name, result, None))
+                    except characterize.CharacterisationError as error:
+                        report_failure(task, name, error)
+                done.append(name)
     except (SessionError, characterize.CharacterisationError) as error:
         for name in task.corners:
-            if name not in results:
-                errors.setdefault(name, f"{type(error).__name__}: {error}")
-    return {"task": task, "results": results, "errors": errors,
-            "cpu": cpu_now() - cpu_start, "wall": time.monotonic() - wall_start}
+            if name not in done:
+                report_failure(task, name, error)
+    return {"number": task.number, "cpu": cpu_now() - cpu_start, "wall": time.monotonic() - wall_start,
+            "started": True}
 
 
 def finished(function, tasks, workers):
@@ -238,11 +295,14 @@ def remove_corner_results(root, corners):
         for folder in (root / LIBRARY_ROOT / corner.name, root / RUN_ROOT / corner.name):
             if folder.exists():
                 shutil.rmtree(folder)
+
+    # Clear every staging folder too, because the caller holds the build lock and a folder left there
+    # belongs to a run that was stopped.
     if (root / STAGING_ROOT).exists():
         shutil.rmtree(root / STAGING_ROOT)
 
 
-def make_tasks(inputs, netlists, root):
+def make_tasks(inputs, netlists, root, staging=None):
     tasks = []
     for vdd, names in corner_groups(inputs.corners).items():
         options = characterize.cell_options(inputs.config.options, vdd)
@@ -251,19 +311,164 @@ def make_tasks(inputs, netlists, root):
                                           options, vdd)
             run_dir = root / RUN_ROOT / "runs" / f"{inputs.config.section}_{vdd:.2f}V" / cell
             tasks.append(Task(cell, vdd, deck, str(run_dir), inputs.kit_cells[cell], inputs.ranges[cell],
-                              inputs.conventions, options, inputs.points[cell], tuple(names)))
+                              inputs.conventions, options, inputs.points[cell], tuple(names),
+                              staging=str(staging or root / STAGING_ROOT)))
 
     # Start the slowest processes first, so that the latch's do not run alone at the end.
-    return sorted(tasks, key=lambda task: -BENCHMARK_CPU_S[task.kind])
+    tasks.sort(key=lambda task: -BENCHMARK_CPU_S[task.kind])
+    return [dataclasses.replace(task, number=number) for number, task in enumerate(tasks)]
 
 
-def place_corner(root, name):
+def staged_cells(staged):
+    # count the cells whose Liberty and grid record are on disk in a corner's staging folder
+    libraries = {path.stem for folder in (staged / "lib", staged / "grid" / "left_out")
+                 for path in folder.glob("*.lib")}
+    records = {path.name.removesuffix(".grid.json") for path in (staged / "grid").glob("*.grid.json")}
+    return libraries & records
+
+
+def place_corner(root, staged, name):
     # put the grid records in place first, so that a library folder never stands without them
-    staged = root / STAGING_ROOT / name
     for part, target in (("grid", root / RUN_ROOT / name), ("lib", root / LIBRARY_ROOT / name)):
         target.parent.mkdir(parents=True, exist_ok=True)
-        os.replace(staged / part, target)
+        if (staged / part).exists():
+            os.replace(staged / part, target)
+        else:
+            target.mkdir()
     return sorted((root / LIBRARY_ROOT / name).glob("*.lib"))
+
+
+def end_ngspice(pid):
+    # end the process only while it is still an ngspice, because a finished one's id can be reused
+    try:
+        command = Path(f"/proc/{pid}/cmdline").read_bytes().split(b"\0")
+    except OSError:
+        return False
+    if not any(Path(part.decode(errors="replace")).name == "ngspice" for part in command):
+        return False
+    try:
+        os.kill(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+class Run:
+    """One build's tasks, the corners that failed, and what each cell wrote."""
+
+    def __init__(self, inputs, config_path, tasks, staging, out):
+        self.inputs = inputs
+        self.config_path = config_path
+        self.tasks = tasks
+        self.staging = staging
+        self.out = out
+        self.failures = []
+        self.failed = {}
+        self.stopped = {}
+        self.futures = {}
+        self.pids = {}
+        self.finished = set()
+
+    def handle(self, event):
+        kind, number = event[0], event[1]
+        task = self.tasks[number]
+        if kind == "session":
+            self.pids[number] = event[2]
+            if self.all_stopped(task):
+                self.end(number)
+        elif kind == "stopped":
+            self.stopped.setdefault(event[2], set()).add(task.cell)
+        else:
+            self.corner(task, *event[2:])
+
+    def corner(self, task, name, result, error):
+        # a result or error of a corner that has already failed is counted as stopped
+        if name in self.failed:
+            self.stopped.setdefault(name, set()).add(task.cell)
+            if error is not None:
+                self.out(f"stopped: {task.cell} {name}: {error}")
+            return
+        if error is None:
+            reason = self.inputs.left_out.get(name, {}).get(task.cell)
+            try:
+                write_cell(result, task, parse_corner(name), f"opvert cells {self.config_path} --corner {name}",
+                           self.staging / name, left_out=reason is not None)
+                return
+            except (liberty.LibertyError, kit.KitError, BuildError) as problem:
+                error = f"{type(problem).__name__}: {problem}"
+        self.fail(task, name, error)
+
+    def fail(self, failing, name, error):
+        # print the failure at once, mark the corner and stop its other cells
+        self.failed[name] = failing.cell
+        self.failures.append(f"{failing.cell} {name}: {error}")
+        self.out(f"failed: {failing.cell} {name}: {error}")
+        mark_stopped(self.staging, name, f"{failing.cell}: {error}")
+        self.out(f"corner {name} will not be written; its other cells are stopped")
+        for task in self.tasks:
+            if task.number in self.finished or task is failing or not self.all_stopped(task):
+                continue
+            future = self.futures.get(task.number)
+            if future is not None and future.cancel():
+                continue
+            self.end(task.number)
+
+    def all_stopped(self, task):
+        return all(name in self.failed for name in task.corners)
+
+    def end(self, number):
+        pid = self.pids.pop(number, None)
+        if pid and end_ngspice(pid):
+            self.out(f"ended ngspice pid {pid} of {self.tasks[number].cell}")
+
+
+def drained(channel):
+    while not channel.empty():
+        yield channel.get()
+
+
+def outcomes(run, workers):
+    # Run a single worker in this process, because a pool of one only adds a fork.
+    global events
+    if workers <= 1:
+        events = Events(run.handle)
+        try:
+            for task in run.tasks:
+                yield task, run_task(task)
+        finally:
+            events = Events()
+        return
+
+    # A worker writes each report into the pipe before it returns, so a task's reports are all there
+    # once its result is.
+    context = multiprocessing.get_context("fork")
+    channel = context.SimpleQueue()
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=start_worker,
+                               initargs=(channel,))
+    try:
+        run.futures = {task.number: pool.submit(run_task, task) for task in run.tasks}
+        numbers = {future: number for number, future in run.futures.items()}
+        pending = set(numbers)
+        while pending:
+            done, pending = wait(pending, timeout=POLL_S, return_when=FIRST_COMPLETED)
+            for event in drained(channel):
+                run.handle(event)
+            for future in done:
+                number = numbers[future]
+                run.finished.add(number)
+                if future.cancelled():
+                    yield run.tasks[number], {"number": number, "cpu": 0.0, "wall": 0.0, "started": False}
+                else:
+                    yield run.tasks[number], future.result()
+    except BaseException:
+        for future in run.futures.values():
+            future.cancel()
+        for number in list(run.pids):
+            run.end(number)
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+        channel.close()
 
 
 def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=print):
@@ -272,59 +477,60 @@ def build(config_path, corner_names, jobs=None, root=Path("."), cells=None, out=
     cores = len(os.sched_getaffinity(0))
     jobs = min(jobs or cores, cores)
     remove_corner_results(root, inputs.corners)
+    staging = root / STAGING_ROOT / f"run_{os.getpid()}"
+    staging.mkdir(parents=True)
 
-    # extract the netlists that signoff simulates
-    out(f"extracting {len(inputs.cells)} cells with signoff extract {SIGNOFF_CONFIG}")
-    netlists = geometries.extract(inputs.cells, root=root, to=EXTRACTED, out=EXTRACT_LOGS, config=SIGNOFF_CONFIG,
-                                  cores=min(jobs, len(inputs.cells)))
-
-    # one process per cell, section and supply
-    tasks = make_tasks(inputs, netlists, root)
-    workers = min(jobs, len(tasks))
-    out(f"characterising {len(inputs.cells)} cells at {', '.join(corner_names)} in {len(tasks)} processes, "
-        f"{workers} at a time")
-
-    written, failures = [], []
-    complete = {corner.name: 0 for corner in inputs.corners}
-    wall_start = time.monotonic()
-    total_cpu = 0.0
     try:
-        for done, outcome in enumerate(finished(run_task, tasks, workers), 1):
-            task = outcome["task"]
-            total_cpu += outcome["cpu"]
-            per_corner = outcome["cpu"] / len(task.corners)
-            benchmark = BENCHMARK_CPU_S[task.kind]
-            out(f"[{done}/{len(tasks)}] {task.cell} {inputs.config.section} {task.vdd:g} V "
-                f"({', '.join(task.corners)}): "
-                f"CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, benchmark {benchmark:.0f} s), "
-                f"wall {outcome['wall']:.1f} s")
-            for name in task.corners:
-                if name in outcome["errors"]:
-                    failures.append(f"{task.cell} {name}: {outcome['errors'][name]}")
-                    continue
-                reason = inputs.left_out.get(name, {}).get(task.cell)
-                try:
-                    write_cell(outcome["results"][name], task, parse_corner(name),
-                               f"opvert cells {config_path} --corner {name}", root / STAGING_ROOT / name,
-                               left_out=reason is not None)
-                    complete[name] += 1
-                except (liberty.LibertyError, kit.KitError, BuildError) as error:
-                    failures.append(f"{task.cell} {name}: {type(error).__name__}: {error}")
+        # extract the netlists that signoff simulates
+        out(f"extracting {len(inputs.cells)} cells with signoff extract {SIGNOFF_CONFIG}")
+        netlists = geometries.extract(inputs.cells, root=root, to=EXTRACTED, out=EXTRACT_LOGS,
+                                      config=SIGNOFF_CONFIG, cores=min(jobs, len(inputs.cells)))
 
-        # put in place only the corners whose every cell was written
-        for name, count in complete.items():
-            if count == len(inputs.cells):
-                written += place_corner(root, name)
-                for cell, reason in sorted(inputs.left_out.get(name, {}).items()):
-                    if cell in inputs.cells:
-                        out(f"{cell} is left out of the written library at {name} ({reason}); "
-                            f"its Liberty is {RUN_ROOT / name / 'left_out' / (cell + '.lib')}")
-            else:
-                out(f"corner {name} is not written: {len(inputs.cells) - count} of {len(inputs.cells)} cells failed")
+        # one process per cell, section and supply
+        tasks = make_tasks(inputs, netlists, root, staging)
+        workers = min(jobs, len(tasks))
+        out(f"characterising {len(inputs.cells)} cells at {', '.join(corner_names)} in {len(tasks)} processes, "
+            f"{workers} at a time")
+        run = Run(inputs, config_path, tasks, staging, out)
+        wall_start = time.monotonic()
+        total_cpu = 0.0
+        for done, (task, outcome) in enumerate(outcomes(run, workers), 1):
+            total_cpu += outcome["cpu"]
+            where = f"[{done}/{len(tasks)}] {task.cell} {inputs.config.section} {task.vdd:g} V ({', '.join(task.corners)})"
+            if not outcome["started"]:
+                out(f"{where}: not started, another cell failed its corners")
+                continue
+            per_corner = outcome["cpu"] / len(task.corners)
+            out(f"{where}: CPU {outcome['cpu']:.1f} s ({per_corner:.1f} s a corner, "
+                f"benchmark {BENCHMARK_CPU_S[task.kind]:.0f} s), wall {outcome['wall']:.1f} s")
+
+        # put in place only the corners whose every cell is on disk in this run's staging folder
+        written = []
+        for corner in inputs.corners:
+            name, staged = corner.name, staging / corner.name
+            if name in run.failed:
+                stopped = len(run.stopped.get(name, ()))
+                failed = sum(1 for line in run.failures if line.split(":")[0].split()[-1] == name)
+                out(f"corner {name} is not written: {failed} of {len(inputs.cells)} cells failed, "
+                    f"{stopped} stopped")
+                continue
+            found = staged_cells(staged)
+            if found != set(inputs.cells):
+                message = (f"corner {name} is not written: {len(found)} of {len(inputs.cells)} cells have their "
+                           f"Liberty and grid record on disk in {staged}")
+                run.failures.append(message)
+                out(message)
+                continue
+            written += place_corner(root, staged, name)
+            for cell, reason in sorted(inputs.left_out.get(name, {}).items()):
+                if cell in inputs.cells:
+                    out(f"{cell} is left out of the written library at {name} ({reason}); "
+                        f"its Liberty is {RUN_ROOT / name / 'left_out' / (cell + '.lib')}")
     finally:
-        if (root / STAGING_ROOT).exists():
-            shutil.rmtree(root / STAGING_ROOT)
+        shutil.rmtree(staging, ignore_errors=True)
+        with contextlib.suppress(OSError):
+            (root / STAGING_ROOT).rmdir()
     out(f"wrote {len(written)} libraries; CPU {total_cpu:.1f} s, wall {time.monotonic() - wall_start:.1f} s")
-    for line in failures:
+    for line in run.failures:
         out(f"failed: {line}")
-    return written, failures
+    return written, run.failures

@@ -111,6 +111,14 @@ def markdown(result, generator):
     for parameter in PARAMETERS:
         lines.append(f"| {parameter} | {cell(result.worst(parameter))} | {REPLAY_UNITS[parameter]} |")
 
+    # list every failure in one place
+    if result.extraction_failures():
+        lines += ["", "## Extraction failures", "",
+                  f"The run recorded {result.extraction_failures()} failures. It is not a result, "
+                  "and opvert compare refuses its coefficients.json.", ""]
+        lines += [f"- {item.device.label} {failure_text(failure)}"
+                  for item in result.devices for failure in item.failures]
+
     for item in result.devices:
         lines += ["", f"## {item.device.label}", "",
                   "| parameter | unit | P300 | a1 | a2 | se P300 | se a1 | se a2 | replay error |",
@@ -136,8 +144,6 @@ def markdown(result, generator):
                 row.append(cell(values.get(parameter)))
                 row.append(cell(float(fit.evaluate(fitted, celsius))) if fitted else "failed")
             lines.append("| " + " | ".join(row) + " |")
-        for failure in item.failures:
-            lines.append(f"\nFailed: {failure_text(failure)}.")
     return "\n".join(lines) + "\n"
 
 
