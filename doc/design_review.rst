@@ -153,6 +153,56 @@ A review of the built device watch and the five combinational cells ran the comm
      - A session and a batch run refuse a missing ngspice or stdbuf before they start a process.
      - The test ran 50 times in a loop without a failure.
 
+Review of the cell watch
+------------------------
+
+A review of the built cell watch at commit 71db018 tried the commands as a new user would and drew 30 random mutations (seed 20261221) over latch.py, mapping.py, points.py, report.py, grid.py and the cell comparison, of which 24 were caught. Its findings and their repairs follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - Two ``opvert cells`` on one checkout shared the run and staging folders. The first stopped with ``MissingOutput`` because the second emptied them, and the second printed ``wrote 1 libraries``, exited 0 and placed a corner without clkinvkapwr_2. Started together, the second deleted the corner's old results before it stopped.
+     - high
+     - Every command that writes into build/ takes build/.opvert.lock (a file locked with ``flock`` that holds the run's process id and command line) before it removes or writes anything there, and a folder outside build/ named by ``--out`` or ``--root`` is locked too. A second run is refused by name with exit 2 and the other run's id. A lock whose process is gone is reported and taken over. The benches that signoff runs take no lock. Each run stages its corners in a folder of its own, and a corner is placed only when every cell's Liberty and grid record are on disk there, counted from disk.
+     - tests/test_lock.py (a second take refused with the holder's pid and command line, a released lock taken silently, a gone run's lock reported and taken over, ``cells``, ``devices``, ``map``, ``baseline`` and ``compare`` refused with exit 2 while another process holds build/ and nothing removed, ``compare`` of two stored sides run beside it), tests/test_build_runs.py (a second ``opvert cells`` refused while a first run with stand-in characterisers waits in its first cell, which then places its whole corner, and a corner with one Liberty file taken from its staging folder not placed). Runs on a clone of commit b086037: a second ``opvert cells configs/tt.toml --corner tt_100C_1v80`` started 4 s after the first exited 2 with the first run's pid, and so did ``opvert map``, ``opvert devices`` and ``opvert baseline --root`` started during a first ``opvert cells``, which then wrote its 6 libraries and exited 0. An ``opvert devices`` killed with SIGKILL left its lock, and the next ``opvert devices`` reported that run's pid, took the lock over and ran to the end.
+   * - N2
+     - With the latch's ngspice killed during ``opvert cells``, the progress looked normal and the run spent 7.6 more minutes on five cells of a corner that could not be written before it named the signal.
+     - high
+     - A failure is printed when it happens and marks its corner. The corner's tasks that have not started are cancelled, a running ngspice that serves only failed corners is ended by its process id, and a process that also serves other corners skips the failed one. The run exits 2 at the end, and its other corners go on and are placed when complete.
+     - tests/test_build_runs.py (with one process, the third cell's failure printed before its progress line and the last two cells starting no session; with two processes, the first cell's running ngspice ended by its pid when the second cell fails and the last three starting no session; the 1.6 V corner placed while the 1.8 V corner fails), and tests/test_build.py. Run on the same clone: the latch's ngspice was killed with SIGKILL 24 s into ``opvert cells configs/tt.toml --corner tt_100C_1v80`` on six cores. The failure was printed at once, the running ngspice of isobufsrc_4 was ended by its pid, no corner was written, and the run exited 2 within 1 s of the kill.
+   * - N3
+     - A tt baseline written at 1.6 V and compared with configs/tt.toml (1.8 V) gave ``moved = 112`` and exit 1, which reads as a model regression. The supply stood only in a comment line.
+     - high
+     - The device part states its supply and its fit and unseen temperatures as data lines, coefficients.json carries them, and ``opvert compare`` refuses two device result sets measured at another supply or other temperatures by name with exit 2, before any sweep where a side is a configuration. ``opvert report`` of two configurations and both baseline benches check the same before they run. The model library, section and option set stay comparable.
+     - tests/test_baseline.py (another supply, fit temperatures and unseen temperatures refused in both orders between stored sides, coefficients.json files and configurations, with no run; equal conditions with the temperatures in another order still compared; the report refused before its sweeps), tests/test_cell_watch.py (the cell baseline bench refuses a stored set at 1.6 V before measuring). The committed baselines were written again by ``opvert baseline``, and no number in them moved.
+   * - N4
+     - A device baseline cut at a line end gave ``device missing in B`` and ``moved = 30`` (exit 1), and a cut cell baseline ``moved = 9``.
+     - high
+     - Each part ends with a line that counts what it holds (``end 12 devices 60 rows``, ``end 6 cells 10 points 20 delays``). A file without it, with a count that disagrees, or with any line after it is refused by name with exit 2.
+     - tests/test_baseline.py and tests/test_cell_watch.py (both committed parts cut after every line, a count that disagrees, a line or a blank line after the end, a garbled end line, and a baseline of the earlier form without conditions or end).
+   * - N5
+     - ``opvert devices`` at vdd = 1.0 V ran to the end with 496 extraction failures and printed them as one line of 52 KB. The configuration took 0.5 V to 2.0 V, while a corner takes 1.20 V to 1.95 V. ``devices``, ``cells`` and ``compare`` with a build folder that could not be written ended in an OSError traceback.
+     - medium
+     - The device supply is checked against 1.50 V to 1.95 V, with its reason, before the sweep. The gate sweep ends at vdd, and below 1.50 V it misses the transconductance peak of the hvt pfet at -40 C (device watch runs of tt from 1.20 V to 1.80 V in 0.05 V steps failed up to 1.40 V, and sf still failed at 1.45 V). The top is the corners' 1.95 V. A run with failures prints their count and the first five, each on its own line, and summary.md lists them all under one heading. ``opvert baseline`` does the same. Every folder a command writes into is made and written once before the first simulation, so one that cannot be written is refused by name with exit 2, and a refused run leaves no new folder behind.
+     - tests/test_config.py (1.49, 1.4999, 1.96 and 1.9501 V refused before any run and 1.50 and 1.95 V accepted), tests/test_cli.py (the benches' supply), tests/test_watch.py (80 failures, and five and six, for ``devices`` and ``baseline``), tests/test_report.py, tests/test_lock.py (build/devices, build/lib and build/compare each a file).
+   * - N6
+     - On a system Python that refuses ``pip install`` into itself (Debian's externally managed python3), the README's commands failed, and the Yosys scripts in the top-level yosys/ folder were found only by an editable install.
+     - medium
+     - The scripts lie in opvert/yosys and are package data. The README makes and activates a virtual environment first on such a Python, states no fixed test count, and names the time of each of its two commands with the run that measured it. The test extra brings setuptools 70.1 or newer, which builds a wheel offline without the wheel package.
+     - tests/test_install.py (a copy of the checkout installed with pip, not editable and without the network, imports opvert.cells.mapping from the install, whose YOSYS_FOLDER holds map.ys, prove.ys and wrapper.v beside the decks and tables; a copy whose package data leaves out yosys/ installs without the scripts; a garbled pyproject.toml fails by name). The install and tests/test_config.py were also run in a virtual environment made from the system's Python 3.13.5.
+   * - N7
+     - Six mutations survived, because no test ran the latch's ``setup_and_hold``, ``pulse_width`` or ``leakage``: the pulse-width curve with its index and values exchanged, the leakage states with D and SLEEP_B exchanged, the pulse probe stopped at twice the closing ramp, the setup search with its name and outcome exchanged, the constraint slews drawn from the greatest to the least (refused by the Liberty writer only after the whole characterisation), and the Yosys failure message read with its log and folder exchanged.
+     - medium
+     - The latch characteriser refuses constraint slews that do not increase strictly when it is made (``UnorderedConstraintSlews``), before any transient. The other five needed only a case.
+     - tests/test_latch_probes.py (stand-in probes and a stand-in session without ngspice: setup and hold limits that differ by edge and by each slew land in their own table cells, pulse widths whose worse edge changes between slews, the pulse probe's stop one tail past its closing ramp, the six leakage states stored as named, and slews reversed, equal, not a number and a millionth apart) and tests/test_mapping.py (a stand-in yosys that writes two ERROR lines to its log and exits 1). Each of the six mutations was applied alone to a copy of the tree, and each failed at least one of these tests.
+
 Review of the cell plans
 ------------------------
 

@@ -12,12 +12,20 @@ Release 0.2, the cell watch, is under way. `opvert cells` characterises the six 
 
 You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), Yosys and OpenSTA (`sta`), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. The tests run Yosys and OpenSTA on the written Liberty. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
 
-The main job was last run on a clean clone of commit 3914db2 with Python 3.11.7 (the python3 that CI uses here) and with Python 3.13.5 in a virtual environment made from the machine's system python3 (numpy 2.5.5, matplotlib 3.11.2, liberty-parser 0.0.29, pytest 9.2.0), and printed `moved = 0` with exit 0 under both. The test command was run on the same clone with Python 3.13.5, and with Python 3.11.7 inside `.ci/run` on a clean clone of commit 63aa013, whose code and tests are those of 3914db2. Each gave 1056 passed and 4 expected failures, the listed misses. Python 3.12 was not run.
+On a clean clone of commit b086037 with Python 3.11.7 (the python3 that CI uses here), on two cores and with HOME an empty folder, the main job took 19 s of wall time (the editable install, with its packages already on the machine, and one device watch of 13 temperatures) and printed `moved = 0` with exit 0. The test command ran inside `.ci/run` on another clean clone of the same commit on two cores, where the install took 7 s (its packages were already on the machine) and the tests 213 s, with every test passed but for the expected failures, the listed misses on signoff/pending. Python 3.13.5 in a virtual environment was run on the install test and the configuration tests only, and Python 3.12 was not run.
+
+Every command that writes into build/ takes the lock build/.opvert.lock first, so a second command on the same checkout is refused with exit 2 and the other run's process id, while the benches that signoff runs in their own folders are not.
 
 | purpose | command |
 |---|---|
 | main job: the device watch on tt, compared with its committed baseline | `python3 -m pip install -e . && python3 -m opvert compare configs/tt.toml baseline/tt/devices.txt` |
 | tests | `python3 -m pip install -e '.[test]' && python3 -m pytest` |
+
+A system Python that is externally managed (Debian's python3, for example) refuses `pip install` into itself. In that case make and activate a virtual environment in the checkout first, and run the two commands in it.
+
+    python3 -m venv .venv && . .venv/bin/activate
+
+The environment's python3 must still find ngspice, Yosys, `sta` and `signoff` on your PATH, because pip does not install them.
 
 The comparison prints every quantity that moved beyond its bound and `moved = N`. Its exit status follows diff: 0 when nothing moved, 1 when something moved, and 2 for an error (a side that is missing or cannot be read, a refused input, or an ngspice run that failed or was killed, which is named by its signal). Every other command exits with 0, or with 2 for an error. `python3 -m opvert cells configs/tt.toml --corner tt_025C_1v80` writes build/lib/tt_025C_1v80/CELL.lib for the six cells, and `python3 -m opvert map --corner tt_025C_1v80` then maps and proves the isolation wrapper on them. `python3 -m opvert devices configs/tt.toml` writes build/devices/tt/coefficients.json and summary.md, and `python3 -m opvert report configs/tt.toml configs/ss.toml --extrapolate -55 150` writes build/devices/report.md with a plot per device, with points outside the kit's range marked extrapolated.
 

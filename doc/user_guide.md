@@ -39,6 +39,14 @@ Every command exits with the same codes, so a script can tell a regression from 
 | 1 | `opvert compare` only: a quantity moved beyond its bound |
 | 2 | an error: a refused input, a failed extraction or cell, an ngspice run that failed or was killed (named by its signal, such as SIGKILL), or an unforeseen error with its traceback |
 
+### One run at a time
+
+Every command that writes into build/ (`devices`, `cells`, `map`, `baseline`, `loads`, `geometries`, `report`, `grid-report`, and `compare` when it runs a configuration) first takes the lock build/.opvert.lock, before it removes or writes anything there. A command whose `--out` or `--root` lies outside build/ locks that folder too. The lock is a file created in place and locked with `flock`, and it holds the run's process id and command line. A second command on the same checkout is refused with exit status 2 and the other run's id:
+
+    opvert: FolderLocked: build is in use by opvert run pid 22262 (opvert cells configs/tt.toml --corner tt_100C_1v80); wait for it to end, or remove build/.opvert.lock if that process is gone
+
+The kernel drops the lock when its process ends, so a lock left by a run that was killed is reported, with that run's id, and taken over. The benches that signoff runs (`opvert bench ...`) write only into the folder that signoff gives them, take no lock, and run beside each other. `opvert compare` of two stored sides writes nothing and takes no lock either. Every folder that a command writes into is made and written once before the first simulation, so a folder that cannot be written (a file in its place, or a read-only mount) is refused by name with exit status 2.
+
 ### Configuration
 
 A configuration is a TOML file. It must name its `section`, and any other key that is left out takes its default.
@@ -48,7 +56,7 @@ A configuration is a TOML file. It must name its `section`, and any other key th
 | `models` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library |
 | `section` | none, required | `.lib` section, one of `tt`, `ss`, `ff`, `sf`, `fs` |
 | `options` | `klu method=gear reltol=1e-3` | ngspice options under test |
-| `vdd` | 1.8 | supply (V), the drain bias of the saturation sweep and the top of the gate sweep |
+| `vdd` | 1.8 | supply (V, 1.50 to 1.95), the drain bias of the saturation sweep and the top of the gate sweep |
 | `fit_temperatures` | -40, -15, 0, 25, 55, 85, 100, 125 | temperatures of the fit (C) |
 | `unseen_temperatures` | -30, 10, 40, 70, 110 | temperatures of the replay (C) |
 | `extrapolated_temperatures` | none | temperatures outside -40 C to 125 C to simulate and show |
@@ -74,6 +82,7 @@ The loader refuses the following, by name and before any run:
 - a temperature that stands in both the fit and the unseen lists
 - a fit or unseen temperature outside -40 C to 125 C, and an extrapolated temperature inside it
 - fewer than four fit temperatures, because the standard errors need one degree of freedom
+- a `vdd` outside 1.50 V to 1.95 V, because below 1.50 V the gate sweep, which ends at `vdd`, misses the transconductance peak of the hvt pfet at -40 C, and 1.95 V is the top of the kit's corners
 - an option that the read-back cannot confirm (see below), an option given twice, and a value that ngspice would round when it prints it back (it prints six significant digits)
 
 Only these options are accepted: `klu`, `method=gear` or `method=trap`, a number for `reltol`, `abstol`, `vntol`, `chgtol`, `trtol` and `gmin`, and a whole number for `itl1`, `itl2` and `itl4`. After the sweeps the deck runs ngspice's `option` command, and the runner compares every option of the configuration with the value that ngspice reports in force (a relative tolerance of 1e-9). A difference, a missing block or an unreadable line of it is a named error (`OptionMismatch`, `MissingOptions`, `UnparsedLine`).
@@ -159,7 +168,7 @@ The run `python3 -m opvert devices configs/tt.toml` on the tree of commit e31c77
 | file | contents |
 |---|---|
 | coefficients.json | configuration, P300, a1, a2 and their standard errors per device and parameter, every extracted point with its role, replay errors, failures |
-| summary.md | the same as tables, with the Fcryo statement and the basis conditioning |
+| summary.md | the same as tables, with the Fcryo statement and the basis conditioning, and every extraction failure under one heading |
 
 Units are V for VTH, mV/dec for SS, cm2/Vs for mu0 and 1/V for theta.
 
@@ -187,7 +196,9 @@ The bounds are kept in opvert/bounds.toml, one entry per parameter and kind, eac
 
 The fixed bounds are the replay limits, because a smaller move cannot be told from the fit's own error. A floor is the change of a1 or a2 alone that moves the curve by about its fixed bound, because neither basis function exceeds 0.327 in magnitude from -40 C to 125 C. A quantity that is present on one side only (a device or a parameter), and a fit that failed on one side (`none`), count as one move each. A fit that failed on both sides is no move.
 
-`opvert baseline CONFIG...` runs each configuration and writes baseline/NAME/devices.txt. The first line names the command and the configuration. Each device has a `device LABEL` line and one row per parameter with P300, a1, a2 and their three standard errors at four significant digits, or `none` for a failed fit. Curve values are recomputed, not stored. A part over 4 KB is refused, and no baseline is written from a run with an extraction failure. The committed baselines are tt and ff, 3.7 KB each. Regenerate a baseline only with this command, and name the configuration and the reason in the commit.
+`opvert baseline CONFIG...` runs each configuration and writes baseline/NAME/devices.txt. The first line names the command and the configuration. The conditions of the run follow as data lines (`vdd 1.8`, `fit_temperatures ...` and `unseen_temperatures ...`). Each device has a `device LABEL` line and one row per parameter with P300, a1, a2 and their three standard errors at four significant digits, or `none` for a failed fit. The last line counts what the part holds (`end 12 devices 60 rows`). A file without that line, with a count that disagrees or with any line after it is refused by name, so a file cut short is never read as devices that went missing. Curve values are recomputed, not stored. A part over 4 KB is refused, and no baseline is written from a run with an extraction failure. The committed baselines are tt and ff, 3.7 KB each. Regenerate a baseline only with this command, and name the configuration and the reason in the commit.
+
+Two device result sets are compared only when they were measured at the same supply and the same fit and unseen temperatures. `opvert compare` refuses any other pair by name with exit status 2 (for example `were measured at 1.8 V and 1.6 V`), whichever kind each side is, and for a configuration side it does so before the sweep. The model library, the section and the option set may differ, because they are what the comparison is for.
 
 The tests read the committed baselines back, check their size, and rerun tt and ff in ngspice to check that the files are reproduced byte for byte. `opvert compare configs/tt.toml baseline/tt/devices.txt` lists no move. `opvert compare configs/tt.toml configs/ss.toml` lists 163 moves, led by the VTH of special_nfet_01v8 0.36/0.15 (113 mV at 300 K) and of the short hvt pfets (63 mV to 95 mV). `opvert compare configs/tt.toml configs/tt_trap.toml` lists none, because reltol 1e-4 and trapezoidal integration move no coefficient of these DC sweeps beyond its bound. These three comparisons were run on the tree of commit e31c771.
 
@@ -212,7 +223,7 @@ The cell watch writes Liberty for the six watched lpflow cells from the project'
 
 Run `python3 -m opvert cells CONFIG --corner NAME [--corner NAME...] [-j N]`, or `python3 -m opvert cells CONFIG --grid [-j N]` for the temperature and supply grid (see below). A corner is named as the kit names its corners (tt_025C_1v80, ss_n40C_1v76, tt_n40C_1v40), and its process must be the configuration's section, so tt corners take configs/tt.toml and ss corners configs/ss.toml. A corner outside -40 C to 125 C is refused, and so is a corner whose supply lies outside 1.20 V to 1.95 V. The kit's own corners span 1.28 V to 1.95 V, and the grid and the inversion study reach down to 1.20 V. The command writes build/lib/CORNER/CELL.lib and the frozen grid of each arc edge to build/cells/CORNER/CELL.grid.json, prints the CPU and wall time of each ngspice process, and exits with 2 and the named error of every cell and corner that failed.
 
-Before the first ngspice process starts, the command checks every corner (its name, temperature, supply and process, and that none is named twice), every cell (that the kit holds it, that opvert/cell_ranges.toml has its entry, and that none is listed twice), the measurement points (one for every arc, inside the cell's range), and every extracted netlist (read whole, with its `.ends`, and with the kit's pins). A failure is refused by name. The old results of the named corners are then removed. Each corner's files are written into a staging folder under build/cells/staging/ and moved to build/lib/CORNER and build/cells/CORNER only when every cell of the corner is written. A corner with a failed cell is not written at all, and the command prints which corners it left out.
+Before the first ngspice process starts, the command checks every corner (its name, temperature, supply and process, and that none is named twice), every cell (that the kit holds it, that opvert/cell_ranges.toml has its entry, and that none is listed twice), the measurement points (one for every arc, inside the cell's range), and every extracted netlist (read whole, with its `.ends`, and with the kit's pins). A failure is refused by name. The old results of the named corners are then removed. Each corner's files are written into the run's own staging folder (build/cells/staging/run_PID/CORNER) and moved to build/lib/CORNER and build/cells/CORNER only when every cell's Liberty and grid record of the corner are on disk there, counted from disk. A cell that fails stops its corner at once. The failure is printed when it happens, the corner's processes that have not started are cancelled, a running ngspice that serves only failed corners is ended by its process id, and a process that also serves other corners skips the failed one. The corner is not written at all, the other corners of the run go on and are placed when complete, and the command exits with 2 at the end and prints which corners it left out.
 
 | stage | does | module |
 |---|---|---|
@@ -302,11 +313,11 @@ The setup and hold window runs from -W to W, where W is half the larger input ra
 
 Leakage is given in the six states of the kit's form, with Q in the `when` (for example `D&!SLEEP_B&!Q`). Each state is set by the same preamble, held for 1 s at gmin = 1e-15, and read at 0.1 s and at 1 s, because the nodes between off transistors charge through picoamperes for tens of milliseconds. A state whose power moved by more than 1 % between the two stops the cell with `LeakageNotSettled`. With a hold of 0.1 s read at 10 ms, the grid build at commit b106f20 stopped the latch at tt_025C_1v40 in state `!D&!SLEEP_B&!Q` (0.3170 pW at 10 ms, 0.3205 pW at 0.1 s), and the longer hold reads 0.3208 pW at 1 s with every state within 1 %.
 
-The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell. In the CI run of commit dea761e on two cores the latch took 120.4 s to 137.4 s a corner (about 1510 transients, of which about 480 open the latch after its preamble and 500 to 570 are constraint probes), so the benchmark stands on signoff/pending as a measured miss.
+The build prints the CPU time of each process beside its benchmark, 120 s a corner for the latch and 40 s for a combinational cell. In the CI run of commit dea761e on two cores the latch took 120.4 s to 137.4 s a corner (about 1510 transients, of which about 480 open the latch after its preamble and 500 to 570 are constraint probes). In the CI run of commit b086037 on two cores it took 85.0 s to 88.5 s, and every combinational cell kept within its benchmark. The figure moves with the machine's load by more than the margin, so the latch's benchmark stays on signoff/pending as a miss under load.
 
 ### Yosys mapping
 
-`python3 -m opvert map --corner NAME [--corner NAME...]` maps a small isolation wrapper (yosys/wrapper.v: one output clamped high and one low under `sleep`, a latch transparent while `sleep_b` is high, and an inverted clock) onto the cells written at each corner, with no kit library. The Yosys scripts are yosys/map.ys and yosys/prove.ys.
+`python3 -m opvert map --corner NAME [--corner NAME...]` maps a small isolation wrapper (opvert/yosys/wrapper.v: one output clamped high and one low under `sleep`, a latch transparent while `sleep_b` is high, and an inverted clock) onto the cells written at each corner, with no kit library. The Yosys scripts are opvert/yosys/map.ys and opvert/yosys/prove.ys.
 
 ABC refuses a Liberty file of one cell class, so the step merges the corner's per-cell files under one header in its run folder, build/map/CORNER/, and never under build/lib. `dfflibmap` maps the latch and `abc -liberty` the logic. Every cell of the mapped netlist must be a written cell. The mapped netlist is then proved equivalent to the wrapper with the written per-cell files read as cell models, with `async2sync`, `equiv_make`, `equiv_simple -seq 2`, `equiv_induct -seq 2` and `equiv_status -assert`. An unproven or undecided proof fails.
 
@@ -345,7 +356,7 @@ signoff/grid.toml judges the whole grid with the locked cells specification. It 
 
 ### Cell baseline
 
-baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, every arc edge's delay at its measurement point at -40, 25 and 125 C at the configuration's supply (1.8 V), in ps at four significant digits, with the measurement points themselves. `python3 -m opvert baseline --cells configs/tt.toml configs/ff.toml` writes them, in one ngspice process per cell and configuration. A part over 4 KB is refused. Each file is about 1.5 KB, beside its configuration's 3.7 KB device part. Worst-case and inversion temperatures will join this part with the inversion detector.
+baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, every arc edge's delay at its measurement point at -40, 25 and 125 C at the configuration's supply (1.8 V), in ps at four significant digits, with the measurement points themselves. `python3 -m opvert baseline --cells configs/tt.toml configs/ff.toml` writes them, in one ngspice process per cell and configuration. Its supply and temperatures are data lines (`vdd 1.8`, `temperatures -40 25 125`), and its last line counts its cells, points and delay rows (`end 6 cells 10 points 20 delays`), checked as in the device part. A part over 4 KB is refused. Each file is about 1.5 KB, beside its configuration's 3.7 KB device part. Worst-case and inversion temperatures will join this part with the inversion detector.
 
 `opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies or temperatures are refused by name, with exit status 2, and not compared.
 
