@@ -83,17 +83,18 @@ class StandInCharacteriser:
         return sample_result(self.cell)
 
 
+def use_stand_ins(monkeypatch, chosen):
+    # extract nothing, and characterise with the stand-ins
+    monkeypatch.setattr(build.geometries, "extract",
+                        lambda cells, **keywords: {cell: EXTRACTED / f"{cell}.spice" for cell in cells})
+    monkeypatch.setattr(build, "NgspiceSession", chosen.session)
+    monkeypatch.setattr(build.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
+    return chosen
+
+
 @pytest.fixture
 def stand_ins(monkeypatch):
-    # extract nothing, and characterise with the stand-ins in this process
-    def use(**settings):
-        chosen = StandIns(**settings)
-        monkeypatch.setattr(build.geometries, "extract",
-                            lambda cells, **keywords: {cell: EXTRACTED / f"{cell}.spice" for cell in cells})
-        monkeypatch.setattr(build, "NgspiceSession", chosen.session)
-        monkeypatch.setattr(build.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
-        return chosen
-    return use
+    return lambda **settings: use_stand_ins(monkeypatch, StandIns(**settings))
 
 
 def libraries(root):

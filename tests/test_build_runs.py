@@ -10,7 +10,7 @@ import pytest
 from opvert import cli, lock
 from opvert.cells import build, characterize
 from opvert.cells.session import SessionError
-from test_build import CELLS, EXTRACTED, sample_result
+from test_build import CELLS, StandInSession, sample_result, use_stand_ins
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = ROOT / "configs" / "tt.toml"
@@ -31,7 +31,7 @@ class SignalledStandIns:
     def session(self, deck, run_dir, name):
         cell = Path(run_dir).name
         (self.folder / "sessions" / cell).write_text("started\n")
-        return StandInSession(FAKE_PID + CELLS.index(cell))
+        return NumberedSession(FAKE_PID + CELLS.index(cell))
 
     def characteriser(self, session, kit_cell, vdd, conventions, cell_range, options):
         return WaitingCharacteriser(kit_cell.name, vdd, self)
@@ -42,12 +42,9 @@ class StandInProcess:
         self.pid = pid
 
 
-class StandInSession:
+class NumberedSession(StandInSession):
     def __init__(self, pid):
         self.process = StandInProcess(pid)
-
-    def close(self):
-        pass
 
 
 class WaitingCharacteriser:
@@ -75,14 +72,7 @@ class WaitingCharacteriser:
 
 @pytest.fixture
 def signalled(monkeypatch, tmp_path):
-    def use(**settings):
-        chosen = SignalledStandIns(tmp_path / "signals", **settings)
-        monkeypatch.setattr(build.geometries, "extract",
-                            lambda cells, **keywords: {cell: EXTRACTED / f"{cell}.spice" for cell in cells})
-        monkeypatch.setattr(build, "NgspiceSession", chosen.session)
-        monkeypatch.setattr(build.latch, "characteriser_for", lambda kit_cell: chosen.characteriser)
-        return chosen
-    return use
+    return lambda **settings: use_stand_ins(monkeypatch, SignalledStandIns(tmp_path / "signals", **settings))
 
 
 def started_sessions(stand_ins):
