@@ -30,8 +30,8 @@ MINIMUM_FIT_POINTS = 4
 # at -40 C (section sf fails at 1.45 V, tt at 1.40 V). The top is the corners' own.
 LOWEST_SUPPLY = 1.50
 HIGHEST_SUPPLY = corners.HIGHEST_SUPPLY
-SUPPLY_REASON = ("below 1.50 V the gate sweep, which ends at vdd, misses the transconductance peak of the hvt "
-                 "pfet at -40 C, and 1.95 V is the top of the kit's corners")
+SUPPLY_REASON = (f"below {LOWEST_SUPPLY:.2f} V the gate sweep, which ends at vdd, misses the transconductance "
+                 f"peak of the hvt pfet at -40 C, and {HIGHEST_SUPPLY:.2f} V is the top of the kit's corners")
 
 
 class ConfigError(ValueError):

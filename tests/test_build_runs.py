@@ -2,6 +2,8 @@
 
 import multiprocessing
 import os
+import signal
+import subprocess
 import time
 from pathlib import Path
 
@@ -185,3 +187,23 @@ def test_second_cells_run_is_refused_while_the_first_completes(tmp_path, signall
     placed = sorted(path.stem for path in (tmp_path / build.LIBRARY_ROOT / "tt_100C_1v80").glob("*.lib"))
     assert placed == sorted(CELLS)
     assert not (tmp_path / "build" / lock.LOCK_NAME).exists()
+
+
+def test_end_ngspice_ends_only_an_ngspice(tmp_path):
+    print("end_ngspice: a waiting ngspice is killed by its pid; a sleep and a finished process are left alone")
+    spice = subprocess.Popen(["ngspice", "-p"], stdin=subprocess.PIPE, stdout=subprocess.DEVNULL,
+                             stderr=subprocess.DEVNULL, cwd=tmp_path)
+    other = subprocess.Popen(["sleep", "30"])
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    try:
+        assert build.end_ngspice(other.pid) is False
+        assert other.poll() is None
+        assert build.end_ngspice(gone.pid) is False
+        assert build.end_ngspice(spice.pid) is True
+        assert spice.wait(timeout=10) == -signal.SIGKILL
+    finally:
+        for process in (spice, other):
+            if process.poll() is None:
+                process.kill()
+            process.wait()

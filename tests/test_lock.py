@@ -136,3 +136,72 @@ def test_unwritable_output_folder_is_refused_before_any_run(tmp_path, monkeypatc
     error = capsys.readouterr().err
     assert "FolderNotWritable" in error and blocked in error
     assert not (tmp_path / "build" / lock.LOCK_NAME).exists()
+
+
+SILENT_HOLDER = """
+import fcntl, sys
+handle = open(sys.argv[1], "a+")
+fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+print("held", flush=True)
+sys.stdin.readline()
+"""
+
+
+def test_holder_that_wrote_no_id_is_refused_as_unknown(tmp_path):
+    print("a lock held by a process that wrote no id: refused, naming the holder as unknown")
+    (tmp_path / "build").mkdir()
+    other = subprocess.Popen([sys.executable, "-c", SILENT_HOLDER, str(tmp_path / "build" / lock.LOCK_NAME)],
+                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    try:
+        assert other.stdout.readline().strip() == "held"
+        with pytest.raises(lock.FolderLocked, match=r"pid unknown \(no command line\)"):
+            lock.take(tmp_path / "build", "opvert devices configs/tt.toml")
+    finally:
+        other.stdin.close()
+        other.wait()
+    assert lock.held == {}
+
+
+def test_lock_replaced_at_every_attempt_is_refused(tmp_path, monkeypatch):
+    print(f"a lock file replaced under every one of {lock.TAKE_ATTEMPTS} attempts: refused by name, nothing held")
+    real_stat = lock.os.stat
+    inodes = iter(range(10**6, 10**7))
+
+    def replaced(path, *arguments, **keywords):
+        found = real_stat(path, *arguments, **keywords)
+        if Path(path).name != lock.LOCK_NAME:
+            return found
+        return lock.os.stat_result((found.st_mode, next(inodes), *tuple(found)[2:]))
+    monkeypatch.setattr(lock.os, "stat", replaced)
+    with pytest.raises(lock.FolderLocked, match=f"replaced {lock.TAKE_ATTEMPTS} times"):
+        lock.take(tmp_path / "build", "opvert devices configs/tt.toml")
+    assert lock.held == {}
+
+
+def test_lock_taken_at_the_last_attempt(tmp_path, monkeypatch):
+    print(f"a lock file replaced under the first {lock.TAKE_ATTEMPTS - 1} attempts: taken at the last")
+    real_stat = lock.os.stat
+    replacements = iter(range(lock.TAKE_ATTEMPTS - 1))
+
+    def replaced(path, *arguments, **keywords):
+        found = real_stat(path, *arguments, **keywords)
+        if Path(path).name != lock.LOCK_NAME or next(replacements, None) is None:
+            return found
+        return lock.os.stat_result((found.st_mode, found.st_ino + 1, *tuple(found)[2:]))
+    monkeypatch.setattr(lock.os, "stat", replaced)
+    try:
+        lock.take(tmp_path / "build", "opvert devices configs/tt.toml")
+        assert len(lock.held) == 1
+    finally:
+        lock.release_all()
+
+
+def test_devices_with_out_elsewhere_runs_beside_a_locked_build_folder(tmp_path, monkeypatch, capsys, holder, no_run):
+    print("opvert devices --out outside build/ while another run holds build/: it locks its own folder and runs")
+    monkeypatch.chdir(tmp_path)
+    other = holder(tmp_path / "build")
+    assert cli.main(["devices", str(TT), "--out", str(tmp_path / "elsewhere")]) == 2
+    error = capsys.readouterr().err
+    assert "FolderLocked" not in error and "an extraction or simulation started" in error
+    assert not (tmp_path / "elsewhere" / lock.LOCK_NAME).exists()
+    finish(other)

@@ -195,7 +195,7 @@ def finished(function, tasks, workers):
     if workers <= 1:
         yield from map(function, tasks)
         return
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=lock.forget_in_child) as pool:
         for future in as_completed([pool.submit(function, task) for task in tasks]):
             yield future.result()
 
