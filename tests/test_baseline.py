@@ -355,3 +355,17 @@ def test_a_run_carries_its_configuration_conditions():
         1.6, (-40.0, 0.0, 25.0, 85.0, 125.0), (10.0, 70.0))
     with pytest.raises(compare.MeasurementPointsDiffer, match="low and run were measured at 1.6 V and 1.8 V"):
         compare.compare(fresh, result_set(fresh.devices), compare.load_bounds())
+
+
+@pytest.mark.parametrize("line, refused", [
+    ("vdd 0", True), ("vdd -1.8", True), ("vdd 1.8 1.6", True), ("vdd 0.001", False),
+], ids=["zero", "negative", "two values", "just above zero"])
+def test_baseline_supply_must_be_one_positive_number(tmp_path, line, refused):
+    print(f"a device baseline whose supply line reads '{line}': {'refused' if refused else 'read'}")
+    path = tmp_path / "devices.txt"
+    path.write_text((CASES / "whole.txt").read_text().replace("\nvdd 1.8\n", f"\n{line}\n"))
+    if refused:
+        with pytest.raises(compare.CompareError, match="vdd takes one positive number of volts"):
+            baseline.read_devices(path)
+    else:
+        assert baseline.read_devices(path).vdd == 0.001
