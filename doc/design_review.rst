@@ -21,7 +21,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A detector that takes the minimum reports ``none`` for a peaked arc, and a comparison of a temperature with ``none`` crashes or is skipped.
      - medium
      - A change of kind counts as a move, and the worst-case temperature is reported beside the turns.
-     - For device coefficients, tests/test_compare.py: a failed fit (``none``) on either side and a device or parameter present on one side only each count as a move, in both orders, and ``none`` on both sides is none. The inversion detector and its fault are not built yet (``opvert:inversion:prediction``, ``opvert:faults:inversion_minimum``).
+     - For device coefficients, tests/test_compare.py: a failed fit (``none``) on either side and a device or parameter present on one side only each count as a move, in both orders, and ``none`` on both sides is none. For the inversion results, tests/test_inversion_compare.py: a worst-case temperature against ``u`` (not resolved), ``none`` or ``flat`` against a turn, ``none+`` against ``none-`` and a peak against a trough each count as a move, in both orders, and so does a turn 10.01 K away but not one 10 K away. The [[fault]] ``inversion_minimum`` in signoff/cells.toml applies tests/faults/inversion_minimum.patch (the detector's argmax becomes argmin) and is caught by ``spec:baseline_moved``. tests/test_cell_watch.py asserts that the fault's sample holds a resolved worst-case temperature at one end of the range where the stored delays show the other end is faster (all 20 arc edges of tt and of ff qualify), and tests/test_inversion_fault.py applies the patch to a copy and checks that a falling delay's worst case moves from -40 C to 125 C.
    * - O3
      - A voltage_map taken from the nearest kit header puts 1.8 V into a 1.4 V corner.
      - medium
@@ -31,7 +31,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
      - medium
      - Device geometries are collected from the extracted netlists, and stages are weighted by measured crossings.
-     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). The latch itself is now characterised on its extracted netlist at every written corner, so its D to Q and SLEEP_B to Q arcs exist to be weighted. The stage weighting is not built yet (``opvert:inversion:prediction``).
+     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). ``opvert inversion`` reads each arc's stages from the extracted netlist by tracing back from the output through the last-arriving gate input of each channel-connected group, with the internal node crossings of one transient at 25 C, and weights each stage by its delay share. The latch's SLEEP_B to Q rise arc gives four stages (SLEEP_B, a_27_47, a_193_47, a_476_47, Q) with special_nfet_01v8 0.36/0.15 and nfet_01v8 0.42/0.15 in series on the third (tests/test_inversion_stages.py). For SLEEP_B rise with D low the rule picks the latch's keeper pfets as drivers of a_476_47, a listed miss (``opvert:tests:latch_keeper_drivers``).
    * - O5
      - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
      - medium
@@ -51,7 +51,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A delay that moves less than reltol's noise lets the argmax land on noise.
      - medium
      - The detector measures its own repeatability and accepts a turn only above five times it.
-     - Not built yet (``opvert:inversion:prediction``).
+     - The detector reruns -40, 45 and 125 C at reltol = 1e-5 with a 2 ps step cap and takes the largest difference from the sweep as its repeatability, so a turn must stand five repeatabilities above the delay on both sides (tests/test_inversion_detect.py: a reversal exactly at the threshold and just under it, a flat curve with added noise, a peak and a trough in both orders). At tt the measured thresholds keep the sub-picosecond turns of the plan's grid study unresolved, so every tt arc edge keeps one slope at the four grid supplies (see the inversion report).
    * - L4
      - One left-out cell breaks the fixed timed path, so the path check cannot run.
      - medium
@@ -96,17 +96,17 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A maximum-only detector reports nothing useful for troughs and monotonic arcs.
      - high
      - Every sign change of dDelay/dT is reported with its kind, and the worst-case temperature separately.
-     - Not built yet (``opvert:inversion:prediction``).
+     - The detector reports every accepted sign change with its kind, and the worst-case temperature with whether it is resolved (tests/test_inversion_detect.py: peak, trough and monotonic curves in both orders, an argmax test that guards the max/min choice). The ff baseline holds troughs (clkbufkapwr_8 A to X fall at 1.80 V, 93.4 C) beside monotonic arcs. The min/max [[fault]] ``inversion_minimum`` is caught by ``spec:baseline_moved``.
    * - R1
      - The baseline delay and the inversion sweep sit at a grid point that moves with the model under test, so a slower model at a smaller load shows no move.
      - medium
      - One slew and load per arc is committed in ns and pF, independent of the placed index, and a comparison of two result sets measured at different points is refused.
-     - opvert/measurement_points.toml holds one point per arc with its reason, checked before any simulation (tests/test_grid_build.py: a missing, unknown, repeated or unreasoned point, and one just outside the cell's range). The cell baseline and every grid corner measure there. ``opvert compare`` refuses two cell result sets whose points, supplies or temperatures differ (tests/test_cell_watch.py, exit 2 naming the arc). The inversion sweeps are not built yet (``opvert:inversion:prediction``).
+     - opvert/measurement_points.toml holds one point per arc with its reason, checked before any simulation (tests/test_grid_build.py: a missing, unknown, repeated or unreasoned point, and one just outside the cell's range). The cell baseline, every grid corner and every inversion sweep measure there. ``opvert compare`` refuses two cell result sets whose points, supplies, temperatures or inversion supplies differ (tests/test_cell_watch.py, exit 2 naming the arc or the supplies), and the cell baseline bench refuses a stored set at other inversion supplies before it measures.
    * - R2
      - A small turn near one end of the range makes a steep arc ``flat``, which hides a reversed slope.
      - medium
      - An arc is ``flat`` only when its whole delay span is below the threshold. An unresolved turn is dropped and the overall slope is reported.
-     - Not built yet (``opvert:review:flat_rule``).
+     - tests/test_inversion_detect.py: the steep arc with a 20 ps parabolic fall from a peak at -30 C and its mirror (peak at 115 C), both at a 0.1 ps repeatability, keep their overall slope (``none``), are not ``flat``, and report the worst-case temperature as not resolved, because the end sample lies within the threshold of the peak. A flat curve is ``flat`` only when its whole span lies below the threshold, tested just past and just inside.
    * - R3
      - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
@@ -231,7 +231,7 @@ Before the latch, grid and inversion work was planned in detail, a reader with n
      - Inversion results at 16 supplies overfill the baseline and CI.
      - high
      - The baseline and CI use the four grid supplies. Device and cell parts are each at most 4 KB a configuration.
-     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold 20 arc edges at three temperatures in about 1.5 KB each, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The inversion results are not built yet (``opvert:cells:baseline_turns``).
+     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold the 20 arc edges' delays at three temperatures and their worst-case and inversion temperatures at the four grid supplies in 2737 and 2754 bytes, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The study over 1.20 V to 1.95 V runs with ``opvert cells CONFIG --grid`` outside CI. The cell baseline bench runs once per signoff corner (``opvert:tool:no_corners_reruns``) and its CPU time stands on signoff/pending (``opvert:budget:cell_baseline_cpu``).
    * - W4
      - One process per cell and section leaves the latch alone for minutes on the grid.
      - medium

@@ -22,6 +22,9 @@ from opvert.cells import report as cell_report
 from opvert.cells import watch as cell_watch
 from opvert.devices import geometries, report, watch
 from opvert.devices.replay import REPLAY_FIGURES
+from opvert.inversion import model as inversion_model
+from opvert.inversion import run as inversion_run
+from opvert.inversion import study as inversion_study
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
 SHOWN_FAILURES = 5
@@ -206,22 +209,23 @@ def bench_cell_baseline():
     if not signoff_dir:
         raise configuration.ConfigError("SIGNOFF_DIR is not set; the bench runs under signoff")
     cpu_start = cpu_seconds()
-    bound = comparison.load_cell_bounds()
+    bound, turn_bound = comparison.load_cell_bounds(), comparison.load_turn_bound()
     stored = {name: baseline.read_cells(baseline.cell_path_for(name)) for name in CELL_BASELINE_CONFIGS}
     configs = {name: configuration.load(Path("configs") / f"{name}.toml") for name in CELL_BASELINE_CONFIGS}
     for name in CELL_BASELINE_CONFIGS:
         comparison.check_points(stored[name], comparison.planned(configs[name], f"configs/{name}.toml",
                                                                  stored[name].temperatures))
+        comparison.check_supplies(stored[name], inversion_model.GRID_SUPPLIES)
 
-    # measure each configuration at the stored points and count the moves
+    # measure each configuration at the stored points and supplies, and count the moves
     moved = 0
     for name in CELL_BASELINE_CONFIGS:
         run_dir = fresh_folder(Path(signoff_dir) / "cell_baseline" / name)
         fresh = cell_watch.measure(configs[name], run_dir, temperatures=stored[name].temperatures,
-                                   out=lambda text: print(f"# {text}", flush=True))
-        moves = comparison.compare_cells(stored[name], fresh, bound)
+                                   supplies=stored[name].supplies, out=lambda text: print(f"# {text}", flush=True))
+        moves = comparison.compare_cells(stored[name], fresh, bound, turn_bound)
         print(f"# configs/{name}.toml against {stored[name].source}: {len(fresh.delays)} arc edges, "
-              f"{len(moves)} moved")
+              f"{len(fresh.supplies)} inversion supplies, {len(moves)} moved")
         for move in moves:
             print(f"# moved: {comparison.format_move(move)}")
         moved += len(moves)
@@ -252,6 +256,10 @@ def command_compare(arguments):
              if isinstance(side, configuration.Configuration) else side
              for argument, side in zip((arguments.a, arguments.b), sides)]
     (comparison.check_points if cells else comparison.check_conditions)(*known)
+    if cells and any(isinstance(side, configuration.Configuration) for side in sides):
+        for side in sides:
+            if isinstance(side, comparison.CellResultSet):
+                comparison.check_supplies(side, inversion_model.GRID_SUPPLIES)
 
     # run the configurations only once every stored side has been read
     sets = []
@@ -266,7 +274,8 @@ def command_compare(arguments):
                 side = comparison.from_watch(watch.run_watch(side, run_dir, strict=False), argument)
         sets.append(side)
     a, b = sets
-    moves = comparison.compare_cells(a, b, bounds) if cells else comparison.compare(a, b, bounds)
+    moves = (comparison.compare_cells(a, b, bounds, comparison.load_turn_bound()) if cells
+             else comparison.compare(a, b, bounds))
 
     # list every move, worst first
     print(f"A: {a.source} ({a.name}), B: {b.source} ({b.name}), bounds from opvert/bounds.toml")
@@ -370,8 +379,42 @@ def command_cells(arguments):
         names = arguments.corner
     else:
         raise ValueError("name at least one corner with --corner, or build the grid with --grid")
+    config = configuration.load(arguments.config) if arguments.grid else None
+    if arguments.grid:
+        inversion_run.check_extrapolated(arguments.extrapolate or ())
     _, failures = cell_build.build(arguments.config, names, jobs=arguments.jobs)
+
+    # run the inversion study over the whole supply range beside the grid
+    if arguments.grid:
+        out_dir = inversion_study.INVERSION_ROOT / f"{config.name}_grid"
+        inversion_study.run_study(config, inversion_model.STUDY_SUPPLIES, out_dir,
+                                  run_name(f"opvert cells {arguments.config} --grid"),
+                                  extrapolated=arguments.extrapolate or (), jobs=arguments.jobs)
+        print(f"wrote {out_dir / 'report.md'}")
     return EXIT_ERROR if failures else EXIT_SAME
+
+
+def run_name(command):
+    # name the run by its command and the commit it ran at
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                               timeout=30)
+        commit = found.stdout.strip() if found.returncode == 0 else ""
+    except (OSError, subprocess.TimeoutExpired):
+        commit = ""
+    return f"`{command}` at commit {commit}" if commit else f"`{command}` outside a git checkout"
+
+
+def command_inversion(arguments):
+    config = configuration.load(arguments.config)
+    supplies = arguments.supply or inversion_model.GRID_SUPPLIES
+    out_dir = Path(arguments.out or inversion_study.INVERSION_ROOT / config.name)
+    command = f"opvert inversion {arguments.config}" + "".join(f" --supply {v:g}" for v in arguments.supply or ())
+    command += "".join(f" --extrapolate {t:g}" for t in arguments.extrapolate or ())
+    found = inversion_study.run_study(config, supplies, out_dir, run_name(command),
+                                      extrapolated=arguments.extrapolate or (), jobs=arguments.jobs)
+    print(f"wrote {out_dir / 'report.md'}, {out_dir / 'comparison.txt'} and {out_dir / 'inversion.json'}")
+    return EXIT_SAME if found else EXIT_ERROR
 
 
 def command_loads(arguments):
@@ -461,8 +504,21 @@ def parser():
                        help="corner named as the kit names it (tt_025C_1v80); repeat for more")
     cells.add_argument("--grid", action="store_true",
                        help="build the 24 corners of the temperature and supply grid of the configuration's section")
+    cells.add_argument("--extrapolate", type=float, action="append", metavar="CELSIUS",
+                       help="with --grid, also sweep at this temperature outside -40 C to 125 C (marked extrapolated)")
     cells.add_argument("-j", "--jobs", type=int, help="parallel ngspice processes (default and most: the core count)")
     cells.set_defaults(handler=command_cells)
+
+    inversion = commands.add_parser(
+        "inversion", help="sweep every arc edge over temperature, detect its turns and compare the prediction")
+    inversion.add_argument("config", help="configuration file, such as configs/tt.toml")
+    inversion.add_argument("--supply", type=float, action="append", metavar="VOLTS",
+                           help="supply to sweep (default: the four grid supplies); repeat for more")
+    inversion.add_argument("--extrapolate", type=float, action="append", metavar="CELSIUS",
+                           help="also sweep at this temperature outside -40 C to 125 C (marked extrapolated)")
+    inversion.add_argument("--out", help="report folder (default build/inversion/NAME)")
+    inversion.add_argument("-j", "--jobs", type=int, help="parallel ngspice processes (default and most: the core count)")
+    inversion.set_defaults(handler=command_inversion)
 
     loads = commands.add_parser(
         "loads", help="print the load at which each cell's output transition reaches 1.5 ns")
@@ -514,9 +570,12 @@ def written_folders(arguments):
     if command == "grid-report":
         return [Path(arguments.out).parent]
     if command == "cells":
-        return [cell_build.LIBRARY_ROOT, cell_build.RUN_ROOT, cell_build.EXTRACTED, cell_build.EXTRACT_LOGS]
+        folders = [cell_build.LIBRARY_ROOT, cell_build.RUN_ROOT, cell_build.EXTRACTED, cell_build.EXTRACT_LOGS]
+        return folders + ([inversion_study.INVERSION_ROOT] if arguments.grid else [])
     if command == "map":
         return [mapping.MAP_ROOT]
+    if command == "inversion":
+        return [Path(arguments.out or inversion_study.INVERSION_ROOT)]
     return [BUILD_ROOT]
 
 

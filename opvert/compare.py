@@ -7,13 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from opvert.devices import fit
+from opvert.inversion import compare as inversion
 
 PARAMETERS = ("vth", "ss", "slope_factor", "mu0", "theta")
 TERMS = ("p300", "a1", "a2")
 CURVE_CELSIUS = (-40.0, 27.0, 125.0)
 BOUNDS_FILE = Path(__file__).parent / "bounds.toml"
 BOUND_KINDS = ("p300", "curve", "terms")
-CELL_BOUNDS = ("arc_delay",)
+CELL_BOUNDS = ("arc_delay", "turn_temperature")
 
 
 class CompareError(ValueError):
@@ -45,6 +46,8 @@ class CellResultSet:
     temperatures: tuple
     points: dict
     delays: dict
+    supplies: tuple = ()
+    turns: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -56,6 +59,12 @@ class CellBound:
 
     def limit(self, a, b):
         return max(self.relative_pct / 100 * (abs(a) + abs(b)) / 2, self.floor_ps)
+
+
+@dataclass(frozen=True)
+class TurnBound:
+    kelvin: float
+    reason: str
 
 
 @dataclass(frozen=True)
@@ -177,6 +186,25 @@ def load_cell_bounds(path=BOUNDS_FILE):
                      positive_number(entry.get("floor_ps"), f"{where} floor_ps"), "ps", reason)
 
 
+def load_turn_bound(path=BOUNDS_FILE):
+    path, data = read_bounds_file(path)
+    entry = data.get("turn_temperature")
+
+    # a temperature difference in K, and a written reason
+    where = f"{path} turn_temperature"
+    if not isinstance(entry, dict):
+        raise CompareError(f"{path}: no bound for turn_temperature")
+    unknown = sorted(set(entry) - {"kelvin", "unit", "reason"})
+    if unknown:
+        raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
+    reason = entry.get("reason")
+    if not isinstance(reason, str) or len(reason.split()) < 5:
+        raise CompareError(f"{where} has no written reason")
+    if entry.get("unit") != "K":
+        raise CompareError(f"{where}: unit must be K")
+    return TurnBound(positive_number(entry.get("kelvin"), f"{where} kelvin"), reason)
+
+
 def fixed_limit(bound, a, b):
     if bound.absolute is not None:
         return bound.absolute
@@ -286,9 +314,17 @@ def check_points(a, b):
                 f"and {slew_b:g} ns, {load_b:g} pF)")
 
 
-def compare_cells(a, b, bound):
+def check_supplies(stored, supplies):
+    # refuse inversion results stored at other supplies than those a run will sweep
+    if len(stored.supplies) != len(supplies) or not same_point(stored.supplies, supplies):
+        raise MeasurementPointsDiffer(f"{stored.source} holds inversion results at "
+                                      f"{' '.join(f'{v:g}' for v in stored.supplies) or 'no supply'} V, "
+                                      f"not at the {' '.join(f'{v:g}' for v in supplies)} V that the run sweeps")
+
+
+def compare_cells(a, b, bound, turn_bound=None):
     check_points(a, b)
-    moves = []
+    moves = turn_moves(a, b, turn_bound) if a.turns or b.turns else []
     for key in sorted(set(a.delays) | set(b.delays)):
         cell, arc, edge = key
 
@@ -306,6 +342,28 @@ def compare_cells(a, b, bound):
                 moves.append(Move(cell, f"{arc} {edge}", f"delay at {celsius:g} C", value_a, value_b, limit,
                                   bound.unit, "beyond its bound"))
     return sorted(moves, key=lambda move: (-move.excess(), move.device, move.parameter, move.quantity))
+
+
+def turn_moves(a, b, bound):
+    # refuse inversion results at other supplies, then count every move of kind or temperature
+    if bound is None:
+        raise CompareError("no bound for turn temperatures was given")
+    if len(a.supplies) != len(b.supplies) or not same_point(a.supplies, b.supplies):
+        raise MeasurementPointsDiffer(f"{a.source} and {b.source} hold inversion results at supplies "
+                                      f"{' '.join(f'{v:g}' for v in a.supplies) or 'none'} V and "
+                                      f"{' '.join(f'{v:g}' for v in b.supplies) or 'none'} V")
+    moves = []
+    for key in sorted(set(a.turns) | set(b.turns)):
+        cell, arc, edge = key
+        if key not in a.turns or key not in b.turns:
+            side = "A" if key not in a.turns else "B"
+            moves.append(Move(cell, f"{arc} {edge}", "inversion", None, None, None, "K",
+                              f"inversion results missing in {side}"))
+            continue
+        for vdd, summary_a, summary_b in zip(a.supplies, a.turns[key], b.turns[key]):
+            for reason in inversion.summary_moves(summary_a, summary_b, bound.kelvin):
+                moves.append(Move(cell, f"{arc} {edge}", f"inversion at {vdd:g} V", None, None, None, "K", reason))
+    return moves
 
 
 def from_watch(result, source):

@@ -135,11 +135,24 @@ def test_cells_command_refuses_before_any_build(monkeypatch, capsys, arguments, 
 
 
 def test_cells_command_builds_the_grid(monkeypatch):
-    print("opvert cells configs/tt.toml --grid hands the build the 24 grid corners")
-    asked = []
+    print("opvert cells configs/tt.toml --grid hands the build the 24 grid corners, then the study its 16 supplies")
+    asked, studied = [], []
     monkeypatch.setattr(cli.cell_build, "build", lambda config, names, jobs: asked.append(names) or ([], []))
-    assert cli.main(["cells", str(TT), "--grid"]) == 0
+    monkeypatch.setattr(cli.inversion_study, "run_study",
+                        lambda config, supplies, out_dir, run_name, **keywords: studied.append(
+                            (config.name, supplies, Path(out_dir), keywords["extrapolated"])))
+    assert cli.main(["cells", str(TT), "--grid", "--extrapolate", "150"]) == 0
     assert asked == [corners.grid_corners("tt")]
+    assert studied == [("tt", tuple(round(1.20 + 0.05 * k, 2) for k in range(16)), Path("build/inversion/tt_grid"),
+                        [150.0])]
+
+
+@pytest.mark.parametrize("celsius", ["125", "-40", "nan"])
+def test_grid_refuses_an_extrapolation_inside_the_range_before_building(monkeypatch, capsys, celsius):
+    print(f"opvert cells configs/tt.toml --grid --extrapolate {celsius}: refused before the build starts")
+    monkeypatch.setattr(cli.cell_build, "build", lambda *details, **keywords: pytest.fail("the build started"))
+    assert cli.main(["cells", str(TT), "--grid", "--extrapolate", celsius]) == 2
+    assert "SweepRunError" in capsys.readouterr().err
 
 
 def test_grid_tasks_are_one_per_cell_and_supply(tmp_path):

@@ -206,10 +206,13 @@ class CellCharacteriser:
         self.count = 0
         self.function = kit_cell.outputs[0].function
         self.edges = self.arc_edges()
+        self.step_cap_ns = None
+        self.settle_start = 1.0
+        self.settle_tries = SETTLE_TRIES
         # save only the vectors that are written, because saving every node costs a tenth of the time
-        saved = [f"v({pin.lower()})" for pin in self.inputs] + [f"v({self.output.lower()})"]
-        saved += [f"i(vin_{pin.lower()})" for pin in self.inputs] + self.supply_vectors + [LOAD_CURRENT]
-        self.session.run(["set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}"])
+        self.saved = [f"v({pin.lower()})" for pin in self.inputs] + [f"v({self.output.lower()})"]
+        self.saved += [f"i(vin_{pin.lower()})" for pin in self.inputs] + self.supply_vectors + [LOAD_CURRENT]
+        self.session.run(["set wr_singlescale", "set wr_vecnames", f"save {' '.join(self.saved)}"])
 
     def arc_edges(self):
         return arcs.arc_edges(self.function, self.inputs, self.output)
@@ -241,10 +244,16 @@ class CellCharacteriser:
         lines, end = self.stimulus(transient)
         stop = end + settle * (SETTLE_BASE_NS + SETTLE_NS_PER_PF * transient.load)
         lines.append(f"alter cload = {transient.load * 1e-12:.6e}")
-        lines.append(f"tran {stop * 1e-12:.6e} {stop * 1e-9:.6e} 0 {stop * 1e-9 / STEPS_PER_TRANSIENT:.6e}")
+        lines.append(self.tran_line(stop))
         lines.append(f"wrdata {name} {' '.join(self.vectors(transient, with_current, with_supplies))}")
         lines.append("destroy all")
         return lines
+
+    def tran_line(self, stop):
+        largest = stop / STEPS_PER_TRANSIENT
+        if self.step_cap_ns is not None:
+            largest = min(largest, self.step_cap_ns)
+        return f"tran {stop * 1e-12:.6e} {stop * 1e-9:.6e} 0 {largest * 1e-9:.6e}"
 
     def check_options(self):
         # read back the options in force once, after the first analysis has set them
@@ -279,9 +288,9 @@ class CellCharacteriser:
 
     def simulate(self, transients, with_current=False, with_supplies=False):
         waves = [None] * len(transients)
-        settle = [1.0] * len(transients)
+        settle = [self.settle_start] * len(transients)
         pending = list(range(len(transients)))
-        for attempt in range(SETTLE_TRIES):
+        for attempt in range(self.settle_tries):
             commands = []
             for k in pending:
                 commands += self.commands(transients[k], f"wave{k}.txt", settle[k], with_current, with_supplies)
@@ -307,7 +316,7 @@ class CellCharacteriser:
         transient = transients[pending[0]]
         raise MeasurementFailed(
             f"{self.cell.name} {transient.pin} {transient.input_edge} at slew {transient.slew:.4g} ns, "
-            f"load {transient.load:.4g} pF: the output had not settled after {SETTLE_TRIES} transients")
+            f"load {transient.load:.4g} pF: the output had not settled after {self.settle_tries} transients")
 
     def measure(self, transients):
         return [(point.delay, point.slew) for point in self.measure_points(transients)]
@@ -395,8 +404,14 @@ class CellCharacteriser:
         return arcs.choose_slowest(candidates)
 
     def point_delays(self, points):
-        # measure each arc edge at its arc's measurement point, from its slowest side state
         delays = {}
+        for (arc, output_edge), (_, delay) in self.point_edges(points).items():
+            delays.setdefault(arc, {})[output_edge] = delay
+        return delays
+
+    def point_edges(self, points):
+        # measure each arc edge at its arc's measurement point, from its slowest side state
+        slowest = {}
         for (related_pin, output_edge), edges in self.arc_groups().items():
             arc = f"{related_pin}-{self.output}"
             point = points.get(arc)
@@ -404,8 +419,10 @@ class CellCharacteriser:
                 raise MeasurementFailed(f"{self.cell.name} {arc} has no measurement point")
             jobs = [Transient(edge.related_pin, edge.input_edge, edge.output_edge,
                               tuple(sorted(edge.side_state.items())), point.slew_ns, point.load_pf) for edge in edges]
-            delays.setdefault(arc, {})[output_edge] = max(delay for delay, _ in self.measure(jobs))
-        return delays
+            measured = [delay for delay, _ in self.measure(jobs)]
+            worst = max(range(len(jobs)), key=lambda k: measured[k])
+            slowest[arc, output_edge] = (jobs[worst], measured[worst])
+        return slowest
 
     def quiet_states(self, pin):
         return arcs.quiet_toggles(self.edges, self.inputs, pin)

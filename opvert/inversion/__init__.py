@@ -1,0 +1,1 @@
+"""Inversion: direct temperature sweeps, the detector and the prediction"""

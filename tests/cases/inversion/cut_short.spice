@@ -1,0 +1,6 @@
+* inverter chain cut at a line end after four of its six transistors
+.subckt inverter_chain A VGND VNB VPB VPWR Y
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X2 VGND n1 n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15

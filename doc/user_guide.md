@@ -210,7 +210,7 @@ With `--extrapolate -55 150`, the points at -55 C and 150 C are simulated and ma
 
 ## Cell watch
 
-The cell watch writes Liberty for the six watched lpflow cells from the project's own ngspice runs, with their delays, slews, constraints, pin capacitances, internal power and leakage, at the kit's corners and on a grid of temperatures and supplies. It holds every arc's delay at a committed measurement point against a baseline. The inversion point is not built yet, and it stands on signoff/pending.
+The cell watch writes Liberty for the six watched lpflow cells from the project's own ngspice runs, with their delays, slews, constraints, pin capacitances, internal power and leakage, at the kit's corners and on a grid of temperatures and supplies. It holds every arc's delay at a committed measurement point, and its worst-case and inversion temperatures at four supplies, against a baseline (see Inversion).
 
 | cell | function | arcs |
 |---|---|---|
@@ -356,11 +356,13 @@ signoff/grid.toml judges the whole grid with the locked cells specification. It 
 
 ### Cell baseline
 
-baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, every arc edge's delay at its measurement point at -40, 25 and 125 C at the configuration's supply (1.8 V), in ps at four significant digits, with the measurement points themselves. `python3 -m opvert baseline --cells configs/tt.toml configs/ff.toml` writes them, in one ngspice process per cell and configuration. Its supply and temperatures are data lines (`vdd 1.8`, `temperatures -40 25 125`), and its last line counts its cells, points and delay rows (`end 6 cells 10 points 20 delays`), checked as in the device part. A part over 4 KB is refused. Each file is about 1.5 KB, beside its configuration's 3.7 KB device part. Worst-case and inversion temperatures will join this part with the inversion detector.
+baseline/tt/cells.txt and baseline/ff/cells.txt hold, for each configuration, every arc edge's delay at its measurement point at -40, 25 and 125 C at the configuration's supply (1.8 V), in ps at four significant digits, with the measurement points themselves, and its worst-case and inversion temperatures at the four grid supplies. `python3 -m opvert baseline --cells configs/tt.toml configs/ff.toml` writes them, from the inversion sweep of each configuration (one ngspice process per cell, sweeping 1.40, 1.60, 1.80 and 1.95 V in turn, and the three baseline temperatures are among the sweep's). Its supply, temperatures and inversion supplies are data lines (`vdd 1.8`, `temperatures -40 25 125`, `supplies 1.4 1.6 1.8 1.95`), and its last line counts its cells, points, delay rows and turns rows (`end 6 cells 10 points 20 delays 20 turns`), checked as in the device part. Every delay row must have its turns row. A part over 4 KB is refused. Each file is about 2.7 KB, beside its configuration's 3.7 KB device part.
 
-`opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies or temperatures are refused by name, with exit status 2, and not compared.
+A turns row holds one token per supply, `WORST,INVERSION`. WORST is the worst-case temperature at four significant digits, or `u` when it is not resolved. INVERSION is `none-` (slower cold), `none+` (slower hot), `flat`, or the turns in increasing temperature joined by `/`, each `p` (peak) or `t` (trough) and its temperature (`-40,t93.41` is a trough at 93.41 C with the worst case at -40 C).
 
-The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points and temperatures and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason. signoff 1.6c still runs it once at every corner of the configuration (four times in CI, each run judging the whole baseline), so its cost is four times its budget line, and this stands on signoff/pending as `opvert:tool:no_corners_reruns`. In the CI run of commit 48e9d1e each run took 148 s to 152 s of CPU on two cores and printed `moved = 0`.
+`opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. Each worst-case and turn temperature is compared against `turn_temperature`, 10 K (two sweep steps), and a change of kind counts as a move whatever the bound: a resolved worst case against `u`, `none` against `flat` or a turn, `none-` against `none+`, and a peak against a trough. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies, temperatures or inversion supplies are refused by name, with exit status 2, and not compared. A stored cell baseline at other inversion supplies than the four grid supplies is refused before a configuration side is run.
+
+The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points, temperatures and inversion supplies and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason. signoff 1.6c still runs it once at every corner of the configuration (four times in CI, each run judging the whole baseline), so its cost is four times its budget line, and this stands on signoff/pending as `opvert:tool:no_corners_reruns`. In the CI run of commit 48e9d1e each run took 148 s to 152 s of CPU on two cores and printed `moved = 0`.
 
 On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells.txt` listed no move in 17 s on 8 cores. `opvert compare configs/tt.toml configs/tt_trap.toml --cells` listed none either, because trapezoidal integration and reltol 1e-4 move no delay at these points by 1 %. `opvert compare configs/tt.toml configs/ff.toml --cells` listed all 60 delays, led by isobufsrc_4 A to X fall at 125 C (226.6 ps against 209.7 ps).
 
@@ -396,6 +398,41 @@ The latch is written at every corner where the five combinational cells are writ
 
 signoff does not judge constraints against the kit's tables, whose definitions vary. Its reference check notes that the written setup, hold and pulse widths lie 21 % to 38 % from the kit's at the median over the written corners. Each setup, hold and pulse width is instead simulated by signoff's arcs check at one grid point, where the cell must work at the written value and be disturbed 30 % short of it. It passed at the five corners where the latch is written and at the three ff corners where it is left out.
 
+## Inversion
+
+The inversion study tells you, per arc edge and supply, at which temperature an arc is slowest and where its delay stops falling with temperature and starts rising (or the reverse). It measures this with direct ngspice sweeps and predicts it from the fitted device parameters, and it prints where the two disagree. Run `python3 -m opvert inversion CONFIG [--supply VOLTS...] [--extrapolate CELSIUS...] [-j N]`. By default it sweeps the four grid supplies (1.40, 1.60, 1.80 and 1.95 V), and it writes build/inversion/NAME/report.md, comparison.txt and inversion.json. The folder is written under build/inversion/NAME.staging and put in place only when complete, so a failed run leaves no report that reads as a good one.
+
+### Direct sweep
+
+Every arc edge of the six cells is measured at its committed measurement point every 5 K from -40 C to 125 C (34 temperatures), from its slowest side state, as the baseline measures it. One ngspice process per cell loads the models once and sweeps every supply in turn. Before a supply is swept, every power pin's source and the absolute current tolerance are moved to it with `alter` and `option`, and each source is printed back and checked, so a supply that ngspice did not take stops the cell by name. A temperature outside -40 C to 125 C is simulated only when you name it with `--extrapolate`, is listed in the report's tables as extrapolated, and enters no detection, prediction or gate.
+
+### Detector
+
+The detector reports two results for each arc edge and supply.
+
+| result | definition |
+|---|---|
+| worst-case temperature | the temperature of the largest delay, refined by the vertex of the parabola through it and its two neighbours where it lies inside the range, and resolved when every sample within the threshold of it lies in one run around it |
+| inversion temperatures | every accepted sign change of dDelay/dT, each a peak or a trough, refined by the same parabola, or `none` with the sign of the slope (`none-` where the arc is slower cold, `none+` where it is slower hot) |
+
+The threshold is five times the detector's own repeatability. At -40, 45 and 125 C every arc edge is measured again at reltol = 1e-5 with a step cap of 2 ps, and the repeatability is the largest difference from the sweep at those three temperatures. A turn is accepted only where the delay on both sides differs from it by at least the threshold. A turn that misses is dropped, and the arc keeps its overall slope (the sign of the last delay minus the first). An arc is `flat` only when its whole span over the range lies below the threshold, and it then carries a bound on |dDelay/dT| (the threshold over the 165 K range) and an unresolved worst-case temperature. The tight reruns start with a quarter of the usual settling tail, because under the step cap the flat tail costs most of the run, and an output that has not settled is run again with a four times longer tail.
+
+### Prediction
+
+Each arc's stages are read from the extracted netlist. One transient at 25 C, at the measurement point and from the slowest side state, saves every internal net, and the half-supply crossing of each net that changes side is read. From the output back to the switching input, each net's stage is the channel-connected group that drives it, and its trigger is the gate net of that group that crossed last before it. The drivers of a stage are the devices of the shortest conducting path to the rail of its edge (n devices to ground for a falling net, p devices to the power pin for a rising one) that holds a device gated by the trigger. Each stage is weighted by its share of the arc delay between the crossings, and a stage that crosses before its trigger (a first stage during the input ramp) has no share.
+
+Each driver's current is IDsat(T) proportional to mu_free(T) (VDD - |VTH(T)|)^2 with mu_free = mu0 / (1 + theta (VDD - |VTH|)), from the VTH, mu0 and theta that the device watch of the same run fits for that device and geometry, in the form of The EPFL Cryogenic MOSFET Model, section V, equation (12). The relation is the paper's estimate of the saturation-current trend (section II.D, equation (11)), with VGS at the supply. A stage's resistance is the sum of 1/IDsat over its series drivers, and the predicted delay is the 25 C delay times the weighted sum of each stage's resistance relative to 25 C. The detector is applied to the predicted curve at the measured threshold, so both sides resolve turns alike.
+
+The square-law relation overstates how much the saturation current moves with temperature. tests/test_inversion_predict.py holds the predicted IDsat(-40 C)/IDsat(125 C) at 1.8 V against ngspice's own saturation current of the same device: 1.416 against 1.265 for nfet_01v8 0.65/0.15 and 0.708 against 0.816 for pfet_01v8_hvt 1/0.15. Its 17 % tolerance lies between those misses and the nearest case with the sign of a1 or a2 of VTH, mu0 or theta negated (20.9 %).
+
+### Comparison
+
+Each arc edge and supply is listed with both results. A case disagrees where a turn temperature differs by more than 20 K, where one side finds a sign change and the other does not, where the turn sequences differ, where both report `none` with opposite slopes, or where one side is `flat` and the other has a slope. The agreement share is a reported figure and gates nothing. An arc whose stages cannot be read is listed as not predicted, with its reason.
+
+### Study over the supply range
+
+`python3 -m opvert cells CONFIG --grid` runs the same study at 16 supplies from 1.20 V to 1.95 V in 0.05 V steps after the grid's Liberty, and writes build/inversion/NAME_grid/. It is too long for CI.
+
 ## Sign-off
 
 signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
@@ -416,4 +453,8 @@ The locked row `baseline_moved` holds `moved` to zero at both corners.
 
 Under the kelvin fault, the models fail to converge at the temperatures that ngspice is given (233 C and above), and every sweep fails. The bench records each failed sweep as an extraction failure and still prints the read-back temperature, so the fault is caught on a value and not by a crash.
 
-signoff/cells.toml and signoff/kit_corners.toml judge the cell watch (see Sign-off of the Liberty) with the locked signoff/cells.limits.toml. Its rows `baseline_moved`, `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet, so they stand on signoff/pending as `cells:spec:ROW` and `kit_corners:spec:ROW`, and both runs end `SIGNOFF OPEN`.
+signoff/cells.toml and signoff/kit_corners.toml judge the cell watch (see Sign-off of the Liberty) with the locked signoff/cells.limits.toml. The row `baseline_moved` is fed by the cell baseline bench. The rows `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet, so they stand on signoff/pending as `cells:spec:ROW` and `kit_corners:spec:ROW`, and both runs end `SIGNOFF OPEN`.
+
+| planted fault | patch | caught by |
+|---|---|---|
+| the inversion detector takes the temperature of the smallest delay as the worst case | tests/faults/inversion_minimum.patch | `baseline_moved` (the worst-case temperature of every monotonic arc edge moves from one end of the range to the other) |
