@@ -166,42 +166,35 @@ def load_bounds(path=BOUNDS_FILE):
     return bounds
 
 
-def load_cell_bounds(path=BOUNDS_FILE):
+def cell_entry(path, name, keys, unit):
     path, data = read_bounds_file(path)
-    entry = data.get("arc_delay")
+    entry = data.get(name)
 
-    # a percentage with a floor in ps, and a written reason
-    where = f"{path} arc_delay"
+    # the entry's own keys, its unit and a written reason
+    where = f"{path} {name}"
     if not isinstance(entry, dict):
-        raise CompareError(f"{path}: no bound for arc_delay")
-    unknown = sorted(set(entry) - {"relative_pct", "floor_ps", "unit", "reason"})
+        raise CompareError(f"{path}: no bound for {name}")
+    unknown = sorted(set(entry) - {*keys, "unit", "reason"})
     if unknown:
         raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
     reason = entry.get("reason")
     if not isinstance(reason, str) or len(reason.split()) < 5:
         raise CompareError(f"{where} has no written reason")
-    if entry.get("unit") != "ps":
-        raise CompareError(f"{where}: unit must be ps")
+    if entry.get("unit") != unit:
+        raise CompareError(f"{where}: unit must be {unit}")
+    return entry, where, reason
+
+
+def load_cell_bounds(path=BOUNDS_FILE):
+    # a percentage with a floor in ps
+    entry, where, reason = cell_entry(path, "arc_delay", ("relative_pct", "floor_ps"), "ps")
     return CellBound(positive_number(entry.get("relative_pct"), f"{where} relative_pct"),
                      positive_number(entry.get("floor_ps"), f"{where} floor_ps"), "ps", reason)
 
 
 def load_turn_bound(path=BOUNDS_FILE):
-    path, data = read_bounds_file(path)
-    entry = data.get("turn_temperature")
-
-    # a temperature difference in K, and a written reason
-    where = f"{path} turn_temperature"
-    if not isinstance(entry, dict):
-        raise CompareError(f"{path}: no bound for turn_temperature")
-    unknown = sorted(set(entry) - {"kelvin", "unit", "reason"})
-    if unknown:
-        raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
-    reason = entry.get("reason")
-    if not isinstance(reason, str) or len(reason.split()) < 5:
-        raise CompareError(f"{where} has no written reason")
-    if entry.get("unit") != "K":
-        raise CompareError(f"{where}: unit must be K")
+    # a temperature difference in K
+    entry, where, reason = cell_entry(path, "turn_temperature", ("kelvin",), "K")
     return TurnBound(positive_number(entry.get("kelvin"), f"{where} kelvin"), reason)
 
 

@@ -124,15 +124,7 @@ def refuse(*details, **keywords):
 
 
 @pytest.fixture
-def no_sweep_run(monkeypatch):
-    # make extraction, ngspice sessions and worker pools fail loudly
-    monkeypatch.setattr(run.geometries, "extract", refuse)
-    monkeypatch.setattr(run.build, "NgspiceSession", refuse)
-    monkeypatch.setattr(run.build, "ProcessPoolExecutor", refuse)
-
-
-@pytest.fixture
-def stand_ins(monkeypatch, no_sweep_run):
+def stand_ins(monkeypatch, no_build_run):
     # extract nothing, and sweep with the stand-ins in this process
     def use(**settings):
         chosen = StandIns(**settings)
@@ -151,7 +143,7 @@ def swept_runs(supplies, temperatures=model.SWEEP_TEMPERATURES):
 
 
 @pytest.mark.parametrize("temperatures", [(126.0,), (-41.0,), (25.0, 126.0)])
-def test_temperature_outside_the_models_is_refused(tmp_path, no_sweep_run, temperatures):
+def test_temperature_outside_the_models_is_refused(tmp_path, no_build_run, temperatures):
     print(f"measure at {' '.join(f'{t:g}' for t in temperatures)} C is refused before any simulation")
     with pytest.raises(watch.PointRunError, match="lies outside -40 C to 125 C"):
         watch.measure(CONFIG, tmp_path, temperatures=temperatures, jobs=1, out=lambda text: None)
@@ -161,7 +153,7 @@ def test_temperature_outside_the_models_is_refused(tmp_path, no_sweep_run, tempe
     ((1.4, 1.6, 1.8, 1.96), "supply 1.96 V lies outside 1.20 V to 1.95 V"),
     ((1.19, 1.6), "supply 1.19 V lies outside 1.20 V to 1.95 V"),
 ])
-def test_supply_outside_the_models_is_refused(tmp_path, no_sweep_run, supplies, words):
+def test_supply_outside_the_models_is_refused(tmp_path, no_build_run, supplies, words):
     print(f"measure at inversion supplies {' '.join(f'{v:g}' for v in supplies)} V is refused before any simulation")
     with pytest.raises(run.SweepRunError, match=re.escape(words)):
         watch.measure(CONFIG, tmp_path, supplies=supplies, jobs=1, out=lambda text: None)

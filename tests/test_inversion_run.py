@@ -65,14 +65,6 @@ def refuse(*details, **keywords):
     raise AssertionError("an extraction, session or worker pool started")
 
 
-@pytest.fixture
-def no_sweep_run(monkeypatch):
-    # make extraction, ngspice sessions and worker pools fail loudly
-    monkeypatch.setattr(run.geometries, "extract", refuse)
-    monkeypatch.setattr(run.build, "NgspiceSession", refuse)
-    monkeypatch.setattr(run.build, "ProcessPoolExecutor", refuse)
-
-
 @pytest.mark.parametrize("keywords, words", [
     ({"supplies": (1.8, 1.96)}, "supply 1.96 V lies outside 1.20 V to 1.95 V"),
     ({"supplies": (1.19,)}, "supply 1.19 V lies outside 1.20 V to 1.95 V"),
@@ -82,7 +74,7 @@ def no_sweep_run(monkeypatch):
     ({"supplies": (1.8,), "cells": ("nocell",)}, "nocell"),
 ], ids=["supply above", "supply below", "no supply", "extrapolation inside", "swept temperature outside",
         "unknown cell"])
-def test_measure_is_refused_before_any_simulation(tmp_path, no_sweep_run, keywords, words):
+def test_measure_is_refused_before_any_simulation(tmp_path, no_build_run, keywords, words):
     print(f"inversion measure with {keywords}: refused before any extraction or simulation")
     with pytest.raises(Exception, match=re.escape(words)) as refusal:
         run.measure(CONFIG, tmp_path, jobs=1, out=lambda text: None, **keywords)

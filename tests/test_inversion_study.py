@@ -405,6 +405,27 @@ def test_report_delay_tables(report_of_stand_in):
     assert body[-1][1:] == ["41.75", "-", "33.75", "-", "30.75", "-"]
 
 
+def test_summary_holds_one_row_per_arc_edge_and_a_column_per_supply(kit_cells, fits):
+    print("the summary: one row per arc edge, one column per supply, the prediction in brackets where it disagrees")
+    swept = stand_in_sweep()
+    found = study.cases(swept, fits, {CELL: kit_cells[CELL]})
+    text = report.summary_text(CONFIG, swept, found, "`made-up run`")
+    assert "This summary was written by `made-up run`" in text
+    assert "The prediction agrees in 5 of 8 cases (62.5 %)." in text
+    rows = table_rows(text, "# Inversion summary of configuration tt")
+    assert rows[0] == ["cell", "arc", "edge", "1.40 V", "1.60 V", "1.80 V", "1.95 V"]
+    assert [row[:3] for row in rows[2:]] == [["lpflow_clkinvkapwr_2", "A-Y", "rise"],
+                                             ["lpflow_clkinvkapwr_2", "A-Y", "fall"]]
+
+    # each entry is the measured token, with the prediction's token only where the case disagrees
+    for row, edge in zip(rows[2:], ("rise", "fall")):
+        for entry, vdd in zip(row[3:], swept.supplies):
+            case = next(case for case in found if (case.edge, case.vdd) == (edge, vdd))
+            measured = report.token(case.measured)
+            assert entry == (measured if case.agrees else f"{measured} ({report.token(case.predicted)})")
+    assert rows[3][3 + swept.supplies.index(1.80)] == "60,p60 (125,none+)"
+
+
 def test_report_of_a_case_not_predicted(kit_cells, fits):
     print("a case not predicted reads 'not predicted' in the report, and '-' in every predicted delay")
     swept = stand_in_sweep()
@@ -508,7 +529,7 @@ def test_run_study_writes_the_report(tmp_path, stand_ins):
                             out=lines.append)
     assert len(found) == 8
     assert sorted(path.name for path in out_dir.iterdir()) == ["cells", "comparison.txt", "devices", "inversion.json",
-                                                               "report.md"]
+                                                               "report.md", "summary.md"]
     assert sorted(path.name for path in out_dir.parent.iterdir()) == ["tt"]
 
     # the stand-ins ran in the staging folder, with the crossings and the extrapolations asked

@@ -1,6 +1,7 @@
 """Inversion report"""
 
 from opvert.inversion import model
+from opvert.inversion.compare import format_summary
 
 NOMINAL_SUPPLY = 1.80
 
@@ -82,4 +83,35 @@ def report_text(config, swept, found, run_name):
                 predicted = f"{case.predicted_ps[index]:.2f}" if case.predicted_ps else "-"
                 cells += [f"{swept.delays[key][vdd][swept.temperatures.index(temperature)]:.2f}", predicted]
             lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def token(detection):
+    return "not predicted" if detection is None else format_summary(detection.summary())
+
+
+def summary_text(config, swept, found, run_name):
+    agreeing = sum(case.agrees for case in found)
+    lines = [
+        f"# Inversion summary of configuration {config.name}",
+        "",
+        f"This summary was written by {run_name} beside its full report. Each entry is the measured "
+        f"`WORST,INVERSION` of one arc edge at one supply (WORST is the worst-case temperature in C or `u` when "
+        f"not resolved, INVERSION is `none-` for slower cold, `none+` for slower hot, `flat`, or each peak `p` and "
+        f"trough `t` with its temperature). Where the prediction disagrees, its own result follows in brackets. "
+        f"The prediction agrees in {agreeing} of {len(found)} cases ({100 * agreeing / len(found):.1f} %).",
+        "",
+        "| cell | arc | edge | " + " | ".join(f"{vdd:.2f} V" for vdd in swept.supplies) + " |",
+        "|---|---|---|" + "---|" * len(swept.supplies),
+    ]
+
+    # one row per arc edge, one column per supply
+    by_key = {(case.cell, case.arc, case.edge, case.vdd): case for case in found}
+    for key in swept.delays:
+        entries = []
+        for vdd in swept.supplies:
+            case = by_key[(*key, vdd)]
+            entry = token(case.measured)
+            entries.append(entry if case.agrees else f"{entry} ({token(case.predicted)})")
+        lines.append(f"| {key[0].split('__')[-1]} | {key[1]} | {key[2]} | " + " | ".join(entries) + " |")
     return "\n".join(lines) + "\n"

@@ -17,7 +17,7 @@ from opvert.inversion.detect import detect
 INVERSION_ROOT = Path("build/inversion")
 GROUND_TYPES = ("primary_ground",)
 STAGING = "staging"
-RESULTS = ("devices", "cells", "inversion.json", "comparison.txt", "report.md")
+RESULTS = ("devices", "cells", "inversion.json", "comparison.txt", "summary.md", "report.md")
 
 
 class StudyError(run.SweepRunError):
@@ -173,6 +173,7 @@ def run_study(config, supplies, out_dir, run_name, extrapolated=(), jobs=None, r
         "configuration": config.name, "run": run_name, "supplies": list(supplies),
         "temperatures": list(model.SWEEP_TEMPERATURES), "extrapolated": [float(t) for t in extrapolated],
         "cpu_s": swept.cpu, "cases": records(swept, found)}, indent=1) + "\n")
+    (staging / "summary.md").write_text(report.summary_text(config, swept, found, run_name))
     (staging / "report.md").write_text(report.report_text(config, swept, found, run_name))
 
     # put the results in place, the report last

@@ -400,7 +400,7 @@ signoff does not judge constraints against the kit's tables, whose definitions v
 
 ## Inversion
 
-The inversion study tells you, per arc edge and supply, at which temperature an arc is slowest and where its delay stops falling with temperature and starts rising (or the reverse). It measures this with direct ngspice sweeps and predicts it from the fitted device parameters, and it prints where the two disagree. Run `python3 -m opvert inversion CONFIG [--supply VOLTS...] [--extrapolate CELSIUS...] [-j N]`. By default it sweeps the four grid supplies (1.40, 1.60, 1.80 and 1.95 V), and it writes build/inversion/NAME/report.md, comparison.txt and inversion.json. The folder is written under build/inversion/NAME.staging and put in place only when complete, so a failed run leaves no report that reads as a good one.
+The inversion study tells you, per arc edge and supply, at which temperature an arc is slowest and where its delay stops falling with temperature and starts rising (or the reverse). It measures this with direct ngspice sweeps and predicts it from the fitted device parameters, and it prints where the two disagree. Run `python3 -m opvert inversion CONFIG [--supply VOLTS...] [--extrapolate CELSIUS...] [-j N]`. By default it sweeps the four grid supplies (1.40, 1.60, 1.80 and 1.95 V), and it writes build/inversion/NAME/report.md (the comparison, and the delay against temperature at three supplies with the prediction beside it), summary.md (one row per arc edge and a column per supply), comparison.txt and inversion.json. The old results are removed first, and the new ones are written in the folder's staging/ and put in place only when complete, the report last, so a failed run leaves no report that reads as a good one.
 
 ### Direct sweep
 
