@@ -106,7 +106,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - A small turn near one end of the range makes a steep arc ``flat``, which hides a reversed slope.
      - medium
      - An arc is ``flat`` only when its whole delay span is below the threshold. An unresolved turn is dropped and the overall slope is reported.
-     - tests/test_inversion_detect.py: the steep arc with a 20 ps parabolic fall from a peak at -30 C and its mirror (peak at 115 C), both at a 0.1 ps repeatability, keep their overall slope (``none``), are not ``flat``, and report the worst-case temperature as not resolved, because the end sample lies within the threshold of the peak. A flat curve is ``flat`` only when its whole span lies below the threshold, tested just past and just inside.
+     - tests/test_inversion_detect.py: the steep arc with a 20 ps parabolic fall from a peak at -30 C and its mirror (peak at 115 C), both at a 0.1 ps repeatability, keep their overall slope (``none``), are not ``flat``, and report the worst-case temperature at the peak (-30 C, or 115 C mirrored) as resolved, because every sample within the threshold of the peak lies in one run around it and no rival maximum stands apart. A flat curve is ``flat`` only when its whole span lies below the threshold, tested just past and just inside.
    * - R3
      - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
@@ -231,7 +231,7 @@ Before the latch, grid and inversion work was planned in detail, a reader with n
      - Inversion results at 16 supplies overfill the baseline and CI.
      - high
      - The baseline and CI use the four grid supplies. Device and cell parts are each at most 4 KB a configuration.
-     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold the 20 arc edges' delays at three temperatures and their worst-case and inversion temperatures at the four grid supplies in 2737 and 2754 bytes, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The study over 1.20 V to 1.95 V runs with ``opvert cells CONFIG --grid`` outside CI. The cell baseline bench runs once per signoff corner (``opvert:tool:no_corners_reruns``) and its CPU time stands on signoff/pending (``opvert:budget:cell_baseline_cpu``).
+     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold the 20 arc edges' delays at three temperatures and their worst-case and inversion temperatures at the four grid supplies in 2737 and 2754 bytes, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The study over 1.20 V to 1.95 V runs with ``opvert cells CONFIG --grid`` outside CI. The cell baseline bench runs once per signoff corner (``opvert:tool:no_corners_reruns``). In the CI run of commit 5607a78 each run took 323.8 s to 404.9 s of CPU against its 5 minutes, which stands on signoff/pending (``opvert:budget:cell_baseline_cpu``).
    * - W4
      - One process per cell and section leaves the latch alone for minutes on the grid.
      - medium

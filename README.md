@@ -12,7 +12,7 @@ Release 0.2, the cell watch, is under way. `opvert cells` characterises the six 
 
 You need Python 3.11 or newer, ngspice, `stdbuf` (coreutils), Yosys and OpenSTA (`sta`), the sky130A kit in `$PDK_ROOT` and the `signoff` command on your PATH. The tests run Yosys and OpenSTA on the written Liberty. These two commands set up everything else (numpy, matplotlib and liberty-parser come from the package's dependencies).
 
-On a clean clone of commit b086037 with Python 3.11.7 (the python3 that CI uses here), on two cores and with HOME an empty folder, the main job took 19 s of wall time (the editable install, with its packages already on the machine, and one device watch of 13 temperatures) and printed `moved = 0` with exit 0. The test command ran inside `.ci/run` on another clean clone of the same commit on two cores, where the install took 7 s (its packages were already on the machine) and the tests 213 s, with every test passed but for the expected failures, the listed misses on signoff/pending. Python 3.13.5 in a virtual environment was run on the install test and the configuration tests only, and Python 3.12 was not run.
+On a clean clone of commit b086037 with Python 3.11.7 (the python3 that CI uses here), on two cores and with HOME an empty folder, the main job took 19 s of wall time (the editable install, with its packages already on the machine, and one device watch of 13 temperatures) and printed `moved = 0` with exit 0. The test command ran inside `.ci/run` on a clean clone of commit 5607a78 on two cores, where the install took 8 s (its packages were already on the machine) and the tests 279 s, with every test passed but for the expected failures, the listed misses on signoff/pending. That CI run took 2514 s in all. Python 3.13.5 in a virtual environment was run on the install test and the configuration tests only, and Python 3.12 was not run.
 
 Every command that writes into build/ takes the lock build/.opvert.lock first, so a second command on the same checkout is refused with exit 2 and the other run's process id, while the benches that signoff runs in their own folders are not.
 

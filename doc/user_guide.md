@@ -362,7 +362,7 @@ A turns row holds one token per supply, `WORST,INVERSION`. WORST is the worst-ca
 
 `opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. Each worst-case and turn temperature is compared against `turn_temperature`, 10 K (two sweep steps), and a change of kind counts as a move whatever the bound: a resolved worst case against `u`, `none` against `flat` or a turn, `none-` against `none+`, and a peak against a trough. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies, temperatures or inversion supplies are refused by name, with exit status 2, and not compared. A stored cell baseline at other inversion supplies than the four grid supplies is refused before a configuration side is run.
 
-The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points, temperatures and inversion supplies and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason. signoff 1.6c still runs it once at every corner of the configuration (four times in CI, each run judging the whole baseline), so its cost is four times its budget line, and this stands on signoff/pending as `opvert:tool:no_corners_reruns`. In the CI run of commit 48e9d1e each run took 148 s to 152 s of CPU on two cores and printed `moved = 0`.
+The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points, temperatures and inversion supplies and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason. signoff 1.6c still runs it once at every corner of the configuration (four times in CI, each run judging the whole baseline), so its cost is four times its budget line, and this stands on signoff/pending as `opvert:tool:no_corners_reruns`. In the CI run of commit 5607a78 on two cores each run took 323.8 s to 404.9 s of CPU and printed `moved = 0`, over the 5-minute budget (`opvert:budget:cell_baseline_cpu` on signoff/pending).
 
 On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells.txt` listed no move in 17 s on 8 cores. `opvert compare configs/tt.toml configs/tt_trap.toml --cells` listed none either, because trapezoidal integration and reltol 1e-4 move no delay at these points by 1 %. `opvert compare configs/tt.toml configs/ff.toml --cells` listed all 60 delays, led by isobufsrc_4 A to X fall at 125 C (226.6 ps against 209.7 ps).
 
@@ -431,7 +431,19 @@ Each arc edge and supply is listed with both results. A case disagrees where a t
 
 ### Study over the supply range
 
-`python3 -m opvert cells CONFIG --grid` runs the same study at 16 supplies from 1.20 V to 1.95 V in 0.05 V steps after the grid's Liberty, and writes build/inversion/NAME_grid/. It is too long for CI.
+`python3 -m opvert cells CONFIG --grid` runs the same study at 16 supplies from 1.20 V to 1.95 V in 0.05 V steps after the grid's Liberty (`--extrapolate` applies to it too), and writes build/inversion/NAME_grid/. It is too long for CI.
+
+### Results
+
+These are the results of the runs named, on 8 cores.
+
+| run | cases | prediction agrees | measured shape |
+|---|---|---|---|
+| `opvert inversion configs/tt.toml` in the CI run of commit 5607a78 (two cores) | 80 | 69 (86.2 %) | every arc edge keeps one slope at the four grid supplies, slower cold but for clkinvkapwr_2 A to Y fall and isobufsrc_4 SLEEP to X fall (slower hot at every supply) and the latch's D to Q rise and SLEEP_B to Q rise at 1.95 V |
+| `opvert cells configs/tt.toml --grid` at commit 5607a78, 16 supplies | 320 | 295 (92.2 %) | 283 slower cold, 36 slower hot, one trough (the latch's SLEEP_B to Q rise at 1.85 V, 34.97 C, its worst case not resolved) |
+| `opvert inversion configs/ff.toml --extrapolate -55 --extrapolate 150` at commit 5607a78 | 80 | 54 (67.5 %) | 17 troughs at 1.60 V to 1.95 V beside monotonic arcs |
+
+The committed doc/inversion_study_tt.md is the summary of the 16-supply run above, as `opvert cells` wrote it. The thresholds of that run lie between 0.027 ps and 1.8 ps. They keep the sub-picosecond turns that the plan's grid study saw at tt (clkbufkapwr_8 A to X rise at 1.95 V, the latch's D to Q and SLEEP_B to Q rise at 1.80 V) unresolved, so those arcs keep their overall slope. At ff most disagreements are troughs that the sweep resolves and the prediction does not see, because the square-law relation at VGS equal to the supply overstates how the nfet current falls with temperature at high supply. The study took 21 min of wall time with its grid build on 6 cores, of which the inversion processes took 32 s (clkinvkapwr_2) to 147 s (isobufsrc_4) of CPU each and the latch's 343 s.
 
 ## Sign-off
 
