@@ -31,7 +31,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The latch runs through special_nfet_01v8 and hvt pfet sizes that the watch never swept, and its four-stage arc was weighted as two.
      - medium
      - Device geometries are collected from the extracted netlists, and stages are weighted by measured crossings.
-     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). ``opvert inversion`` reads each arc's stages from the extracted netlist by tracing back from the output through the last-arriving gate input of each channel-connected group, with the internal node crossings of one transient at 25 C, and weights each stage by its delay share. The latch's SLEEP_B to Q rise arc gives four stages (SLEEP_B, a_27_47, a_193_47, a_476_47, Q) with special_nfet_01v8 0.36/0.15 and nfet_01v8 0.42/0.15 in series on the third (tests/test_inversion_stages.py). For SLEEP_B rise with D low the rule picks the latch's keeper pfets as drivers of a_476_47, a listed miss (``opvert:tests:latch_keeper_drivers``).
+     - ``opvert geometries`` collects the seven cell devices (special_nfet_01v8 0.36/0.15 among them) from the six cells' extracted netlists into opvert/cell_devices.toml, and the watch sweeps, fits and replays them (tests/test_geometries.py). ``opvert inversion`` reads each arc's stages from the extracted netlist with the internal node crossings of one transient at 25 C. It traces back from the output, and each net's trigger is the last gate net to cross before it among the devices of its conducting paths to the rail of its edge (devices that conduct once the arc has switched, by their gates' crossings). Each stage is weighted by its delay share. The latch's SLEEP_B to Q rise arc gives four stages (SLEEP_B, a_27_47, a_193_47, a_476_47, Q) with special_nfet_01v8 0.36/0.15 and nfet_01v8 0.42/0.15 in series on the third, and its SLEEP_B to Q fall arc three, with a_476_47 rising through pfet_01v8_hvt 0.42/0.15 and 0.64/0.15 (X2 and X0) and not through the keeper pfets, whose gate has risen (tests/test_inversion_stages.py).
    * - O5
      - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
      - medium

@@ -1,5 +1,6 @@
 """Critical path stages from netlists and crossings"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -192,9 +193,9 @@ def test_pass_gate_data_arc(edge, x_edge, x_drivers, q_edge, q_drivers):
 
 
 def test_pass_gate_without_gated_path_is_refused():
-    print("x rising after EN has no pfet path gated by EN, which is refused")
-    with pytest.raises(StageError, match="x rising has no path of p devices to VPWR through a device gated by "
-                                         "its trigger EN"):
+    print("x rising after EN has no pfet path gated by EN, and EN_B never crossed, which is refused")
+    with pytest.raises(StageError, match=re.escape("x has no trigger: no gate net of its conducting paths "
+                                                   "(D, EN_B) crossed before it")):
         stages.critical_path(read("pass_gate", "pass_gate"), "EN", "Q", crossings(
             ("EN", 0, "rise"), ("x", 15, "rise"), ("Q", 30, "fall")))
 
@@ -217,9 +218,6 @@ def test_latch_sleep_b_rise_with_d_high():
     ]
 
 
-@pytest.mark.xfail(strict=True, reason="the last-arriving rule takes a_193_47 as the trigger of a_476_47 rising, "
-                                       "and so the keeper pfets X14 and X8, where a_27_47 through X2 and D's "
-                                       "pfet X0 drive the edge")
 def test_latch_sleep_b_rise_with_d_low():
     print("SLEEP_B rising with D low: a_476_47 rises through X2 and X0, after a_27_47 falls")
     path = stages.critical_path(stages.read_transistors(LATCH_NETLIST, LATCH), "SLEEP_B", "Q", crossings(
@@ -266,7 +264,8 @@ def test_revisited_net_is_refused(monkeypatch):
     print("a trigger step that leads back to a net already traced is refused")
     # Every trigger crosses before its stage, so only a broken trigger step can loop.
     loop = {"Y": "n2", "n2": "n1", "n1": "n2"}
-    monkeypatch.setattr(stages, "trigger", lambda transistors, net, *rest: loop[net])
+    monkeypatch.setattr(stages, "trigger", lambda transistors, net, *rest: (loop[net], []))
+    monkeypatch.setattr(stages, "drivers", lambda *rest: ())
     events = crossings(("A", 10, "rise"), ("n1", 25, "fall"), ("n2", 45, "rise"), ("Y", 60, "fall"))
     with pytest.raises(StageError, match="reaches n2 a second time"):
         stages.critical_path(read("inverter_chain", "inverter_chain"), "A", "Y", events)
@@ -316,3 +315,17 @@ def test_weights_just_past_zero():
     for delays in ([0, 0], [-1, 0], []):
         with pytest.raises(StageError, match="no positive delay"):
             stages.weights([stage(delay) for delay in delays])
+
+
+@pytest.mark.parametrize("polarity, gate, crossed, conducts", [
+    ("n", "VPWR", None, True), ("n", "VGND", None, False), ("p", "VGND", None, True), ("p", "VPWR", None, False),
+    ("n", "g", "rise", True), ("n", "g", "fall", False), ("p", "g", "fall", True), ("p", "g", "rise", False),
+    ("n", "g", None, True), ("p", "g", None, True),
+])
+def test_device_on_at_the_end(polarity, gate, crossed, conducts):
+    print(f"a {polarity} device gated by {gate}{f' that crossed {crossed}' if crossed else ''}: "
+          f"{'conducts' if conducts else 'is off'} once the arc has switched")
+    model = "sky130_fd_pr__nfet_01v8" if polarity == "n" else "sky130_fd_pr__pfet_01v8_hvt"
+    device = Transistor("X0", "d", gate, "s", "b", Device(model, 0.42, 0.15))
+    events = {} if crossed is None else {gate: Crossing(1e-11, crossed)}
+    assert stages.on_at_end(device, events, "VPWR", "VGND") == conducts

@@ -177,13 +177,12 @@ def test_prediction_of_fall_takes_the_nfet(transistors, kit_cells, fits):
     assert abs(ratio - RISE_RATIO_1V80) > 0.1
 
 
-def test_swapped_edges_change_the_prediction(transistors, kit_cells, fits):
-    print("a rise whose output crossing is written as a fall is driven by the nfet, and its prediction moves")
+def test_swapped_edges_refuse_the_prediction(transistors, kit_cells, fits):
+    print("a rise whose output crossing is written as a fall has no nfet that conducts once A has fallen: refused")
     swept = stand_in_sweep()
     swept.crossings[RISE][1.80] = crossing_record("rise", 1.80, output_edge="fall")
-    path, _, delays = study.predict_case(swept, RISE, 1.80, transistors, kit_cells[CELL], fits)
-    assert path[0].drivers == (Device("sky130_fd_pr__nfet_01v8", 0.42, 0.15),)
-    assert abs(delays[0] - RISE_1V80_COLD_PS) > 1.0
+    with pytest.raises(stages.StageError, match="Y falling has no path of n devices to VGND that conduct"):
+        study.predict_case(swept, RISE, 1.80, transistors, kit_cells[CELL], fits)
 
 
 def test_swapped_supplies_change_the_prediction(transistors, kit_cells, fits):

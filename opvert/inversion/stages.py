@@ -100,37 +100,25 @@ def group_of(transistors, net, rails):
     return [device for device in transistors if device.drain in nets or device.source in nets]
 
 
-def trigger(transistors, net, crossings, input_pin, rails):
-    members = group_of(transistors, net, rails)
-    if not members:
-        raise StageError(f"the trace reached {net}, which drives no transistor channel, "
-                         f"before reaching the input {input_pin}")
-    gates = sorted({device.gate for device in members} - rails)
-
-    # take the last gate net to cross before net
-    arrival = crossings[net].time_s
-    earlier = [gate for gate in gates if gate in crossings and crossings[gate].time_s < arrival]
-    if earlier:
-        last = max(crossings[gate].time_s for gate in earlier)
-        latest = [gate for gate in earlier if crossings[gate].time_s == last]
-        if len(latest) > 1:
-            raise StageError(f"{net} has {len(latest)} triggers crossing at the same time "
-                             f"({', '.join(latest)}), so its cause is ambiguous")
-        return latest[0]
-
-    # During a slow input ramp a first stage can cross before the input does. The input is then
-    # taken as the trigger of a group that it gates, and the stage gets a negative delay.
-    if input_pin in gates:
-        return input_pin
-    raise StageError(f"{net} has no trigger: no gate net of its channel-connected group "
-                     f"({', '.join(gates) or 'none'}) crossed before it")
+def on_at_end(device, crossings, power, ground):
+    # read the gate's final level from its crossing or its rail
+    gate = device.gate
+    if gate in crossings:
+        high = crossings[gate].edge == "rise"
+    elif gate in (power, ground):
+        high = gate == power
+    else:
+        # a gate that never crossed may hold either level, so its device may conduct
+        return True
+    return high if device.device.polarity == "n" else not high
 
 
-def drivers(transistors, net, edge, cause, power, ground):
+def paths_to_rail(transistors, net, edge, crossings, power, ground):
     polarity, rail = ("n", ground) if edge == "fall" else ("p", power)
-    conducting = [device for device in transistors if device.device.polarity == polarity]
+    conducting = [device for device in transistors
+                  if device.device.polarity == polarity and on_at_end(device, crossings, power, ground)]
 
-    # walk every simple channel path of one polarity from net to the rail
+    # walk every simple channel path of one polarity, on at the end, from net to the rail
     paths = []
 
     def walk(current, path, visited):
@@ -145,13 +133,42 @@ def drivers(transistors, net, edge, cause, power, ground):
                 walk(other, path + [device], visited | {other})
 
     walk(net, [], {net})
+    if not paths:
+        raise StageError(f"{net} {'falling' if edge == 'fall' else 'rising'} has no path of {polarity} devices "
+                         f"to {rail} that conduct once the arc has switched")
+    return paths
 
-    # Take the shortest path through a device gated by the trigger. Paths of equal length are
+
+def trigger(transistors, net, crossings, input_pin, power, ground):
+    paths = paths_to_rail(transistors, net, crossings[net].edge, crossings, power, ground)
+    gates = sorted({device.gate for path in paths for device in path} - {power, ground})
+
+    # take the last gate net of a conducting path to cross before net
+    arrival = crossings[net].time_s
+    earlier = [gate for gate in gates if gate in crossings and crossings[gate].time_s < arrival]
+    if earlier:
+        last = max(crossings[gate].time_s for gate in earlier)
+        latest = [gate for gate in earlier if crossings[gate].time_s == last]
+        if len(latest) > 1:
+            raise StageError(f"{net} has {len(latest)} triggers crossing at the same time "
+                             f"({', '.join(latest)}), so its cause is ambiguous")
+        return latest[0], paths
+
+    # During a slow input ramp a first stage can cross before the input does. The input is then
+    # taken as the trigger of a path that it gates, and the stage gets a negative delay.
+    if input_pin in gates:
+        return input_pin, paths
+    raise StageError(f"{net} has no trigger: no gate net of its conducting paths "
+                     f"({', '.join(gates) or 'none'}) crossed before it")
+
+
+def drivers(paths, net, edge, cause):
+    # Take the shortest conducting path through a device gated by the trigger. Paths of equal length are
     # ordered by the names of their transistors from net to the rail, so the choice is repeatable.
     gated = [path for path in paths if any(device.gate == cause for device in path)]
     if not gated:
-        raise StageError(f"{net} {'falling' if edge == 'fall' else 'rising'} has no path of {polarity} devices "
-                         f"to {rail} through a device gated by its trigger {cause}")
+        raise StageError(f"{net} {'falling' if edge == 'fall' else 'rising'} has no conducting path "
+                         f"through a device gated by its trigger {cause}")
     chosen = min(gated, key=lambda path: (len(path), [name_order(device) for device in path]))
     return tuple(device.device for device in chosen)
 
@@ -177,12 +194,15 @@ def critical_path(transistors, input_pin, output_pin, crossings, power="VPWR", g
     net = output_pin
     seen = {net}
     while net != input_pin:
-        cause = trigger(transistors, net, crossings, input_pin, rails)
+        if not group_of(transistors, net, rails):
+            raise StageError(f"the trace reached {net}, which drives no transistor channel, "
+                             f"before reaching the input {input_pin}")
+        cause, paths = trigger(transistors, net, crossings, input_pin, power, ground)
         if cause in seen:
             raise StageError(f"the trace from {output_pin} reaches {cause} a second time")
         seen.add(cause)
         edge = crossings[net].edge
-        stages.append(Stage(net, edge, cause, drivers(transistors, net, edge, cause, power, ground),
+        stages.append(Stage(net, edge, cause, drivers(paths, net, edge, cause),
                             crossings[net].time_s - crossings[cause].time_s))
         net = cause
     return tuple(reversed(stages))

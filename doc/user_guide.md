@@ -419,7 +419,7 @@ The threshold is five times the detector's own repeatability. At -40, 45 and 125
 
 ### Prediction
 
-Each arc's stages are read from the extracted netlist. One transient at 25 C, at the measurement point and from the slowest side state, saves every internal net, and the half-supply crossing of each net that changes side is read. From the output back to the switching input, each net's stage is the channel-connected group that drives it, and its trigger is the gate net of that group that crossed last before it. The drivers of a stage are the devices of the shortest conducting path to the rail of its edge (n devices to ground for a falling net, p devices to the power pin for a rising one) that holds a device gated by the trigger. Each stage is weighted by its share of the arc delay between the crossings, and a stage that crosses before its trigger (a first stage during the input ramp) has no share.
+Each arc's stages are read from the extracted netlist. One transient at 25 C, at the measurement point and from the slowest side state, saves every internal net, and the half-supply crossing of each net that changes side is read. From the output back to the switching input, each net's conducting paths are the channel paths to the rail of its edge (n devices to ground for a falling net, p devices to the power pin for a rising one) whose devices conduct once the arc has switched, judged by their gates' crossings (a gate that never crossed may hold either level, so its device counts as conducting). The net's trigger is the gate net of those paths that crossed last before it, and its drivers are the devices of the shortest such path that holds a device gated by the trigger. The latch's SLEEP_B to Q fall arc, for example, reaches a_476_47 through X2 and X0 and not through the keeper pfets, whose gate has risen. Each stage is weighted by its share of the arc delay between the crossings, and a stage that crosses before its trigger (a first stage during the input ramp) has no share.
 
 Each driver's current is IDsat(T) proportional to mu_free(T) (VDD - |VTH(T)|)^2 with mu_free = mu0 / (1 + theta (VDD - |VTH|)), from the VTH, mu0 and theta that the device watch of the same run fits for that device and geometry, in the form of The EPFL Cryogenic MOSFET Model, section V, equation (12). The relation is the paper's estimate of the saturation-current trend (section II.D, equation (11)), with VGS at the supply. A stage's resistance is the sum of 1/IDsat over its series drivers, and the predicted delay is the 25 C delay times the weighted sum of each stage's resistance relative to 25 C. The detector is applied to the predicted curve at the measured threshold, so both sides resolve turns alike.
 
