@@ -12,7 +12,7 @@ from opvert.cells.session import SessionError
 from opvert.devices import geometries
 from opvert.inversion import model, stages
 from opvert.inversion.detect import detect
-from opvert.inversion.sweep import SweepError, set_supply, sweep_supply, internal_nets
+from opvert.inversion.sweep import internal_nets, set_supply, sweep_supply
 
 CROSSING_TEMPERATURE = 25.0
 EDGES = ("rise", "fall")

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from opvert import compare as comparison
 from opvert.cells import characterize, kit
 from opvert.devices import watch
 from opvert.inversion import model, predict, report, run, stages
@@ -18,10 +17,6 @@ INVERSION_ROOT = Path("build/inversion")
 GROUND_TYPES = ("primary_ground",)
 STAGING = "staging"
 RESULTS = ("devices", "cells", "inversion.json", "comparison.txt", "summary.md", "report.md")
-
-
-class StudyError(run.SweepRunError):
-    """The inversion study could not be run or written."""
 
 
 @dataclass(frozen=True)
