@@ -379,16 +379,17 @@ def command_cells(arguments):
         names = arguments.corner
     else:
         raise ValueError("name at least one corner with --corner, or build the grid with --grid")
+    # name the run by the commit it starts at, since a commit may come while it runs
     config = configuration.load(arguments.config) if arguments.grid else None
     if arguments.grid:
         inversion_run.check_extrapolated(arguments.extrapolate or ())
+        name = run_name(f"opvert cells {arguments.config} --grid")
     _, failures = cell_build.build(arguments.config, names, jobs=arguments.jobs)
 
     # run the inversion study over the whole supply range beside the grid
     if arguments.grid:
         out_dir = inversion_study.INVERSION_ROOT / f"{config.name}_grid"
-        inversion_study.run_study(config, inversion_model.STUDY_SUPPLIES, out_dir,
-                                  run_name(f"opvert cells {arguments.config} --grid"),
+        inversion_study.run_study(config, inversion_model.STUDY_SUPPLIES, out_dir, name,
                                   extrapolated=arguments.extrapolate or (), jobs=arguments.jobs)
         print(f"wrote {out_dir / 'report.md'}")
     return EXIT_ERROR if failures else EXIT_SAME
