@@ -750,3 +750,29 @@ def test_garbled_turn_bound_is_refused(tmp_path, entry, words):
     path.write_text(text + (f"[turn_temperature]\n{entry}\n" if entry is not None else ""))
     with pytest.raises(compare.CompareError, match=re.escape(words)):
         compare.load_turn_bound(path)
+
+
+@pytest.mark.parametrize("side", ["A", "B"])
+def test_inversion_results_on_one_side_only_move(side):
+    print(f"an arc edge whose inversion results are missing in {side} counts as one move beside its delays")
+    key = (SECOND, "A-Y", "fall")
+    whole = cell_set()
+    cut = dataclasses.replace(whole, turns={k: v for k, v in whole.turns.items() if k != key})
+    a, b = (cut, whole) if side == "A" else (whole, cut)
+    moves = compare.compare_cells(a, b, compare.load_cell_bounds(), compare.load_turn_bound())
+    assert [(move.device, move.parameter, move.quantity, move.why) for move in moves] == [
+        (SECOND, "A-Y fall", "inversion", f"inversion results missing in {side}")]
+
+
+@pytest.mark.parametrize("line, refused", [("supplies 0 1.6 1.8 1.95", True), ("supplies -1.4 1.6 1.8 1.95", True),
+                                           ("supplies 0.001 1.6 1.8 1.95", False)],
+                         ids=["zero", "negative", "just above zero"])
+def test_supplies_line_of_zero_or_below_is_refused(tmp_path, line, refused):
+    print(f"read_cells with '{line}': {'refused' if refused else 'read'}")
+    path = write_set(tmp_path / "cells.txt", cell_set())
+    path.write_text(path.read_text().replace("supplies 1.4 1.6 1.8 1.95", line))
+    if refused:
+        with pytest.raises(compare.CompareError, match="line 6: supplies must be positive volts without a repeat"):
+            baseline.read_cells(path)
+    else:
+        assert baseline.read_cells(path).supplies == (0.001, 1.6, 1.8, 1.95)

@@ -153,6 +153,33 @@ def test_edge_that_never_settles_stops_the_cell(tmp_path):
     assert runner.count == characterize.SETTLE_TRIES
 
 
+@pytest.mark.parametrize("settle_at, runs", [(1.0, 2), (4.0, 3), (16.0, 4)], ids=["full tail", "four tails",
+                                                                               "sixteen tails"])
+def test_short_first_tail_is_lengthened_to_the_full_one(tmp_path, settle_at, runs):
+    print(f"a tight rerun starting at a quarter tail, with an edge that settles at {settle_at:g} tails: {runs} runs")
+    tail = characterize.SETTLE_BASE_NS + characterize.SETTLE_NS_PER_PF * 0.001
+    ramp_end = 0.1 + 0.1 / 0.6
+    session = StandInSession(tmp_path, settle_ns=ramp_end + settle_at * tail)
+    runner = characteriser(session)
+    runner.settle_start, runner.settle_tries = 0.25, characterize.SETTLE_TRIES + 1
+    runner.measure(transients(1))
+    stops = [stop for batch in session.batches for stop in tran_stops(batch)]
+    assert stops == pytest.approx([ramp_end + 0.25 * 4 ** k * tail for k in range(runs)], rel=1e-5)
+
+
+def test_short_first_tail_that_never_settles_stops_the_cell(tmp_path):
+    print(f"a tight rerun that never settles stops the cell after {characterize.SETTLE_TRIES + 1} transients, "
+          f"its last at the usual longest tail")
+    session = StandInSession(tmp_path, settle_ns=1e9)
+    runner = characteriser(session)
+    runner.settle_start, runner.settle_tries = 0.25, characterize.SETTLE_TRIES + 1
+    with pytest.raises(characterize.MeasurementFailed, match=f"had not settled after {characterize.SETTLE_TRIES + 1}"):
+        runner.measure(transients(1))
+    stops = [stop for batch in session.batches for stop in tran_stops(batch)]
+    tail = characterize.SETTLE_BASE_NS + characterize.SETTLE_NS_PER_PF * 0.001
+    assert stops[-1] == pytest.approx(0.1 + 0.1 / 0.6 + 4 ** (characterize.SETTLE_TRIES - 1) * tail, rel=1e-5)
+
+
 def test_measured_points_are_not_run_again(tmp_path):
     print("a second sweep over points already measured at this temperature runs no transient")
     session = StandInSession(tmp_path, settle_ns=0.0)

@@ -129,14 +129,17 @@ class TightRunner:
         self.session = RecordingSession()
         self.options = options
         self.step_cap_ns = None
+        self.settle_start, self.settle_tries = 1.0, characterize.SETTLE_TRIES
         self.failing = failing
         self.seen = []
+        self.tails = []
 
     def set_temperature(self, temperature):
         self.temperature = temperature
 
     def point_edges(self, chosen):
         self.seen.append((self.options, self.step_cap_ns, self.temperature))
+        self.tails.append((self.settle_start, self.settle_tries))
         if self.failing:
             raise characterize.MeasurementFailed("stand-in: no delay")
         return {("A-Y", "rise"): (None, 0.1234), ("A-Y", "fall"): (None, 0.2468)}
@@ -155,6 +158,8 @@ def test_tight_delays_restore_the_own_options(own, tight, back):
     assert runner.seen == [(tight, model.REPEAT_STEP_PS * 1e-3, 45.0)]
     assert runner.session.batches == [[f"option reltol={model.REPEAT_RELTOL:g}"], [f"option {back}"]]
     assert (runner.options, runner.step_cap_ns) == (own, None)
+    assert runner.tails == [(sweep.TIGHT_SETTLE_START, characterize.SETTLE_TRIES + 1)]
+    assert (runner.settle_start, runner.settle_tries) == (1.0, characterize.SETTLE_TRIES)
 
 
 def test_tight_delays_restore_the_own_options_after_a_failed_measurement():
@@ -165,6 +170,7 @@ def test_tight_delays_restore_the_own_options_after_a_failed_measurement():
     assert runner.seen == [(OWN_OPTIONS.replace("reltol=1e-3", "reltol=1e-05"), 0.002, 125.0)]
     assert runner.session.batches == [["option reltol=1e-05"], ["option reltol=1e-3"]]
     assert (runner.options, runner.step_cap_ns) == (OWN_OPTIONS, None)
+    assert (runner.settle_start, runner.settle_tries) == (1.0, characterize.SETTLE_TRIES)
 
 
 @pytest.mark.parametrize("cap, largest", [(None, "1.000000e-10"), (0.002, "2.000000e-12")])

@@ -240,12 +240,13 @@ class CellCharacteriser:
             lines.append(pwl_line(pin, [(0.0, self.vdd if level else 0.0)]))
         return lines, end
 
-    def commands(self, transient, name, settle, with_current=False, with_supplies=False):
+    def commands(self, transient, name, settle, with_current=False, with_supplies=False, vectors=None):
         lines, end = self.stimulus(transient)
         stop = end + settle * (SETTLE_BASE_NS + SETTLE_NS_PER_PF * transient.load)
+        vectors = vectors or self.vectors(transient, with_current, with_supplies)
         lines.append(f"alter cload = {transient.load * 1e-12:.6e}")
         lines.append(self.tran_line(stop))
-        lines.append(f"wrdata {name} {' '.join(self.vectors(transient, with_current, with_supplies))}")
+        lines.append(f"wrdata {name} {' '.join(vectors)}")
         lines.append("destroy all")
         return lines
 

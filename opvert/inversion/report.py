@@ -86,8 +86,8 @@ def report_text(config, swept, found, run_name):
     return "\n".join(lines) + "\n"
 
 
-def token(detection):
-    return "not predicted" if detection is None else format_summary(detection.summary())
+def token(detection, missing="not predicted"):
+    return missing if detection is None else format_summary(detection.summary())
 
 
 def summary_text(config, swept, found, run_name):

@@ -57,7 +57,7 @@ class SweepSet:
 
     def detections(self, supplies=None):
         found = {}
-        for key, by_supply in self.delays.items():
+        for key in self.delays:
             for vdd in supplies or self.supplies:
                 found[key, vdd] = detect(model.SWEEP_TEMPERATURES,
                                          self.delays_at(key, vdd, model.SWEEP_TEMPERATURES),

@@ -10,7 +10,7 @@ import numpy as np
 from opvert.cells import characterize, kit
 from opvert.devices import watch
 from opvert.inversion import model, predict, report, run, stages
-from opvert.inversion.compare import format_summary, prediction_misses
+from opvert.inversion.compare import prediction_misses
 from opvert.inversion.detect import detect
 
 INVERSION_ROOT = Path("build/inversion")
@@ -88,17 +88,13 @@ def cases(swept, fits, kit_cells):
     return found
 
 
-def result_text(detection):
-    return "-" if detection is None else format_summary(detection.summary())
-
-
 def comparison_lines(found):
     # one line per arc edge and supply, then the agreement share
     lines = []
     for case in found:
         verdict = "agrees" if case.agrees else "; ".join(case.misses)
         lines.append(f"{short(case.cell)} {case.arc} {case.edge} {case.vdd:.2f} V: measured "
-                     f"{result_text(case.measured)}, predicted {result_text(case.predicted)}: {verdict}")
+                     f"{report.token(case.measured, '-')}, predicted {report.token(case.predicted, '-')}: {verdict}")
     agreeing = sum(case.agrees for case in found)
     lines.append(f"agreement {agreeing} of {len(found)} ({100 * agreeing / len(found):.1f} %)")
     return lines
@@ -121,10 +117,10 @@ def records(swept, found):
                 "delays_ps": list(swept.delays_at(key, vdd, model.SWEEP_TEMPERATURES)),
                 "repeatability_ps": swept.repeatability[key][vdd],
                 "extrapolated_ps": {f"{t:g}": value for t, value in swept.extrapolated.get(key, {}).get(vdd, {}).items()},
-                "measured": result_text(case.measured),
+                "measured": report.token(case.measured, "-"),
                 "threshold_ps": case.measured.threshold_ps,
                 "span_ps": case.measured.span_ps,
-                "predicted": result_text(case.predicted),
+                "predicted": report.token(case.predicted, "-"),
                 "predicted_ps": list(case.predicted_ps),
                 "stages": [{"net": stage.net, "edge": stage.edge, "previous": stage.previous,
                             "drivers": [device.label for device in stage.drivers], "delay_ps": stage.delay_s * 1e12,

@@ -101,11 +101,8 @@ def node_crossings(runner, transient, nets, name="nodes.txt"):
     # save the internal nets for this one transient only, because they slow every other run
     vectors = [f"v({transient.pin.lower()})", f"v({runner.output.lower()})"]
     vectors += [f"v(xdut.{net.lower()})" for net in nets]
-    lines, end = runner.stimulus(transient)
-    stop = end + characterize.SETTLE_BASE_NS + characterize.SETTLE_NS_PER_PF * transient.load
-    commands = ["delete all", f"save {' '.join(vectors)}", *lines,
-                f"alter cload = {transient.load * 1e-12:.6e}", runner.tran_line(stop),
-                f"wrdata {name} {' '.join(vectors)}", "destroy all", "delete all", f"save {' '.join(runner.saved)}"]
+    commands = ["delete all", f"save {' '.join(vectors)}", *runner.commands(transient, name, 1.0, vectors=vectors),
+                "delete all", f"save {' '.join(runner.saved)}"]
     output = runner.session.run(commands)
     runner.check_temperatures(output, 1)
     path = runner.session.run_dir / name
