@@ -35,8 +35,8 @@ This table follows the findings of the design review of the Opvert plan, by thei
    * - O5
      - report_dcalc points that miss would steer grid refinement, so a miss could be refined away.
      - medium
-     - The grid is placed from its own sweep and frozen before the check points are drawn.
-     - Not built yet (``opvert:sta:report_dcalc``).
+     - The grid is placed from its own sweep and frozen before the check points are drawn. The dcalc bench draws its three points per arc edge from the written index and a fixed seed alone (the seed and the index values seed the stream), reads the written Liberty and never writes it, and lists each miss by name.
+     - tests/test_dcalc_points.py (the same seed and index give the same points whatever was drawn before, every point off the grid in both axes by a tenth of its interval, the last-interval point, an index of two values, an index of one value refused by name), tests/test_dcalc_bench.py (a planted clkinvkapwr_2 table cut to its first and last slew, exact at its grid points, misses at an unseen point in ngspice, is listed and is left as written), and signoff's rows ``dcalc_unseen`` and ``dcalc_coverage`` at the four corners of the CI sample.
    * - L1
      - The latch's constraint probes on the passing side leave Q unmoved, so a delay measurement returns nothing.
      - high

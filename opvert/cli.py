@@ -25,15 +25,19 @@ from opvert.devices.replay import REPLAY_FIGURES
 from opvert.inversion import model as inversion_model
 from opvert.inversion import run as inversion_run
 from opvert.inversion import study as inversion_study
+from opvert.timing import dcalc
+from opvert.timing import report as timing_report
 
 DEVICE_WATCH_BENCHMARK_S = 30.0
 SHOWN_FAILURES = 5
 CELL_BASELINE_BUDGET_S = 300.0
 CELL_BASELINE_CONFIGS = ("tt", "ff")
+DCALC_BENCHMARK_S = 120.0
 EXIT_SAME = 0
 EXIT_MOVED = 1
 EXIT_ERROR = 2
 BUILD_ROOT = Path("build")
+DCALC_ROOT = BUILD_ROOT / "dcalc"
 CORNER_INCLUDE = re.compile(r'^\s*\.include\s+"?\S*/corners/([a-z]+)\.spice"?\s*$', re.IGNORECASE)
 
 
@@ -164,6 +168,8 @@ def command_bench(arguments):
         return bench_baseline()
     if arguments.name == "cell-baseline":
         return bench_cell_baseline()
+    if arguments.name == "dcalc":
+        return bench_dcalc(arguments.seed)
     config = bench_configuration()
     run_dir = fresh_folder(Path(os.environ["SIGNOFF_DIR"]) / "watch")
     result = watch.run_watch(config, run_dir, strict=False)
@@ -231,6 +237,62 @@ def bench_cell_baseline():
         moved += len(moves)
     print(f"# CPU {cpu_seconds() - cpu_start:.1f} s (budget {CELL_BASELINE_BUDGET_S:.0f} s)")
     print(f"moved = {moved}")
+    return 0
+
+
+def corner_environment():
+    # read the corner that signoff names, and check its parts against the name
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise configuration.ConfigError(f"{name} is not set; the bench runs under signoff")
+    corner = corners.parse_corner(os.environ["SIGNOFF_CORNER"])
+    try:
+        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise configuration.ConfigError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} or SIGNOFF_TEMP "
+                                        f"{os.environ['SIGNOFF_TEMP']} is not a number") from None
+    if (corner.process, corner.vdd, corner.temperature) != (os.environ["SIGNOFF_PROCESS"], vdd, temperature):
+        raise configuration.ConfigError(
+            f"corner {corner.name} is not process {os.environ['SIGNOFF_PROCESS']} at {vdd:g} V and "
+            f"{temperature:g} C, as signoff gives it")
+    return corner
+
+
+def dcalc_corner(corner, seed, run_dir, points_path, jobs=1):
+    # check the written libraries of one corner at unseen points, and print the figures
+    config = configuration.load(Path("configs") / f"{corner.process}.toml")
+    libraries = sorted((cell_build.LIBRARY_ROOT / corner.name).glob("*.lib"))
+    if not libraries:
+        raise dcalc.MissingInput(f"{cell_build.LIBRARY_ROOT / corner.name} holds no written library")
+    cpu_start = cpu_seconds()
+    figures = dcalc.run_bench(libraries, cell_build.EXTRACTED, config.models_line(), config.options, corner.name,
+                              corner.temperature, corner.vdd, seed, run_dir, points_path, jobs,
+                              out=lambda text: print(text, flush=True))
+    print(f"# CPU {cpu_seconds() - cpu_start:.1f} s, of which the combinational cells "
+          f"{figures['combinational_cpu_s']:.1f} s (benchmark {DCALC_BENCHMARK_S:.0f} s for these)")
+    print(f"misses = {figures['misses']}")
+    print(f"unchecked_arcs = {figures['unchecked_arcs']}")
+    print(f"worst_pct = {figures['worst_pct']:.6g}")
+    return figures
+
+
+def bench_dcalc(seed):
+    if seed is None:
+        raise configuration.ConfigError("the dcalc bench needs --seed")
+    corner = corner_environment()
+    signoff_dir = Path(os.environ["SIGNOFF_DIR"])
+    figures = dcalc_corner(corner, seed, fresh_folder(signoff_dir / "dcalc"), signoff_dir / dcalc.POINTS_FILE)
+    return 1 if figures["failed"] else 0
+
+
+def command_dcalc(arguments):
+    for name in arguments.corners:
+        corner = corners.parse_corner(name)
+        run_dir = fresh_folder(Path(arguments.out) / corner.name)
+        print(f"# {corner.name}: written to {run_dir}", flush=True)
+        figures = dcalc_corner(corner, arguments.seed, run_dir, run_dir / dcalc.POINTS_FILE, arguments.jobs)
+        if figures["failed"]:
+            return EXIT_ERROR
     return 0
 
 
@@ -370,6 +432,28 @@ def command_grid_report(arguments):
     return 0
 
 
+def command_timing_report(arguments):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise timing_report.TimingReportError("git gives no commit for the report")
+    names = [corners.parse_corner(name).name for name in arguments.corner]
+    kit_corners = [name for name in names if name in corners.KIT_CORNERS]
+    generator = "opvert timing-report " + " ".join(f"--corner {name}" for name in names)
+    path = timing_report.write_report(Path(arguments.signoff), names, kit_corners, Path(arguments.out), generator,
+                                      commit)
+
+    # print every miss but the kit's entries, which the report lists
+    misses = timing_report.read_misses(Path(arguments.signoff), names, kit_corners)
+    for source in timing_report.SOURCES:
+        found = [entry for entry in misses if entry.source == source]
+        print(f"{source}: {len(found)} misses" + (" (listed in the report)" if source == "kit" else ""))
+        if source != "kit":
+            for entry in found:
+                print(f"  {timing_report.miss_text(entry)}")
+    print(f"wrote {path}")
+    return 0
+
+
 def command_cells(arguments):
     if arguments.grid and arguments.corner:
         raise ValueError("name corners with --corner or build the grid with --grid, not both")
@@ -474,8 +558,22 @@ def parser():
     devices.set_defaults(handler=command_devices)
 
     bench = commands.add_parser("bench", help="a signoff bench; prints its figures")
-    bench.add_argument("name", choices=["replay", "baseline", "cell-baseline"])
+    bench.add_argument("name", choices=["replay", "baseline", "cell-baseline", "dcalc"])
+    bench.add_argument("--seed", type=int, help="seed of the dcalc bench's points")
     bench.set_defaults(handler=command_bench)
+
+    check_dcalc = commands.add_parser("dcalc", help="report_dcalc at unseen points against ngspice, per corner")
+    check_dcalc.add_argument("corners", nargs="+", metavar="CORNER", help="corners of build/lib, such as tt_025C_1v80")
+    check_dcalc.add_argument("--seed", type=int, required=True, help="seed of the points")
+    check_dcalc.add_argument("--out", default=str(DCALC_ROOT), help="run folder (default build/dcalc)")
+    check_dcalc.add_argument("-j", "--jobs", type=int, default=1, help="cells at once (default 1)")
+    check_dcalc.set_defaults(handler=command_dcalc)
+
+    timing = commands.add_parser("timing-report", help="error histograms and misses of the written timing models")
+    timing.add_argument("--corner", action="append", required=True, help="a corner of signoff's run (repeatable)")
+    timing.add_argument("--signoff", default="build/signoff/cells", help="signoff's report folder of the cells")
+    timing.add_argument("--out", default="build/timing", help="report folder (default build/timing)")
+    timing.set_defaults(handler=command_timing_report)
 
     write_baseline = commands.add_parser("baseline", help="write the committed baseline of configurations")
     write_baseline.add_argument("configs", nargs="+", metavar="CONFIG", help="configuration files")
@@ -575,6 +673,8 @@ def written_folders(arguments):
         return folders + ([inversion_study.INVERSION_ROOT] if arguments.grid else [])
     if command == "map":
         return [mapping.MAP_ROOT]
+    if command in ("dcalc", "timing-report"):
+        return [Path(arguments.out)]
     if command == "inversion":
         return [Path(arguments.out or inversion_study.INVERSION_ROOT)]
     return [BUILD_ROOT]
@@ -592,7 +692,8 @@ def main(argv=None):
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
             report.ReportError, cell_build.BuildError, cell_report.GridReportError,
             characterize.CharacterisationError, kit.KitError, mapping.MappingError, lock.FolderLocked,
-            lock.FolderNotWritable, ValueError) as error:
+            lock.FolderNotWritable, dcalc.DcalcError, timing_report.TimingReportError, dcalc.reference.DirectRunError, dcalc.sta.StaError,
+            ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return EXIT_ERROR
 

@@ -165,14 +165,25 @@ def number(text, path, line):
     return value
 
 
-def read_reference(path):
+@dataclass(frozen=True)
+class ReferenceRow:
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    index: str
+    own: float
+    kit: float
+
+
+def read_reference_rows(path):
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MissingReference(f"{path} cannot be read: {error}") from None
 
-    # check the header, then read each row's table and its two values
+    # check the header, then read each row's names and its two values
     reader = csv.reader(text.splitlines())
     header = next(reader, None)
     if header != REFERENCE_HEADER:
@@ -185,10 +196,14 @@ def read_reference(path):
         own, kit = number(fields[5], path, line), number(fields[6], path, line)
         if kit == 0:
             raise ZeroKitValue(f"{path} line {line}: the kit value is zero, so the error is undefined")
-        rows.append((fields[3], own, kit))
+        rows.append(ReferenceRow(*fields[:5], own, kit))
     if not rows:
         raise GarbledReference(f"{path} holds no rows")
     return rows
+
+
+def read_reference(path):
+    return [(row.table, row.own, row.kit) for row in read_reference_rows(path)]
 
 
 def median_errors(rows):

@@ -6,7 +6,7 @@ Opvert is a regression bench for the temperature behaviour of the sky130 low-pow
 
 The fit is replayed at temperatures it never saw, and the replay error is the release 0.1 gate. `opvert compare` lists every coefficient that moved beyond its stated bound between two configurations, or between a fresh run and the committed baseline of tt and ff, which is the second gate. The kit's models are trusted from -40 C to 125 C only. A temperature outside that range is simulated only when you ask for it, is marked `extrapolated` in every table, and never enters a fit or a gate.
 
-Release 0.2, the cell watch, is under way. `opvert cells` characterises the six lpflow cells, five combinational cells and the isolation latch, on the netlists that `signoff extract` writes from the kit's layout. It places each arc's slew and load index from its own sweep, finds the latch's setup, hold and pulse width by bisection, takes internal power from the supply currents, and writes one Liberty file per cell and corner, at the kit's corners or on the grid of six temperatures and four supplies (`--grid`). Every arc also has one committed measurement point (opvert/measurement_points.toml), where the cell baseline holds its delays at -40, 25 and 125 C for tt and ff, with each arc edge's worst-case and inversion temperatures at the four grid supplies, and `opvert compare` lists what moved. `opvert inversion` sweeps every arc edge there every 5 K from -40 C to 125 C, finds its worst-case temperature and every sign change of dDelay/dT, predicts both from the fitted device parameters, and prints where prediction and measurement disagree. `opvert map` maps a small isolation wrapper onto one corner's written cells with Yosys and proves it equivalent. The timing checks are not built yet. What is not built stands on signoff/pending.
+Release 0.2, the cell watch, is under way. `opvert cells` characterises the six lpflow cells, five combinational cells and the isolation latch, on the netlists that `signoff extract` writes from the kit's layout. It places each arc's slew and load index from its own sweep, finds the latch's setup, hold and pulse width by bisection, takes internal power from the supply currents, and writes one Liberty file per cell and corner, at the kit's corners or on the grid of six temperatures and four supplies (`--grid`). Every arc also has one committed measurement point (opvert/measurement_points.toml), where the cell baseline holds its delays at -40, 25 and 125 C for tt and ff, with each arc edge's worst-case and inversion temperatures at the four grid supplies, and `opvert compare` lists what moved. `opvert inversion` sweeps every arc edge there every 5 K from -40 C to 125 C, finds its worst-case temperature and every sign change of dDelay/dT, predicts both from the fitted device parameters, and prints where prediction and measurement disagree. `opvert map` maps a small isolation wrapper onto one corner's written cells with Yosys and proves it equivalent. `opvert dcalc` checks OpenSTA's `report_dcalc` on the written Liberty against direct ngspice runs at three unseen points per arc edge, and `opvert timing-report` draws the error histograms of every written model against the kit's tables, signoff's direct runs and those points, with a list of every miss. The timed paths are not built yet. What is not built stands on signoff/pending.
 
 ## Set-up and use
 
@@ -33,8 +33,8 @@ The comparison prints every quantity that moved beyond its bound and `moved = N`
 
 Opvert is signed off by `signoff`, a tool that the project needs and does not supply. `signoff run signoff/devices.toml` judges the device watch against the locked specification in signoff/devices.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
 
-`signoff run signoff/cells.toml` judges the written Liberty of the six cells at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v76 and tt_n40C_1v40 against fresh ngspice runs and the kit's own tables, holds the committed sample under liberty/ equal to a fresh build, and runs the cell baseline bench, whose `baseline.moved` must be 0. `signoff run signoff/kit_corners.toml` judges the other kit corners and `signoff run signoff/grid.toml` the 24 grid corners while you work, after `python3 -m opvert cells configs/tt.toml --grid`.
+`signoff run signoff/cells.toml` judges the written Liberty of the six cells at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v76 and tt_n40C_1v40 against fresh ngspice runs and the kit's own tables, holds the committed sample under liberty/ equal to a fresh build, and runs the cell baseline bench, whose `baseline.moved` must be 0, and the dcalc bench at each corner, whose `dcalc.misses` and `dcalc.unchecked_arcs` must be 0. `signoff run signoff/kit_corners.toml` judges the other kit corners and `signoff run signoff/grid.toml` the 24 grid corners while you work, after `python3 -m opvert cells configs/tt.toml --grid`.
 
-CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch on tt as a benchmark, runs `signoff run signoff/devices.toml` whole (the replay and baseline benches at tt and ff, and four planted faults), builds the Liberty of the four corners from scratch, maps and proves the Yosys wrapper at each of them, runs the inversion study of tt at the four grid supplies and prints its comparison, runs `signoff run signoff/cells.toml` whole (with the cell baseline bench and the min-for-max fault of the inversion detector) and prints signoff/pending.
+CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch on tt as a benchmark, runs `signoff run signoff/devices.toml` whole (the replay and baseline benches at tt and ff, and four planted faults), builds the Liberty of the four corners from scratch, maps and proves the Yosys wrapper at each of them, runs the inversion study of tt at the four grid supplies and prints its comparison, runs `signoff run signoff/cells.toml` whole (with the cell baseline bench, the dcalc bench at each corner and the min-for-max fault of the inversion detector), prints the dcalc bench's CPU time at each corner, writes the timing report and prints signoff/pending.
 
 See doc/user_guide.md for the method and doc/design_review.rst for the findings of the design review.

@@ -445,6 +445,52 @@ These are the results of the runs named.
 
 The committed doc/inversion_study_tt.md is the summary of the 16-supply run above, as `opvert cells` wrote it. The thresholds of that run lie between 0.027 ps and 6.1 ps (median 0.55 ps). They keep the sub-picosecond turns that the plan's grid study saw at tt (clkbufkapwr_8 A to X rise at 1.95 V, the latch's D to Q and SLEEP_B to Q rise at 1.80 V) unresolved, so those arcs keep their overall slope. At ff most disagreements are troughs that the sweep resolves and the prediction does not see, because the square-law relation at VGS equal to the supply overstates how the nfet current falls with temperature at high supply. The grid run took 985 s of wall time on 8 cores, 676 s of it the grid's Liberty. Its inversion processes took 27 s (clkinvkapwr_2) to 138 s (isobufsrc_4) of CPU each, and the latch's 295 s.
 
+## Timing checks
+
+The dcalc bench proves in OpenSTA that the written Liberty gives the delays and slews that ngspice gives at points that the characterisation never simulated. For every arc edge of every written cell of a corner, it draws three points from the edge's written index, asks OpenSTA's `report_dcalc` for the delay and slew there, and runs the cell at the same points in ngspice. signoff runs it at each corner of signoff/cells.toml as the bench `dcalc` (`python3 -m opvert bench dcalc --seed 417`), and the locked rows `dcalc_unseen` and `dcalc_coverage` judge its figures. You can run it on built corners with `python3 -m opvert dcalc CORNER... --seed 417 [-j N]`, which writes build/dcalc/CORNER/.
+
+| figure | meaning |
+|---|---|
+| `misses` | delays and slews that differ from ngspice by more than 5 % or 2 ps, whichever is larger (the bound is taken of the ngspice value) |
+| `unchecked_arcs` | arcs with an edge that fewer than three points ran and compared on |
+| `worst_pct` | the largest error in %, whether or not it misses |
+
+### Points
+
+The points are drawn after the index is placed and written, from the index of the edge's delay table (its transition table must have the same index, or the bench stops by name). The random stream is seeded from the bench's seed and the index values alone, so no cell name, order, commit or error seen moves a point, and a miss never steers the grid (design review finding O5). Each point lies inside an interval on both axes, at least a tenth of the interval away from either grid line.
+
+| point | slew interval | load interval |
+|---|---|---|
+| `last` | the last | the last |
+| `first_slew` | the first | drawn |
+| `any` | drawn | drawn |
+
+An index of two values (one interval) still gives three distinct points, and an index of one value is refused by name.
+
+### OpenSTA
+
+sta/dcalc.tcl reads every Liberty file of the corner, links a one-cell module whose ports are named as the cell's pins, and for each point runs `set_input_transition`, `set_load` and `report_dcalc -from u1/PIN -to u1/OUT -digits 6`. The output is read line by line, and a line of any other form (a warning, a `Check =` line) stops the bench by name, as does an edge with no `Delay =` or `Slew =` line. The voltage and temperature that OpenSTA prints for each edge must be the corner's.
+
+### ngspice reference
+
+The reference deck (opvert/decks/dcalc_reference.sp) is written by the bench itself and shares no measurement code with the characteriser. It holds one copy of the cell for each point and side state, each with its own input sources and load, in one transient per cell and corner, so one ngspice process loads the models once. The deck takes the configuration's model section and option set, `.temp` at the corner's temperature, every pg pin at its `voltage_map` level (which must be 0 or the corner's supply), and a straight input ramp whose slew between the library's slew thresholds is the point's slew. ngspice's own `meas` statements take the delay between the library's input and output thresholds and the slew between its slew thresholds. The step is capped at 2 ps, because a reference that steps over a fast output edge after a slow input ramp reads too much slew. The simulated temperature is read back from the log, and a failed `meas` stops the cell by name.
+
+A combinational arc is run under every side state that lets the related pin move the output on that edge (or those that its `when` allows), and the slowest one is compared, as the characteriser writes it. The latch's D to Q arc runs with SLEEP_B held high. Its SLEEP_B to Q arc first stores the opposite state (SLEEP_B falls with D at the old level, then D moves) and then opens the latch with the point's ramp on SLEEP_B. The deck was checked against the closed form of a ramp into an RC stage (tests/test_dcalc_reference.py), within 1 % on the 50 % delay and the 20 % to 80 % slew of both edges.
+
+The latch's setup and hold are not checked at unseen points, because `report_dcalc` prints them as checks and the reference would need a bisection at each point (`opvert:sta:dcalc_constraints` on signoff/pending).
+
+### Timing report
+
+`python3 -m opvert timing-report --corner CORNER...` reads signoff's report folder (build/signoff/cells by default) and writes build/timing/report.md with one PNG per source and corner. It shows the signed error (the model less its reference) of every written model, per arc class, from three sources.
+
+| source | model | reference | a miss |
+|---|---|---|---|
+| the kit's tables (models/reference.CORNER.csv) | own_ps | kit_ps | a delay or slew entry more than 10 % from the kit's (the reference limit of the specification, which signoff applies to the median) |
+| signoff's direct runs (the arcs items of report.json) | table_ps | ngspice_ps | an item that signoff failed |
+| the dcalc bench (spec/dcalc/CORNER/dcalc_points.csv) | the Liberty value | the ngspice value | a value that the bench counted as a miss |
+
+Each histogram is in % and in ps, so a bias (the kit's slower rise tables at ff, say) shows as a shifted peak. The latch's constraints enter the kit's histograms but are not listed as misses, because the kit defines them differently. Every miss is listed by name with both values, and the command prints the number of misses of each source and every miss of the direct runs and the dcalc bench. A corner whose source file is missing or unreadable stops the report by name. CI runs the report after `signoff run signoff/cells.toml`.
+
 ## Sign-off
 
 signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
