@@ -692,8 +692,8 @@ def main(argv=None):
     except (configuration.ConfigError, spice.SimulationError, ExtractionFailed, geometries.GeometryError,
             report.ReportError, cell_build.BuildError, cell_report.GridReportError,
             characterize.CharacterisationError, kit.KitError, mapping.MappingError, lock.FolderLocked,
-            lock.FolderNotWritable, dcalc.DcalcError, timing_report.TimingReportError, dcalc.reference.DirectRunError, dcalc.sta.StaError,
-            ValueError) as error:
+            lock.FolderNotWritable, dcalc.DcalcError, timing_report.TimingReportError,
+            dcalc.reference.DirectRunError, dcalc.sta.StaError, ValueError) as error:
         print(f"opvert: {type(error).__name__}: {error}", file=sys.stderr)
         return EXIT_ERROR
 

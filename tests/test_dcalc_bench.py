@@ -105,6 +105,14 @@ def test_points_table_keeps_each_value_in_its_column():
     assert (rows[0]["slew_ns"], rows[0]["load_pf"], rows[0]["edge"]) == ("0.3", "0.02", "fall")
 
 
+@pytest.mark.parametrize("first, second", [((100.0, 103.0), (50.0, 48.0)), ((50.0, 48.0), (100.0, 103.0))])
+def test_worst_pct_is_the_largest_error_of_any_delay_or_slew(first, second):
+    rows = [compared(point="last", delay=first, slew=(10.0, 10.0)), compared(point="any", delay=(20.0, 20.0),
+                                                                              slew=second)]
+    assert dcalc.worst_pct(rows) == pytest.approx(100 * 2 / 48)
+    assert dcalc.worst_pct([]) != dcalc.worst_pct([])
+
+
 def test_an_edge_with_fewer_than_three_points_leaves_its_arc_unchecked():
     plan = isobuf_plan()
     plan.edges.append(dcalc.ArcEdge("cell", "A", "X", "rise", (0.01, 1.5), (0.0005, 0.28)))

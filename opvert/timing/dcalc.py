@@ -105,13 +105,6 @@ def misses(model_ps, reference_ps):
 
 
 # read a written library
-def one_attribute(group, name, where):
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise UnsupportedLibrary(f"{where} holds {len(values)} {name} attributes, expected one")
-    return values[0]
-
-
 def read_library(path, vdd, temperature):
     path = Path(path)
     if not path.is_file():
@@ -129,13 +122,13 @@ def read_library(path, vdd, temperature):
     where = f"{path} cell {cell}"
 
     # read the thresholds and the rails
-    thresholds = {name: float(one_attribute(group, name, str(path))) for name in liberty.THRESHOLDS}
-    derate = float(one_attribute(group, "slew_derate_from_library", str(path)))
+    thresholds = {name: float(liberty.attribute(group, name, str(path))) for name in liberty.THRESHOLDS}
+    derate = float(liberty.attribute(group, "slew_derate_from_library", str(path)))
     voltage_map = tables["voltage_map"]
     rails = {}
     for pg_pin in cell_group.get_groups("pg_pin"):
         name = liberty.plain(pg_pin.args[0])
-        level = voltage_map.get(liberty.plain(one_attribute(pg_pin, "voltage_name", f"{where} pg_pin {name}")))
+        level = voltage_map.get(liberty.plain(liberty.attribute(pg_pin, "voltage_name", f"{where} pg_pin {name}")))
         if level is None or not (abs(level) < SUPPLY_TOLERANCE or abs(level - vdd) < SUPPLY_TOLERANCE):
             raise SupplyMismatch(f"{where} pg_pin {name} is at {level} V, neither 0 nor the corner's {vdd:g} V")
         rails[name] = level
@@ -144,17 +137,17 @@ def read_library(path, vdd, temperature):
     inputs, outputs, timing_types, whens = [], [], {}, {}
     for pin in cell_group.get_groups("pin"):
         name = liberty.plain(pin.args[0])
-        direction = liberty.plain(one_attribute(pin, "direction", f"{where} pin {name}"))
+        direction = liberty.plain(liberty.attribute(pin, "direction", f"{where} pin {name}"))
         (inputs if direction == "input" else outputs).append((name, pin))
     if len(outputs) != 1:
         raise UnsupportedLibrary(f"{where} has {len(outputs)} outputs; the bench checks cells of one")
     output, output_group = outputs[0]
-    function = liberty.plain(one_attribute(output_group, "function", f"{where} pin {output}"))
+    function = liberty.plain(liberty.attribute(output_group, "function", f"{where} pin {output}"))
     for timing in output_group.get_groups("timing"):
-        related = liberty.plain(one_attribute(timing, "related_pin", f"{where} pin {output} timing"))
-        timing_types[related] = liberty.plain(one_attribute(timing, "timing_type", f"{where} arc {related}"))
+        related = liberty.plain(liberty.attribute(timing, "related_pin", f"{where} pin {output} timing"))
+        timing_types[related] = liberty.plain(liberty.attribute(timing, "timing_type", f"{where} arc {related}"))
         if timing.get_attributes("when"):
-            whens[related] = liberty.plain(one_attribute(timing, "when", f"{where} arc {related}"))
+            whens[related] = liberty.plain(liberty.attribute(timing, "when", f"{where} arc {related}"))
     library = reference.Library(cell, tuple(name for name, _ in inputs), output, function, rails, thresholds,
                                 derate, tables["cells"][cell]["latch"], timing_types, whens)
     return library, tables["cells"][cell]["arcs"]
@@ -269,6 +262,14 @@ def run_cell(cell_plan, libraries, run_dir, models_line, options, corner, temper
     return CellOutcome(cell_plan.library.cell, compared, error, cpu)
 
 
+def worst_pct(rows):
+    """the largest error in %, of a delay or a slew, whether or not it misses"""
+    errors = [abs(error_pct(model, measured)) for row in rows
+              for model, measured in ((row.liberty_delay_ps, row.ngspice_delay_ps),
+                                      (row.liberty_slew_ps, row.ngspice_slew_ps))]
+    return max(errors) if errors else float("nan")
+
+
 def unchecked_arcs(plans, outcomes):
     """arcs with an edge that fewer than three points ran and compared on"""
     counts = {}
@@ -335,13 +336,10 @@ def run_bench(libraries, netlist_dir, models_line, options, corner, temperature,
     unchecked = unchecked_arcs(plans, outcomes)
     for cell, arc in unchecked:
         out(f"# unchecked: {cell} {arc}")
-    errors = [abs(error_pct(model, measured)) for row in rows
-              for model, measured in ((row.liberty_delay_ps, row.ngspice_delay_ps),
-                                      (row.liberty_slew_ps, row.ngspice_slew_ps))]
     return {
         "misses": sum(row.delay_miss + row.slew_miss for row in rows),
         "unchecked_arcs": len(unchecked),
-        "worst_pct": max(errors) if errors else float("nan"),
+        "worst_pct": worst_pct(rows),
         "failed": [outcome for outcome in outcomes if outcome.error],
         "combinational_cpu_s": sum(outcome.cpu_s for outcome, cell_plan in zip(outcomes, plans)
                                    if cell_plan.library.latch is None),

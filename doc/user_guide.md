@@ -511,7 +511,7 @@ The locked row `baseline_moved` holds `moved` to zero at both corners.
 
 Under the kelvin fault, the models fail to converge at the temperatures that ngspice is given (233 C and above), and every sweep fails. The bench records each failed sweep as an extraction failure and still prints the read-back temperature, so the fault is caught on a value and not by a crash.
 
-signoff/cells.toml and signoff/kit_corners.toml judge the cell watch (see Sign-off of the Liberty) with the locked signoff/cells.limits.toml. The row `baseline_moved` is fed by the cell baseline bench. The rows `dcalc_unseen`, `dcalc_coverage` and `timed_path` have no bench yet, so they stand on signoff/pending as `cells:spec:ROW` and `kit_corners:spec:ROW`, and both runs end `SIGNOFF OPEN`.
+signoff/cells.toml and signoff/kit_corners.toml judge the cell watch (see Sign-off of the Liberty) with the locked signoff/cells.limits.toml. The row `baseline_moved` is fed by the cell baseline bench, and the rows `dcalc_unseen` and `dcalc_coverage` by the dcalc bench (see Timing checks) at each corner. The row `timed_path` has no bench yet, so it stands on signoff/pending as `cells:spec:timed_path` and `kit_corners:spec:timed_path`, and both runs end `SIGNOFF OPEN`.
 
 | planted fault | patch | caught by |
 |---|---|---|
