@@ -491,6 +491,17 @@ The latch's setup and hold are not checked at unseen points, because `report_dca
 
 Each histogram is in % and in ps, so a bias (the kit's slower rise tables at ff, say) shows as a shifted peak. The latch's constraints enter the kit's histograms but are not listed as misses, because the kit defines them differently. Every miss is listed by name with both values, and the command prints the number of misses of each source and every miss of the direct runs and the dcalc bench. A corner whose source file is missing or unreadable stops the report by name. CI runs the report after `signoff run signoff/cells.toml`.
 
+### Results
+
+These are the results of the runs named, with the seed 417.
+
+| run | corners | misses | unchecked arcs | worst error | CPU a corner |
+|---|---|---|---|---|---|
+| `signoff sim signoff/grid.toml dcalc` at commit d67d1f6, on the grid Liberty of commit d6e0469 (8 cores) | 24 | 0 | 0 | 2.22 % to 3.43 % | 62.1 s to 84.1 s, of which the five combinational cells 50.9 s to 68.3 s |
+| `signoff sim signoff/kit_corners.toml dcalc` at commit becb001, on Liberty built at that code (8 cores) | the four written kit corners | 0 | 0 | 2.64 % to 3.73 % | 70.3 s to 90.9 s |
+
+Every corner gives 60 points (20 arc edges, with the latch) or 48 (the three ff corners, where the latch is left out). At the nine kit corners that are left out of the written library, the bench finds no library and stops by name, so the rows `dcalc_unseen` and `dcalc_coverage` of signoff/kit_corners.toml stand on signoff/pending. The grid rows stand there too until `signoff run signoff/grid.toml` judges them.
+
 ## Sign-off
 
 signoff/devices.toml configures `signoff run` for the device watch. It includes the locked signoff/devices.limits.toml and has the tt and ff corners (the corners its faults need) and two benches. Each bench loads configs/CORNER.toml and checks that its section is the corner's process and that signoff's model header includes the corner files of that section, and each writes its results and a line per device to its own folder under build/signoff/devices/.
