@@ -238,3 +238,37 @@ def test_a_table_that_misses_between_grid_points_is_listed_and_left_as_written(t
     assert figures["misses"] == sum(row.delay_miss + row.slew_miss for row in rising)
     assert any(line.startswith("# miss: sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A-Y rise delay") for line in lines)
     assert library.read_text() == text
+
+
+# a cell whose run fails
+def failing_project(tmp_path):
+    # lay out a project whose one written cell has a netlist that ngspice cannot run
+    corner = tmp_path / "build" / "lib" / "tt_025C_1v80"
+    corner.mkdir(parents=True)
+    library = SAMPLE / "sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib"
+    (corner / library.name).write_text(library.read_text())
+    netlists = tmp_path / "build" / "extracted"
+    netlists.mkdir()
+    (netlists / "sky130_fd_sc_hd__lpflow_clkinvkapwr_2.spice").write_text(
+        ".subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A KAPWR VGND VNB VPB VPWR Y\n"
+        "xbroken A Y no_such_subcircuit\n.ends\n")
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "tt.toml").write_text((ROOT / "configs" / "tt.toml").read_text())
+    return tmp_path
+
+
+def test_a_failed_run_leaves_its_arcs_unchecked_and_fails_the_bench(tmp_path, monkeypatch, capsys):
+    project = failing_project(tmp_path)
+    monkeypatch.chdir(project)
+    signoff_dir = project / "signoff_dir"
+    signoff_dir.mkdir()
+    for name, value in (("SIGNOFF_CORNER", "tt_025C_1v80"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_TEMP", "25"), ("SIGNOFF_DIR", str(signoff_dir))):
+        monkeypatch.setenv(name, value)
+    from opvert import cli
+    assert cli.main(["bench", "dcalc", "--seed", "417"]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "failed: SimulationError" in printed
+    assert "misses = 0" in printed and "unchecked_arcs = 1" in printed
+    assert (signoff_dir / dcalc.POINTS_FILE).read_text() == ",".join(dcalc.POINTS_HEADER) + "\n"

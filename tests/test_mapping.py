@@ -121,6 +121,18 @@ def test_foreign_cell_is_refused(full_run, tmp_path, label, kind):
         mapping.read_census(path, full_run.written)
 
 
+@pytest.mark.parametrize("terminal", [None, "dumb"])
+def test_mapping_runs_without_a_known_terminal(tmp_path, monkeypatch, terminal):
+    require_yosys()
+    print(f"map the full written set with TERM {terminal or 'unset'}, as on a CI runner")
+    if terminal is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", terminal)
+    monkeypatch.setattr(mapping, "YOSYS_TIMEOUT_S", 30)
+    assert map_set(tmp_path).proof == mapping.Proof(4, 4)
+
+
 def test_without_latch_maps_the_logic_alone(tmp_path):
     require_yosys()
     print(f"a written set without {mapping.LATCH} maps the logic part and lists the latch as left out")

@@ -365,8 +365,9 @@ def run_yosys(folder, script, log):
     (Path(folder) / log).unlink(missing_ok=True)
 
     # Give Yosys its own temporary folder, so that abc's scratch files and its cache of converted
-    # libraries stay inside the run and never reach another run.
-    env = dict(os.environ, TMPDIR=str(scratch.resolve()))
+    # libraries stay inside the run and never reach another run. Give it a known terminal type too,
+    # because with TERM unset or dumb (as on a CI runner) its abc step stalled here until the time-out.
+    env = dict(os.environ, TMPDIR=str(scratch.resolve()), TERM="xterm")
     process = subprocess.Popen(["yosys", "-q", "-l", log, "-s", script], cwd=folder, env=env,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)
