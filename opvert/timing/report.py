@@ -30,6 +30,7 @@ CLASSES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
            ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
 PERCENT_EDGES = tuple(range(-20, 21, 2))
 PS_EDGES = tuple(range(-20, 21, 2))
+KIT_PS_EDGES = tuple(range(-100, 101, 10))
 COARSE_EDGES = (-10, -5, -2, 2, 5, 10)
 COARSE_LABELS = ("< -10 %", "-10 to -5", "-5 to -2", "-2 to 2", "2 to 5", "5 to 10", "> 10 %")
 RUN_SPREAD = 1e-9
@@ -381,7 +382,7 @@ def draw_histogram(axes, errors, edges, unit):
                           xytext=(0, 1), textcoords="offset points")
 
     # label the ends by their ranges
-    middle = [edge for edge in edges if edge % 10 == 0]
+    middle = [edge for edge in edges if edge % (5 * width) == 0]
     axes.set_xticks([ends[0] + width / 2, *middle, ends[1] + width / 2],
                     labels=[f"< {edges[0]:g}", *(f"{edge:g}" for edge in middle), f"\u2265 {edges[-1]:g}"])
     axes.set_xlim(ends[0] - width / 2, ends[1] + 1.5 * width)
@@ -393,7 +394,7 @@ def draw_histogram(axes, errors, edges, unit):
     axes.margins(y=0.15)
 
 
-def plot_section(path, title, entries):
+def plot_section(path, title, entries, ps_edges=PS_EDGES):
     classes = by_class(entries)
 
     # Draw without anti-aliasing, which keeps each figure small.
@@ -405,7 +406,7 @@ def plot_section(path, title, entries):
         # draw one pair of panels per arc class, % on the left and ps on the right
         for row, (arc_class, members) in zip(grid, classes.items()):
             draw_histogram(row[0], [entry.error_pct for entry in members], PERCENT_EDGES, "%")
-            draw_histogram(row[1], [entry.error_ps for entry in members], PS_EDGES, "ps")
+            draw_histogram(row[1], [entry.error_ps for entry in members], ps_edges, "ps")
             for axes in row:
                 axes.set_title(f"{arc_class}, {len(members)} entr{'y' if len(members) == 1 else 'ies'}", fontsize=9,
                                loc="left")
@@ -467,8 +468,9 @@ def markdown(findings, figures, signoff_dir, generator, commit):
              "rise_transition, fall_transition), and a constraint to its timing type and table "
              "(setup_falling rise_constraint).", "",
              "Each figure holds one pair of histograms per arc class, the signed error in % on the left and in ps "
-             "on the right. Both have bins 2 wide from -20 to 20, and an underflow and an overflow bin are drawn "
-             "apart at the ends. Each text table gives the count, the median signed errors and the counts in "
+             "on the right. Both have bins 2 wide from -20 to 20, but for the kit's tables, whose errors reach "
+             "tens of ps on slow arcs, the ps histograms have bins 10 ps wide from -100 ps to 100 ps. An underflow "
+             "and an overflow bin are drawn apart at the ends. Each text table gives the count, the median signed errors and the counts in "
              "coarse bins of the error in %. A value exactly on a bin edge is counted in the bin above it. This is "
              "numpy's convention for every edge but the last, and here the last edge follows it too, so an error "
              "of exactly 20 is counted as overflow and one of exactly 10 % in the bin > 10 %.", ""]
@@ -531,8 +533,9 @@ def write_report(signoff_dir, corners, kit_corners, out_dir, generator, commit, 
         for number, (source, corner) in enumerate(findings.sections, 1):
             print(f"timing report: figure {number} of {len(findings.sections)}, {source} at {corner}", flush=True)
             title = f"{SOURCE_TITLES[source]} at {corner}, commit {commit}"
+            ps_edges = KIT_PS_EDGES if source == "kit" else PS_EDGES
             figures[source, corner] = plot_section(partial / f"{source}.{corner}.png", title,
-                                                   findings.sections[source, corner]).name
+                                                   findings.sections[source, corner], ps_edges).name
         (partial / REPORT_NAME).write_text(markdown(findings, figures, signoff_dir, generator, commit))
         os.replace(partial, out)
     finally:

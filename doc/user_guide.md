@@ -321,7 +321,7 @@ The build prints the CPU time of each process beside its benchmark, 120 s a corn
 
 ABC refuses a Liberty file of one cell class, so the step merges the corner's per-cell files under one header in its run folder, build/map/CORNER/, and never under build/lib. `dfflibmap` maps the latch and `abc -liberty` the logic. Every cell of the mapped netlist must be a written cell. The mapped netlist is then proved equivalent to the wrapper with the written per-cell files read as cell models, with `async2sync`, `equiv_make`, `equiv_simple -seq 2`, `equiv_induct -seq 2` and `equiv_status -assert`. An unproven or undecided proof fails.
 
-The wrapper is built from the cells written at that corner. The logic part needs the inverter (clkinvkapwr_2), the buffer (clkbufkapwr_8, without which ABC stops) and one two-input cell, and the latch part needs inputisolatch_1. A part whose cells are missing is left out and listed, and every cell of the six not written there is listed against the mapping, so a left-out cell does not fail it. The command writes build/map/CORNER/report.txt and exits with 2 when any corner was not mapped and proved. CI maps the four corners of the CI sample.
+The wrapper is built from the cells written at that corner. The logic part needs the inverter (clkinvkapwr_2), the buffer (clkbufkapwr_8, without which ABC stops) and one two-input cell, and the latch part needs inputisolatch_1. A part whose cells are missing is left out and listed, and every cell of the six not written there is listed against the mapping, so a left-out cell does not fail it. The command writes build/map/CORNER/report.txt and exits with 2 when any corner was not mapped and proved. CI maps the four corners of the CI sample. Yosys runs with `TERM=xterm` whatever the caller's terminal, because with TERM unset or `dumb` (as in a CI run without a terminal) its abc step stalled until the 120 s time-out on this machine.
 
 Note that ABC may connect a symmetric function's inputs to either pin. At every corner of the CI sample it puts the wrapper's `a` on inputiso1p_1's SLEEP and `sleep` on A. The proof holds, but the isolation enable is then not on the enable pin, and no check looks at pin roles.
 
@@ -497,10 +497,11 @@ These are the results of the runs named, with the seed 417.
 
 | run | corners | misses | unchecked arcs | worst error | CPU a corner |
 |---|---|---|---|---|---|
+| `signoff run signoff/cells.toml` in the CI run of commit 4ceafdb (two cores) | the four of the CI sample | 0 | 0 | 2.22 % to 2.72 % | 72.2 s to 89.6 s, of which the five combinational cells 60.6 s to 73.8 s |
 | `signoff sim signoff/grid.toml dcalc` at commit d67d1f6, on the grid Liberty of commit d6e0469 (8 cores) | 24 | 0 | 0 | 2.22 % to 3.43 % | 62.1 s to 84.1 s, of which the five combinational cells 50.9 s to 68.3 s |
 | `signoff sim signoff/kit_corners.toml dcalc` at commit becb001, on Liberty built at that code (8 cores) | the four written kit corners | 0 | 0 | 2.64 % to 3.73 % | 70.3 s to 90.9 s |
 
-Every corner gives 60 points (20 arc edges, with the latch) or 48 (the three ff corners, where the latch is left out). At the nine kit corners that are left out of the written library, the bench finds no library and stops by name, so the rows `dcalc_unseen` and `dcalc_coverage` of signoff/kit_corners.toml stand on signoff/pending. The grid rows stand there too until `signoff run signoff/grid.toml` judges them.
+Every corner gives 60 points (20 arc edges, with the latch) or 48 (the three ff corners, where the latch is left out). The timing report of that CI run found no miss among signoff's 320 direct runs of delays and slews and the bench's 240 points, and listed 777 of the kit's 3,360 delay and slew entries at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v76 as more than 10 % from the kit's, while the medians lay within the limit. At the nine kit corners that are left out of the written library, the bench finds no library and stops by name, so the rows `dcalc_unseen` and `dcalc_coverage` of signoff/kit_corners.toml stand on signoff/pending. The grid rows stand there too until `signoff run signoff/grid.toml` judges them.
 
 ## Sign-off
 
