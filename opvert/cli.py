@@ -258,12 +258,18 @@ def corner_environment():
     return corner
 
 
-def dcalc_corner(corner, seed, run_dir, points_path, jobs=1):
-    # check the written libraries of one corner at unseen points, and print the figures
+def dcalc_inputs(corner):
+    # find the configuration and the written libraries of one corner
     config = configuration.load(Path("configs") / f"{corner.process}.toml")
     libraries = sorted((cell_build.LIBRARY_ROOT / corner.name).glob("*.lib"))
     if not libraries:
         raise dcalc.MissingInput(f"{cell_build.LIBRARY_ROOT / corner.name} holds no written library")
+    return config, libraries
+
+
+def dcalc_corner(corner, seed, run_dir, points_path, jobs=1):
+    # check the written libraries of one corner at unseen points, and print the figures
+    config, libraries = dcalc_inputs(corner)
     cpu_start = cpu_seconds()
     figures = dcalc.run_bench(libraries, cell_build.EXTRACTED, config.models_line(), config.options, corner.name,
                               corner.temperature, corner.vdd, seed, run_dir, points_path, jobs,
@@ -286,8 +292,14 @@ def bench_dcalc(seed):
 
 
 def command_dcalc(arguments):
-    for name in arguments.corners:
-        corner = corners.parse_corner(name)
+    # read every corner's libraries and draw its points before the first run
+    names = [corners.parse_corner(name) for name in arguments.corners]
+    for corner in names:
+        config, libraries = dcalc_inputs(corner)
+        dcalc.plan(libraries, cell_build.EXTRACTED, corner.vdd, corner.temperature, arguments.seed)
+
+    # check each corner in its own fresh folder
+    for corner in names:
         run_dir = fresh_folder(Path(arguments.out) / corner.name)
         print(f"# {corner.name}: written to {run_dir}", flush=True)
         figures = dcalc_corner(corner, arguments.seed, run_dir, run_dir / dcalc.POINTS_FILE, arguments.jobs)

@@ -4,6 +4,7 @@ import csv
 import io
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -141,6 +142,39 @@ def test_a_library_of_another_corner_is_refused(no_run):
         dcalc.plan([ISOBUF], NETLISTS, 1.6, 25.0, 417)
     with pytest.raises(dcalc.SupplyMismatch):
         dcalc.plan([ISOBUF], NETLISTS, 1.8, 100.0, 417)
+
+
+def test_a_pg_pin_off_the_corners_rails_is_refused(tmp_path, no_run):
+    path = tmp_path / ISOBUF.name
+    text = ISOBUF.read_text()
+    assert 'voltage_map ("VPB", 1.8);' in text
+    path.write_text(text.replace('voltage_map ("VPB", 1.8);', 'voltage_map ("VPB", 1.6);'))
+    with pytest.raises(dcalc.SupplyMismatch, match="pg_pin VPB is at 1.6 V"):
+        dcalc.plan([path], NETLISTS, 1.8, 25.0, 417)
+
+
+def test_a_missing_tool_is_refused_before_any_run(tmp_path, monkeypatch, no_run):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(dcalc.MissingInput, match="is not on PATH"):
+        dcalc.run_bench([ISOBUF], NETLISTS, "* models", "reltol=1e-3", "tt_025C_1v80", 25.0, 1.8, 417,
+                        tmp_path / "run", tmp_path / "points.csv")
+    assert not (tmp_path / "points.csv").exists()
+
+
+def test_the_command_refuses_every_corner_before_the_first_run(tmp_path):
+    # the first corner is written and runs, the second holds no library, so nothing may run at all
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "tt.toml").write_text((ROOT / "configs" / "tt.toml").read_text())
+    (tmp_path / "build" / "lib" / "tt_025C_1v80").mkdir(parents=True)
+    (tmp_path / "build" / "lib" / "tt_025C_1v80" / ISOBUF.name).write_text(ISOBUF.read_text())
+    shutil.copytree(NETLISTS, tmp_path / "build" / "extracted")
+    result = subprocess.run([sys.executable, "-m", "opvert", "dcalc", "tt_025C_1v80", "tt_100C_1v80", "--seed",
+                             "417", "--out", str(tmp_path / "out")], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2
+    assert "MissingInput: build/lib/tt_100C_1v80 holds no written library" in result.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def test_a_missing_netlist_or_library_is_refused(tmp_path, no_run):

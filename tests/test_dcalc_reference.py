@@ -59,16 +59,18 @@ def test_rc_stage_against_the_closed_form(tmp_path, edge):
     assert measured[0].slew_ns * 1e-9 == pytest.approx(slew, rel=0.01)
 
 
-def test_slew_derate_divides_the_measured_slew(tmp_path):
-    stimulus = reference.Stimulus("A-Y", "A", "rise", "rise", (), 0.3, 0.025)
+def test_slew_derate_scales_the_ramp_and_the_measured_slew(tmp_path):
+    # a derate of 0.5 at 0.3 ns drives the ramp of 0.15 ns underated, and doubles the slew read back
     ports = ["A", "Y", "VGND", "VPWR"]
-    plain = reference.run_reference(library(), [stimulus], ports, CASES / "rc_stage.spice", "* no device models",
-                                    "method=gear reltol=1e-4", "rc", 27.0, VDD, tmp_path / "plain")
-    derated = reference.run_reference(library(slew_derate=0.5), [stimulus], ports, CASES / "rc_stage.spice",
-                                      "* no device models", "method=gear reltol=1e-4", "rc", 27.0, VDD,
-                                      tmp_path / "derated")
-    # the derated ramp is half as long, so the stage's own slew is compared by its fraction of the whole
-    assert derated[0].slew_ns > plain[0].slew_ns
+    derated = reference.run_reference(library(slew_derate=0.5), [reference.Stimulus("A-Y", "A", "rise", "rise", (),
+                                      0.3, 0.025)], ports, CASES / "rc_stage.spice", "* no device models",
+                                      "method=gear reltol=1e-4", "rc", 27.0, VDD, tmp_path / "derated")
+    plain = reference.run_reference(library(), [reference.Stimulus("A-Y", "A", "rise", "rise", (), 0.15, 0.025)],
+                                    ports, CASES / "rc_stage.spice", "* no device models", "method=gear reltol=1e-4",
+                                    "rc", 27.0, VDD, tmp_path / "plain")
+    print(f"derated: {derated[0]}, plain at half the slew: {plain[0]}")
+    assert derated[0].delay_ns == pytest.approx(plain[0].delay_ns, rel=1e-6)
+    assert derated[0].slew_ns == pytest.approx(2 * plain[0].slew_ns, rel=1e-6)
 
 
 @pytest.mark.parametrize("log", [

@@ -83,6 +83,13 @@ def dcalc_file(folder, rows):
     return path
 
 
+@pytest.mark.parametrize("own, missed", [(109.99, False), (110.01, True), (90.01, False), (89.99, True)])
+def test_kit_entry_misses_just_past_the_reference_limit(tmp_path, own, missed):
+    print(f"a written entry of {own} ps against the kit's 100 ps with a limit of 10 %")
+    entries = report.kit_entries(kit_file(tmp_path, own, 100.0), "tt_025C_1v80", 10.0)
+    assert [entry.miss for entry in entries] == [missed]
+
+
 def test_signoff_items_land_in_their_table_class():
     print("a delay rise item is cell_rise and a slew fall item is fall_transition")
     entries = direct_entries(signoff_item(105.0, 100.0, f"{ISOLATION}/tt_025C_1v80/delay/A-X/rise"),
@@ -98,7 +105,8 @@ def test_dcalc_row_lands_in_classes_of_its_edge(tmp_path):
     entries = report.dcalc_entries(path, "tt_025C_1v80")
     assert [(entry.arc_class, entry.model_ps) for entry in entries] == [
         ("cell_rise", 120.0), ("rise_transition", 40.0), ("cell_fall", 30.0), ("fall_transition", 25.0)]
-    assert entries[0].place == "last, SLEEP=0" and entries[2].place == "any"
+    assert entries[0].place == "last (slew 0.5 ns, load 0.02 pF), SLEEP=0"
+    assert entries[2].place.startswith("any (slew ")
 
 
 @pytest.mark.parametrize("model, reference, percent, ps", [
@@ -146,9 +154,10 @@ def test_whole_report(bench, capsys):
         f"| kit | tt_025C_1v80 | {INVERTER} | A-Y | cell_rise | 0 1 | 88.00 | 100.00 | -12.00 | -12.00 |",
         f"| kit | tt_025C_1v80 | {ISOLATION} | A-X | cell_fall | 1 2 | 130.00 | 100.00 | +30.00 | +30.00 |",
         f"| signoff | tt_025C_1v80 | {ISOLATION} | A-X | fall_transition | between | 47.50 | 50.00 | -5.00 | -2.50 |",
-        f"| dcalc | tt_025C_1v80 | {INVERTER} | A-Y | fall_transition | any | 25.00 | 20.00 | +25.00 | +5.00 |",
-        f"| dcalc | tt_025C_1v80 | {ISOLATION} | A-X | cell_rise | last, SLEEP=0 | 120.00 | 100.00 | +20.00 | "
-        "+20.00 |"]
+        f"| dcalc | tt_025C_1v80 | {INVERTER} | A-Y | fall_transition | any (slew 0.1 ns, load 0.005 pF) | 25.00 | "
+        "20.00 | +25.00 | +5.00 |",
+        f"| dcalc | tt_025C_1v80 | {ISOLATION} | A-X | cell_rise | last (slew 0.5 ns, load 0.02 pF), SLEEP=0 | "
+        "120.00 | 100.00 | +20.00 | +20.00 |"]
     listed = report.read_misses(bench / "signoff", CORNERS, KIT_CORNERS, limits=LIMITS)
     assert [(entry.source, entry.arc_class) for entry in listed] == [
         ("kit", "cell_rise"), ("kit", "cell_fall"), ("signoff", "fall_transition"), ("dcalc", "fall_transition"),

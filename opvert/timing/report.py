@@ -298,9 +298,10 @@ def dcalc_entries(path, corner):
             raise GarbledSource(f"{path} line {line}: edge {row['edge']!r} must be rise or fall")
         if row["point"] not in POINT_NAMES:
             raise GarbledSource(f"{path} line {line}: point {row['point']!r} must be one of {', '.join(POINT_NAMES)}")
-        for column in ("slew_ns", "load_pf"):
-            read_number(row[column], path, line, column)
-        place = f"{row['point']}, {row['side_state']}" if row["side_state"] else row["point"]
+        slew, load = (read_number(row[column], path, line, column) for column in ("slew_ns", "load_pf"))
+        place = f"{row['point']} (slew {slew:.4g} ns, load {load:.4g} pF)"
+        if row["side_state"]:
+            place += f", {row['side_state']}"
         for quantity in ("delay", "slew"):
             model = read_number(row[f"liberty_{quantity}_ps"], path, line, f"liberty_{quantity}_ps")
             reference = read_number(row[f"ngspice_{quantity}_ps"], path, line, f"ngspice_{quantity}_ps")
@@ -470,8 +471,9 @@ def markdown(findings, figures, signoff_dir, generator, commit):
              "Each figure holds one pair of histograms per arc class, the signed error in % on the left and in ps "
              "on the right. Both have bins 2 wide from -20 to 20, but for the kit's tables, whose errors reach "
              "tens of ps on slow arcs, the ps histograms have bins 10 ps wide from -100 ps to 100 ps. An underflow "
-             "and an overflow bin are drawn apart at the ends. Each text table gives the count, the median signed errors and the counts in "
-             "coarse bins of the error in %. A value exactly on a bin edge is counted in the bin above it. This is "
+             "and an overflow bin are drawn apart at the ends. Each text table gives the count, the median signed "
+             "errors and the counts in coarse bins of the error in %. A value exactly on a bin edge is counted in "
+             "the bin above it. This is "
              "numpy's convention for every edge but the last, and here the last edge follows it too, so an error "
              "of exactly 20 is counted as overflow and one of exactly 10 % in the bin > 10 %.", ""]
 

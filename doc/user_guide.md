@@ -447,11 +447,11 @@ The committed doc/inversion_study_tt.md is the summary of the 16-supply run abov
 
 ## Timing checks
 
-The dcalc bench proves in OpenSTA that the written Liberty gives the delays and slews that ngspice gives at points that the characterisation never simulated. For every arc edge of every written cell of a corner, it draws three points from the edge's written index, asks OpenSTA's `report_dcalc` for the delay and slew there, and runs the cell at the same points in ngspice. signoff runs it at each corner of signoff/cells.toml as the bench `dcalc` (`python3 -m opvert bench dcalc --seed 417`), and the locked rows `dcalc_unseen` and `dcalc_coverage` judge its figures. You can run it on built corners with `python3 -m opvert dcalc CORNER... --seed 417 [-j N]`, which writes build/dcalc/CORNER/.
+The dcalc bench proves in OpenSTA that the written Liberty gives the delays and slews that ngspice gives at points that the characterisation never simulated. For every arc edge of every written cell of a corner, it draws three points from the edge's written index, asks OpenSTA's `report_dcalc` for the delay and slew there, and runs the cell at the same points in ngspice. signoff runs it at each corner of signoff/cells.toml as the bench `dcalc` (`python3 -m opvert bench dcalc --seed 417`), and the locked rows `dcalc_unseen` and `dcalc_coverage` judge its figures. You can run it on built corners with `python3 -m opvert dcalc CORNER... --seed 417 [-j N]`, which reads every named corner's libraries and draws all its points before the first run, and writes build/dcalc/CORNER/.
 
 | figure | meaning |
 |---|---|
-| `misses` | delays and slews that differ from ngspice by more than 5 % or 2 ps, whichever is larger (the bound is taken of the ngspice value) |
+| `misses` | delay and slew values that differ from ngspice by more than 5 % or 2 ps, whichever is larger (the bound is taken of the ngspice value), so a point whose delay and slew both miss counts twice |
 | `unchecked_arcs` | arcs with an edge that fewer than three points ran and compared on |
 | `worst_pct` | the largest error in %, whether or not it misses |
 
