@@ -111,7 +111,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
      - The cells specification now holds ``baseline_moved`` (arc delays at each arc's committed slew and load, worst-case and inversion temperatures), with rows of their own for the report_dcalc check (``dcalc_unseen``, ``dcalc_coverage``) and the timed path (``timed_path``). The project's stand-in gate is no longer planned.
-     - The cell baseline bench (``opvert bench cell-baseline``) measures tt and ff at the committed points and prints ``baseline.moved`` for ``spec:baseline_moved`` in signoff/cells.toml, marked ``no_corners`` (signoff 1.6c still runs it at each corner, ``opvert:tool:no_corners_reruns``). In the CI run of commit 48e9d1e it printed ``moved = 0`` at all four corners. It covers arc delays (tests/test_cell_watch.py: a delay just inside and just past its bound, for a large and a small delay, and unequal moves in both orders). Worst-case and inversion temperatures and the min-for-max [[fault]] are not built yet (``opvert:cells:baseline_turns``, ``opvert:faults:inversion_minimum``).
+     - The cell baseline bench (``opvert bench cell-baseline``) measures tt and ff at the committed points and prints ``baseline.moved`` for ``spec:baseline_moved`` in signoff/cells.toml, marked ``no_corners``, and the locked row is judged at tt_025C_1v80 alone, so signoff runs it once. In the CI run of commit 48e9d1e it printed ``moved = 0`` at all four corners. It covers arc delays (tests/test_cell_watch.py: a delay just inside and just past its bound, for a large and a small delay, and unequal moves in both orders). Worst-case and inversion temperatures and the min-for-max [[fault]] are not built yet (``opvert:cells:baseline_turns``, ``opvert:faults:inversion_minimum``).
 
 Review of the device watch and the five cells
 ---------------------------------------------
@@ -231,7 +231,7 @@ Before the latch, grid and inversion work was planned in detail, a reader with n
      - Inversion results at 16 supplies overfill the baseline and CI.
      - high
      - The baseline and CI use the four grid supplies. Device and cell parts are each at most 4 KB a configuration.
-     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold the 20 arc edges' delays at three temperatures and their worst-case and inversion temperatures at the four grid supplies in 2737 and 2754 bytes, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The study over 1.20 V to 1.95 V runs with ``opvert cells CONFIG --grid`` outside CI. The cell baseline bench runs once per signoff corner (``opvert:tool:no_corners_reruns``). In the CI run of commit 5607a78 each run took 323.8 s to 404.9 s of CPU against its 5 minutes, which stands on signoff/pending (``opvert:budget:cell_baseline_cpu``).
+     - ``opvert baseline`` refuses a part over 4 KB. The cell parts of tt and ff hold the 20 arc edges' delays at three temperatures and their worst-case and inversion temperatures at the four grid supplies in 2737 and 2754 bytes, beside device parts of 3.7 KB (tests/test_cell_watch.py reads both whole files back and checks their size). The study over 1.20 V to 1.95 V runs with ``opvert cells CONFIG --grid`` outside CI. signoff runs the cell baseline bench once, at tt_025C_1v80, where the locked row ``baseline_moved`` is judged. In the CI run of commit 5607a78, when signoff still ran it at each of the four corners, each run took 323.8 s to 404.9 s of CPU against its 5 minutes, which stands on signoff/pending (``opvert:budget:cell_baseline_cpu``).
    * - W4
      - One process per cell and section leaves the latch alone for minutes on the grid.
      - medium
