@@ -370,7 +370,7 @@ On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells
 
 signoff/cells.toml judges the six cells at the corners of the CI sample with the locked signoff/cells.limits.toml and `parasitics = "c"`. Its [[rebuilt]] entry holds the committed sample liberty/tt_025C_1v80/*.lib equal to a fresh build. signoff/kit_corners.toml judges the other 13 kit corners the same way while you work, and holds tt_025C_1v80 as well, the one corner at which the locked row `baseline_moved` is judged. It is not run in CI.
 
-The medians below come from signoff's reference check on Liberty built at commit f07330f (the CI corners by `signoff run signoff/cells.toml`, the others by the same check with every kit corner's lib in place). "CI" marks the corners that signoff/cells.toml judges on every CI run.
+The medians below come from signoff's reference check on Liberty built at commit f07330f (the CI corners by `signoff run signoff/cells.toml`, the others by the same check with every kit corner's lib in place). signoff pairs each entry of the written delay and slew tables that lies inside the kit's index range with the kit's table interpolated there, so the median weighs each table by its own placed index and is not the median taken at the kit's own entries. "CI" marks the corners that signoff/cells.toml judges on every CI run.
 
 | corner | median error against the kit's tables | written |
 |---|---|---|
