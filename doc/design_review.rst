@@ -111,7 +111,7 @@ This table follows the findings of the design review of the Opvert plan, by thei
      - The locked cells limits held no ``baseline_moved`` row, so moved arc delays and inversion temperatures passed sign-off.
      - high
      - The cells specification now holds ``baseline_moved`` (arc delays at each arc's committed slew and load, worst-case and inversion temperatures), with rows of their own for the report_dcalc check (``dcalc_unseen``, ``dcalc_coverage``) and the timed path (``timed_path``). The project's stand-in gate is no longer planned.
-     - The cell baseline bench (``opvert bench cell-baseline``) measures tt and ff at the committed points and prints ``baseline.moved`` for ``spec:baseline_moved`` in signoff/cells.toml, marked ``no_corners``, and the locked row is judged at tt_025C_1v80 alone, so signoff runs it once. In the CI run of commit 48e9d1e it printed ``moved = 0`` at all four corners. It covers arc delays (tests/test_cell_watch.py: a delay just inside and just past its bound, for a large and a small delay, and unequal moves in both orders). Worst-case and inversion temperatures and the min-for-max [[fault]] are not built yet (``opvert:cells:baseline_turns``, ``opvert:faults:inversion_minimum``).
+     - The cell baseline bench (``opvert bench cell-baseline``) measures tt and ff at the committed points and prints ``baseline.moved`` for ``spec:baseline_moved`` in signoff/cells.toml, marked ``no_corners``, and the locked row is judged at tt_025C_1v80 alone, so signoff runs it once. In the CI run of commit 48e9d1e, when signoff still ran it at each corner, it printed ``moved = 0`` at all four. It covers arc delays (tests/test_cell_watch.py: a delay just inside and just past its bound, for a large and a small delay, and unequal moves in both orders). Worst-case and inversion temperatures and the min-for-max [[fault]] are not built yet (``opvert:cells:baseline_turns``, ``opvert:faults:inversion_minimum``).
 
 Review of the device watch and the five cells
 ---------------------------------------------

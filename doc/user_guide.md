@@ -362,7 +362,7 @@ A turns row holds one token per supply, `WORST,INVERSION`. WORST is the worst-ca
 
 `opvert compare` takes a cell baseline file as a side, and runs a configuration side at the measurement points when the other side is a cell baseline (or, for two configurations, with `--cells`). Each delay is compared against the bound kind `arc_delay` of opvert/bounds.toml, 1 % of the mean magnitude of the two delays and never less than 0.5 ps. Each worst-case and turn temperature is compared against `turn_temperature`, 10 K (two sweep steps), and a change of kind counts as a move whatever the bound: a resolved worst case against `u`, `none` against `flat` or a turn, `none-` against `none+`, and a peak against a trough. An arc edge present on one side only counts as a move. Two result sets measured at different points, supplies, temperatures or inversion supplies are refused by name, with exit status 2, and not compared. A stored cell baseline at other inversion supplies than the four grid supplies is refused before a configuration side is run.
 
-The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points, temperatures and inversion supplies and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason, and the locked row is judged at tt_025C_1v80 alone, so signoff runs the bench once. In the CI run of commit 5607a78 on two cores each run took 323.8 s to 404.9 s of CPU and printed `moved = 0`, over the 5-minute budget (`opvert:budget:cell_baseline_cpu` on signoff/pending).
+The cell baseline bench (`python3 -m opvert bench cell-baseline`) measures tt and ff afresh at the stored points, temperatures and inversion supplies and prints `moved = N`, the figure of the locked row `baseline_moved` of signoff/cells.toml, with a line per move and its CPU time against its 5-minute budget. No corner bears on it, so signoff/cells.toml marks it `no_corners` with its reason, and the locked row is judged at tt_025C_1v80 alone, so signoff runs the bench once. In the CI run of commit e94c8fa on two cores that run took 464.6 s of CPU and printed `moved = 0`, over the 5-minute budget (`opvert:budget:cell_baseline_cpu` on signoff/pending).
 
 On the tree of commit 5606c60, `opvert compare configs/tt.toml baseline/tt/cells.txt` listed no move in 17 s on 8 cores. `opvert compare configs/tt.toml configs/tt_trap.toml --cells` listed none either, because trapezoidal integration and reltol 1e-4 move no delay at these points by 1 %. `opvert compare configs/tt.toml configs/ff.toml --cells` listed all 60 delays, led by isobufsrc_4 A to X fall at 125 C (226.6 ps against 209.7 ps).
 
