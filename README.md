@@ -33,7 +33,7 @@ The comparison prints every quantity that moved beyond its bound and `moved = N`
 
 Opvert is signed off by `signoff`, a tool that the project needs and does not supply. `signoff run signoff/devices.toml` judges the device watch against the locked specification in signoff/devices.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
 
-`signoff run signoff/cells.toml` judges the written Liberty of the six cells at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v76 and tt_n40C_1v40 against fresh ngspice runs and the kit's own tables, holds the committed sample under liberty/ equal to a fresh build, and runs the cell baseline bench once, at tt_025C_1v80, whose `baseline.moved` must be 0, and the dcalc bench at each corner, whose `dcalc.misses` and `dcalc.unchecked_arcs` must be 0. `signoff run signoff/kit_corners.toml` judges the other kit corners and `signoff run signoff/grid.toml` the 24 grid corners while you work, after `python3 -m opvert cells configs/tt.toml --grid`.
+`signoff run signoff/cells.toml` judges the written Liberty of the six cells at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v76 and tt_n40C_1v40 against fresh ngspice runs and the kit's own tables, holds the committed sample under liberty/ equal to a fresh build, and runs the cell baseline bench once, at tt_025C_1v80 (its `baseline.moved` must be 0), and the dcalc bench at each corner, whose `dcalc.misses` and `dcalc.unchecked_arcs` must be 0. `signoff run signoff/kit_corners.toml` judges the other kit corners and `signoff run signoff/grid.toml` the 24 grid corners while you work, after `python3 -m opvert cells configs/tt.toml --grid`.
 
 CI runs `bash .ci/run`, which installs the package, runs the tests, runs the device watch on tt as a benchmark, runs `signoff run signoff/devices.toml` whole (the replay and baseline benches at tt and ff, and four planted faults), builds the Liberty of the four corners from scratch, maps and proves the Yosys wrapper at each of them, runs the inversion study of tt at the four grid supplies and prints its comparison, runs `signoff run signoff/cells.toml` whole (with the cell baseline bench, the dcalc bench at each corner and the min-for-max fault of the inversion detector), prints the dcalc bench's CPU time at each corner, writes the timing report and prints signoff/pending.
 
